@@ -1,0 +1,262 @@
+"""Lane measurements"""
+
+import math
+import numbers
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SCAN_LIMIT = 100000
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file into arrays keyed by the given names, plus "time"."""
+    names = [names] if isinstance(names, str) else list(names)
+    vectors = [name for name in names if name != "time"]
+    if not vectors or len(set(vectors)) != len(vectors) or "time" in names[1:]:
+        raise ValueError(f"{path}: names must be distinct, hold a vector besides time, and put time first if at all")
+
+    # read the text
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # take the layout from the header if wr_vecnames wrote one, else from the names
+    header = lines[0].split()
+    if header[0].lower() == "time":
+        lines = lines[1:]
+        if header[1::2] and all(word.lower() == "time" for word in header[0::2]) and len(header) == 2 * len(vectors):
+            single_scale, written = False, header[1::2]
+        else:
+            single_scale, written = True, header[1:]
+        if [word.lower() for word in written] != [name.lower() for name in vectors]:
+            raise ValueError(f"{path}: file holds {' '.join(written)}, expected {' '.join(vectors)}")
+    else:
+        single_scale = names[0] == "time"
+    columns = len(vectors) + 1 if single_scale else 2 * len(vectors)
+    if not lines:
+        raise ValueError(f"{path}: no data below the header")
+
+    # Parse with comments off, because a stray '#' would otherwise cut a line short without an error.
+    try:
+        data = np.loadtxt(lines, comments=None, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if data.shape[1] != columns:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {columns} for {len(vectors)} vectors")
+    if not np.all(np.isfinite(data)):
+        row = int(np.nonzero(~np.isfinite(data).all(axis=1))[0][0])
+        raise ValueError(f"{path}: non-finite entry in data row {row + 1}")
+
+    # check the time axis
+    time = data[:, 0]
+    if not single_scale:
+        for index in range(2, columns, 2):
+            if not np.array_equal(data[:, index], time):
+                raise ValueError(f"{path}: column {index + 1} is not the time axis")
+    if np.any(np.diff(time) < 0):
+        row = int(np.nonzero(np.diff(time) < 0)[0][0])
+        raise ValueError(f"{path}: time runs backwards at data row {row + 2}")
+
+    result = {"time": time}
+    for position, name in enumerate(vectors):
+        result[name] = data[:, position + 1] if single_scale else data[:, 2 * position + 1]
+    return result
+
+
+def sample(t, v, instants):
+    """Interpolate v linearly at the instants, which must lie inside t."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be one-dimensional, of equal length, with two points or more")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not decrease")
+    if not np.all(np.isfinite(instants)):
+        raise ValueError("instants must be finite")
+    if instants.size and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise ValueError(f"instants {instants.min():.4g} to {instants.max():.4g} s fall outside {t[0]:.4g} to {t[-1]:.4g} s")
+    return np.interp(instants, t, v)
+
+
+def decide(values, threshold):
+    """Bits, 1 where a value lies above the threshold."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite")
+    return (values > threshold).astype(int)
+
+
+def as_bits(bits):
+    """One-dimensional integer array of zeros and ones."""
+    array = np.asarray(bits)
+    if array.ndim != 1 or not np.all((array == 0) | (array == 1)):
+        raise ValueError("bits must be a sequence of 0 and 1")
+    return array.astype(int)
+
+
+def align(sent, received, max_shift):
+    """Shift, errors and bits compared for the best match of received[k + shift] to sent[k]."""
+    sent = as_bits(sent)
+    received = as_bits(received)
+    if sent.size == 0:
+        raise ValueError("nothing was sent")
+    if int(max_shift) != max_shift or max_shift < 0:
+        raise ValueError("max_shift must be a whole number, zero or more")
+
+    # count bits that never arrive as errors
+    best_shift, best_errors = 0, None
+    for shift in range(int(max_shift) + 1):
+        arrived = received[shift:shift + sent.size]
+        errors = int(np.count_nonzero(arrived != sent[:arrived.size])) + sent.size - arrived.size
+        if best_errors is None or errors < best_errors:
+            best_shift, best_errors = shift, errors
+    return best_shift, best_errors, int(sent.size)
+
+
+def words_to_bits(words, width=8, first="q0"):
+    """Bit stream from deserialiser words, given as rows of q bits or as integers with q0 the LSB."""
+    array = np.asarray(words)
+    if first not in ("q0", f"q{width - 1}"):
+        raise ValueError(f"first must be q0 or q{width - 1}")
+
+    # split the words into rows of q0 upwards
+    if array.ndim == 2:
+        if array.shape[1] != width:
+            raise ValueError(f"words have {array.shape[1]} bits, expected {width}")
+        rows = as_bits(array.reshape(-1)).reshape(-1, width)
+    elif array.ndim == 1:
+        if array.size and (not np.all(np.mod(array, 1) == 0) or array.min() < 0 or array.max() >= 2 ** width):
+            raise ValueError(f"words must be whole numbers from 0 to {2 ** width - 1}")
+        rows = (array.astype(np.int64)[:, None] >> np.arange(width)) & 1
+    else:
+        raise ValueError("words must be a list of integers or of bit rows")
+
+    # put the oldest bit of each word first
+    if first != "q0":
+        rows = rows[:, ::-1]
+    return rows.reshape(-1).astype(int)
+
+
+def corrected_samples(values, bits, h1):
+    """Samples after the previous bit's tap is taken off, from the second bit on."""
+    return values[..., 1:] - np.where(bits[:-1] == 1, h1, -h1)
+
+
+def height(values, bits, h1):
+    """Lowest corrected one minus highest corrected zero, along the last axis."""
+    corrected = corrected_samples(values, bits, h1)
+    current = bits[1:]
+    return corrected[..., current == 1].min(axis=-1) - corrected[..., current == 0].max(axis=-1)
+
+
+def check_pattern(ui, bits):
+    """Bits as an array, after checking the interval and that both values occur."""
+    bits = as_bits(bits)
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    if bits.size < 2 or not (np.any(bits[1:] == 1) and np.any(bits[1:] == 0)):
+        raise ValueError("the pattern needs ones and zeros after its first bit")
+    return bits
+
+
+def eye_with_h1(t, v, first_instant, ui, bits, h1):
+    """Eye height in volts at the bit instants with the DFE tap h1 applied; negative when closed."""
+    bits = check_pattern(ui, bits)
+    values = sample(t, v, first_instant + ui * np.arange(bits.size))
+    return float(height(values, bits, h1))
+
+
+def eye_width(t, v, first_instant, ui, bits, h1, open_above=0.05, step=1e-12):
+    """Eye width in UI of the open run around first_instant, and the run's centre instant."""
+    bits = check_pattern(ui, bits)
+    if not step > 0 or ui / step > SCAN_LIMIT:
+        raise ValueError(f"step must be positive and give at most {SCAN_LIMIT} points a UI")
+
+    # scan one UI of offsets, zero included
+    half = int(round(ui / step / 2))
+    offsets = np.arange(-half, half + 1) * step
+    instants = first_instant + offsets[:, None] + ui * np.arange(bits.size)[None, :]
+    heights = height(sample(t, v, instants.reshape(-1)).reshape(instants.shape), bits, h1)
+    is_open = heights >= open_above
+    if not is_open[half]:
+        return 0.0, float(first_instant)
+
+    # find the closed points on either side of the instant
+    closed = np.nonzero(~is_open)[0]
+    below = closed[closed < half]
+    above = closed[closed > half]
+
+    # interpolate each edge between its last open and first closed offset
+    if below.size:
+        index = below[-1]
+        left = offsets[index] + (open_above - heights[index]) / (heights[index + 1] - heights[index]) * step
+    else:
+        left = offsets[0]
+    if above.size:
+        index = above[0]
+        right = offsets[index] - (open_above - heights[index]) / (heights[index - 1] - heights[index]) * step
+    else:
+        right = offsets[-1]
+    return float((right - left) / ui), float(first_instant + (left + right) / 2)
+
+
+def energy(t, current, volts, start, stop):
+    """Energy in joules drawn from a supply between start and stop, from ngspice's source current."""
+    # ngspice's i(vsource) flows from + to - through the source, so it is negative while the source delivers power
+    if not start < stop:
+        raise ValueError("start must come before stop")
+    t = np.asarray(t, dtype=float)
+    power = np.broadcast_to(np.asarray(volts, dtype=float), t.shape) * -np.asarray(current, dtype=float)
+
+    # integrate over the samples inside the window and its interpolated ends
+    ends = sample(t, power, [start, stop])
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    powers = np.concatenate([[ends[0]], power[inside], [ends[1]]])
+    return float(np.sum((powers[1:] + powers[:-1]) * np.diff(times)) / 2)
+
+
+def energy_by_supply(supplies, windows):
+    """Energy in joules by supply name, summed over windows shared by all or given per supply."""
+    result = {}
+    for name, (t, current, volts) in supplies.items():
+        if isinstance(windows, dict) and name not in windows:
+            raise ValueError(f"{name}: no window given")
+        spans = windows[name] if isinstance(windows, dict) else windows
+        spans = sorted((float(start), float(stop)) for start, stop in spans)
+
+        # refuse overlapping windows, which would count energy twice
+        for (_, stop), (start, _) in zip(spans, spans[1:]):
+            if start < stop:
+                raise ValueError(f"{name}: windows overlap")
+        result[name] = sum(energy(t, current, volts, start, stop) for start, stop in spans)
+    return result
+
+
+def figures(lines, magnitudes=()):
+    """Figure lines "name = value" for signoff, as magnitudes for the names given."""
+    pairs = list(lines.items()) if isinstance(lines, dict) else list(lines)
+    text = []
+    seen = set()
+    for pair in pairs:
+        if len(pair) != 2:
+            raise ValueError(f"not a name and value: {pair!r}")
+        name, value = pair
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_]\w*", name) or name in seen:
+            raise ValueError(f"bad or repeated figure name {name!r}")
+        seen.add(name)
+
+        # print numbers only
+        if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"{name}: {value!r} is not a finite number")
+        if name in magnitudes:
+            value = abs(value)
+        text.append(f"{name} = {int(value)}" if isinstance(value, numbers.Integral) else f"{name} = {float(value):.6g}")
+    return "\n".join(text)
