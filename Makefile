@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= typical
 
-.PHONY: all tables channel lane blocks test signoff clean
+.PHONY: all tables channel lane phase-scan blocks test signoff clean
 
 all: tables channel
 
@@ -16,6 +16,10 @@ channel:
 # whole transistor lane at one corner, with eye plots
 lane: channel
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/lane.py --plots
+
+# read eye at all eight phases, four runs at a time
+phase-scan: channel
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/phase_scan.py
 
 # review runs of single blocks, at one corner
 blocks:

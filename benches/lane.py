@@ -2,6 +2,7 @@
 """Lane bench"""
 
 import os
+import resource
 import subprocess
 import sys
 import tomllib
@@ -93,18 +94,9 @@ def preamble(title, vdd, header, cells, fragment, channel_file, supplies):
              f".include {channel_file}", f".param vdd={vdd}", ""]
 
     # supplies
-    # Every run powers up from zero, because the operating point of the whole lane with its supplies up does not converge in reasonable time.
-    lines += [f"v{name} {name} 0 pwl(0 0 1n {{vdd}})" for name in supplies + ["vdd_bench"]] + ["vvss vss 0 0"]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in supplies + ["vdd_bench"]] + ["vvss vss 0 0"]
     lines += ["xdram dram_pad dram_drive dram_model", "xch_dq dq dram_pad channel"]
     return lines
-
-
-def powered(points, vdd):
-    """A PWL that idles high, ramped up with the supplies over the first nanosecond."""
-    words = points.split()
-    if float(words[0]) != 0 or float(words[2]) <= 1e-9:
-        raise ValueError("the pattern must idle for the first nanosecond")
-    return " ".join(["0", "0", "1e-09", str(vdd)] + words[2:])
 
 
 def finish(lines, stop, probes):
@@ -134,7 +126,7 @@ def write_deck(vdd, header, cells, codes, channel_file):
     lines += leg_codes(codes)
 
     # DRAM terminates to VDD through its driver
-    lines.append(f"vdram dram_drive 0 pwl(0 0 1n {vdd})")
+    lines.append("vdram dram_drive 0 {vdd}")
     probes = ["v(xdram.die)", "v(dq)", *(f"i(v{name})" for name in WRITE_SUPPLIES), "i(vdram)"]
     return finish(lines, WRITE_STOP, probes)
 
@@ -151,15 +143,10 @@ def read_deck(vdd, header, cells, codes, ladder, channel_file):
     lines += bus("sel_hi", codes["sel_hi"], 7) + bus("sel_lo", codes["sel_lo"], 7) + bus("sel_ref", codes["sel_ref"], 7)
     lines += bus("dll_code", codes["dll_code"], 9) + bus("phase", codes["phase"], 3) + bus("trim", codes["trim"], 4)
 
-    # threshold capacitors start charged
-    # Their time constant is near a microsecond, so a run from zero would never see the trained thresholds.
-    high, low, reference = (ladder_volts(ladder, codes[name], vdd, tap) for name, tap in (("sel_hi", "hi"), ("sel_lo", "lo"), ("sel_ref", "ref")))
-    lines.append(f".ic v(xladder.vth_hi_hold)={high} v(vth_hi)={high} v(xladder.vth_lo_hold)={low} v(vth_lo)={low} v(vref_ck)={reference}")
-
     # DRAM read data and forwarded clock
     dram_bits = [1] * int(READ_START / UI) + list(read_bits) + [1] * 64
-    lines.append(f"vdram dram_drive 0 pwl({powered(stimulus.pwl(dram_bits, UI, EDGE, 0, vdd, 0), vdd)})")
-    lines.append(f"vrck_drive rck_drive 0 pwl({stimulus.clock_pwl(1e-9, EDGE, 0, vdd, 2e-9, READ_STOP)})")
+    lines.append(f"vdram dram_drive 0 pwl({stimulus.pwl(dram_bits, UI, EDGE, 0, vdd, 0)})")
+    lines.append(f"vrck_drive rck_drive 0 pwl({stimulus.clock_pwl(1e-9, EDGE, 0, vdd, 0, READ_STOP)})")
     lines += ["xdram_rck rck_pad rck_drive dram_model", "xch_rck rck rck_pad channel"]
     probes = ["v(dq_core)", "v(ck)", "v(ckb)", "v(ck250_rx)", *(f"v(q{bit})" for bit in range(8)), *(f"i(v{name})" for name in READ_SUPPLIES)]
     return finish(lines, READ_STOP, probes)
@@ -189,13 +176,6 @@ def simulate(folder, decks):
             sys.exit(2)
         waves[run.name] = run / "waves.txt"
     return waves
-
-
-def rising_edges(t, v, level):
-    """Times where v rises through level, by linear interpolation."""
-    above = v >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def ladder_volts(ladder, code, vdd, tap):
@@ -238,7 +218,7 @@ def read_figures(waves, vdd, codes, ladder):
     t = waves["time"]
 
     # words captured on the rising edges of ck250_rx
-    edges = rising_edges(t, waves["v(ck250_rx)"], vdd / 2)
+    edges = measure.rising_edges(t, waves["v(ck250_rx)"], vdd / 2)
     edges = edges[(edges > READ_START) & (edges < t[-1] - 50e-12)]
     words = [[int(measure.sample(t, waves[f"v(q{bit})"], [edge - 100e-12])[0] > vdd / 2) for bit in range(8)] for edge in edges]
     received = measure.words_to_bits(words) if words else np.zeros(0, dtype=int)
@@ -249,7 +229,7 @@ def read_figures(waves, vdd, codes, ladder):
 
     # sampling instants at the slicers
     core = waves["v(dq_core)"]
-    instants = np.sort(np.concatenate([rising_edges(t, waves["v(ck)"], vdd / 2), rising_edges(t, waves["v(ckb)"], vdd / 2)]))
+    instants = np.sort(np.concatenate([measure.rising_edges(t, waves["v(ck)"], vdd / 2), measure.rising_edges(t, waves["v(ckb)"], vdd / 2)]))
     instants = instants[(instants > READ_START) & (instants < t[-1] - UI)]
     high = ladder_volts(ladder, codes["sel_hi"], vdd, "hi")
     low = ladder_volts(ladder, codes["sel_lo"], vdd, "lo")
@@ -262,7 +242,10 @@ def read_figures(waves, vdd, codes, ladder):
     window = instants[slot:slot + BITS]
     spacing = float(np.mean(np.diff(window)))
     result["height"] = measure.eye_with_h1(t, core, window[0], spacing, sent, h1)
+    # scan again around the first centre, because the scan spans one UI about its instant
     result["width"], result["centre"] = measure.eye_width(t, core, window[0], spacing, sent, h1)
+    if result["width"] > 0:
+        result["width"], result["centre"] = measure.eye_width(t, core, result["centre"], spacing, sent, h1)
     result["instant"] = window[0]
     return result
 
@@ -320,6 +303,7 @@ def main():
     waves = simulate(folder, {"write": write_deck(vdd, header, cells, codes, channel_file),
                               "read": read_deck(vdd, header, cells, codes, ladder, channel_file)})
     results, write_waves, read_waves, write, read = analyse(waves, vdd, codes, ladder)
+    results["simulation_cpu_s"] = round(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime, 1)
     print(measure.figures(results))
     if "--plots" in sys.argv:
         plots.eyes(write_waves, read_waves, write, read, vdd, ROOT / "doc", corner)

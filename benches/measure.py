@@ -85,6 +85,19 @@ def sample(t, v, instants):
     return np.interp(instants, t, v)
 
 
+def rising_edges(t, v, level):
+    """Times where v rises through level, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("rising_edges needs two equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("rising_edges needs finite values and a rising time axis")
+    above = v >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
 def decide(values, threshold):
     """Bits, 1 where a value lies above the threshold."""
     values = np.asarray(values, dtype=float)

@@ -45,15 +45,15 @@ def eyes(write_waves, read_waves, write, read, vdd, folder, corner="typical"):
         eye(axes, t, read_waves["v(dq_core)"], read["instant"], 127,
             f"read eye at the slicer input, {corner}, schematic lane", marks=(vref - h1, vref + h1))
         figure.tight_layout()
-        figure.savefig(folder / "read_eye.png")
+        figure.savefig(folder / f"read_eye_{corner}.png")
         plt.close(figure)
-        print(f"plots: wrote {folder / 'read_eye.png'}", flush=True)
+        print(f"plots: wrote {folder / f'read_eye_{corner}.png'}", flush=True)
     if write.get("first") is not None:
         t = write_waves["time"]
         figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
         eye(axes, t, write_waves["v(xdram.die)"], write["first"], 127,
             f"write eye at the DRAM pad, {corner}, schematic lane", marks=(0.75 * vdd,))
         figure.tight_layout()
-        figure.savefig(folder / "write_eye.png")
+        figure.savefig(folder / f"write_eye_{corner}.png")
         plt.close(figure)
-        print(f"plots: wrote {folder / 'write_eye.png'}", flush=True)
+        print(f"plots: wrote {folder / f'write_eye_{corner}.png'}", flush=True)

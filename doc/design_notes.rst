@@ -103,10 +103,22 @@ Lane bench
 ----------
 
 Operating point of the whole lane
-   The operating point of the whole lane with its supplies up had not converged after ten minutes. Each run now starts from the operating point with the supplies at zero and ramps them over the first nanosecond, with the threshold capacitors set to their code's voltage by ``.ic``.
+   The operating point of the first lane deck had not converged after ten minutes. The cause was the floating ground below. The runs were first powered up from zero supplies, which ran into the bias DAC's start-up below, and now start from the operating point with every supply up.
 
 Floating ground
    The first lane decks tied the blocks' ``vss`` to nothing, so the whole write path floated and the transmitter never switched (63 of 127 bits wrong). The decks tie ``vss`` to ground through a 0 V source.
 
 Parse time
    One lane subcircuit of 3,861 transistors took six minutes to expand in ngspice. The lane is simulated as a write run and a read run side by side, each with the blocks that its burst uses.
+
+Threshold ladder cost
+   The read run costs about 14 s of CPU a nanosecond, and a third of its transistors are the ladder's three selectors, which are static in a burst. A smaller selector would shorten every lane run.
+
+Bias DAC start-up
+   With the supplies ramped from zero, the bias DAC's unit node charges about 6 pF of bit-source gates from 9 uA, and vbn was still at 50 mV after 60 ns, so the delay line never ran. The lane now starts from the operating point with every supply up, which converges in about four minutes once the ground is tied.
+
+Slow read after the slicers
+   At slow with the typical codes the slicer input is open by 325 mV at the sampling instants, and the thresholds decide every bit right there, but 15 of 127 bits come out of the deserialiser wrong. The fault lies in the receive timing between the slicers and the deserialiser and is not isolated yet.
+
+Fast read phase
+   The clock path is shorter at fast, so the typical phase puts CK 404 ps after the data edge, near the next edge, and 19 bits are wrong. Read training per corner closes this.

@@ -382,3 +382,25 @@ def test_figures_garbled_raise(lines):
         measure.figures(lines)
 
 
+
+
+def test_rising_edges_known_times():
+    t = np.linspace(0.2e-9, 3.8e-9, 3601)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * t)
+    edges = measure.rising_edges(t, v, 0.9)
+    # rising through the midpoint at whole nanoseconds, falling ones ignored
+    assert np.allclose(edges, [1e-9, 2e-9, 3e-9], atol=1e-13)
+    shifted = measure.rising_edges(t, v, 1.8 * 0.9)
+    assert np.all(shifted > edges[0]) and np.allclose(np.diff(shifted), 1e-9, atol=1e-13)
+
+
+def test_rising_edges_interpolates_between_points():
+    edges = measure.rising_edges([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 2.0, 0.0], 0.5)
+    assert edges == pytest.approx([1.25])
+    assert len(measure.rising_edges([0.0, 1.0, 2.0], [2.0, 1.0, 0.0], 0.5)) == 0
+
+
+@pytest.mark.parametrize("t, v", [([0.0], [1.0]), ([0.0, 1.0], [1.0]), ([1.0, 0.0], [0.0, 1.0]), ([0.0, 1.0], [0.0, float("nan")])])
+def test_rising_edges_garbled_raise(t, v):
+    with pytest.raises(ValueError):
+        measure.rising_edges(t, v, 0.5)

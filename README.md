@@ -17,7 +17,16 @@ CLOCK  DRAM RCK -> channel -> RCK pad_esd + one odt_pullup leg -> rck_receiver (
 
 ## Results
 
-RESULTS_TABLE
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors, write and read | 0 of 254 | 27 of 254 | 19 of 254 | 0 |
+| bits compared, write / read | 127 / 127 | 127 / 127 | 127 / 127 | at least 127 each |
+| read eye height at the slicer input, h1 applied | 413 mV | 325 mV | closed (-8 mV) | at least 180 mV at slow |
+| read eye width, open by 50 mV | 0.815 UI | 0.817 UI | 0 UI | at least 0.45 UI at slow |
+| write eye at the DRAM die, height / width | 256 mV / 0.657 UI | 137 mV / 0.593 UI | 369 mV / 0.712 UI | none |
+| energy per bit, write and read burst, DBI off | 14.9 pJ/bit | 11.7 pJ/bit | 18.3 pJ/bit | at most 30 at typical (stretch 22) |
+
+Every figure comes from the lane bench (`benches/lane.py`) run by hand at each corner with the codes of `benches/codes.toml`, which were chosen at typical, on schematics. Slow and fast run the typical codes, so their misses stand in `signoff/pending` until ZQ and read training exist. The DLL is not drawn yet, so no figure is from an extracted layout, and the rows that ask for the extracted DLL are met on the schematic only.
 
 The figures come from schematics with estimated wire loads, with no layout extracted yet. Nothing here is a bit error ratio: the lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
@@ -29,7 +38,7 @@ The project needs the `signoff` command, which is installed on the project's mac
 
 You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), `signoff`, and Python 3.11 with the packages of `requirements.txt`.
 
-Run the whole transistor lane at the typical corner. It prints the bit errors, bits compared, eye and energy by supply, and writes `doc/read_eye.png` and `doc/write_eye.png`:
+Run the whole transistor lane at the typical corner. It prints the bit errors, bits compared, eye and energy by supply, and writes `doc/read_eye_typical.png` and `doc/write_eye_typical.png`:
 
     make lane
 
