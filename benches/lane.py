@@ -183,6 +183,15 @@ def ladder_volts(ladder, code, vdd, tap):
     return vdd * (ladder[f"{tap}_base"] + ladder[f"{tap}_step"] * code)
 
 
+def centred_width(t, v, instant, ui, bits, h1, open_above=0.05):
+    """Eye width and centre, scanned a second time about the first centre."""
+    # The scan spans one UI about its instant, so an off-centre instant cuts the opening short.
+    width, centre = measure.eye_width(t, v, instant, ui, bits, h1, open_above=open_above)
+    if width > 0:
+        width, centre = measure.eye_width(t, v, centre, ui, bits, h1, open_above=open_above)
+    return width, centre
+
+
 def write_figures(waves, vdd):
     """Write burst at the DRAM die: best sampling instant, decisions and errors."""
     prbs, bits = write_pattern()
@@ -202,9 +211,8 @@ def write_figures(waves, vdd):
     first = best[1]
 
     # centre on the widest opening, then decide
-    width, centre = measure.eye_width(t, pad, first, UI, prbs, 0.0, open_above=0.0)
+    width, centre = centred_width(t, pad, first, UI, prbs, 0.0, open_above=0.0)
     if width > 0:
-        width, centre = measure.eye_width(t, pad, centre, UI, prbs, 0.0, open_above=0.0)
         first = centre
     received = measure.decide(measure.sample(t, pad, first + UI * np.arange(-2, BITS + 2)), threshold)
     _, errors, checked = measure.align(prbs, received, 4)
@@ -242,10 +250,7 @@ def read_figures(waves, vdd, codes, ladder):
     window = instants[slot:slot + BITS]
     spacing = float(np.mean(np.diff(window)))
     result["height"] = measure.eye_with_h1(t, core, window[0], spacing, sent, h1)
-    # scan again around the first centre, because the scan spans one UI about its instant
-    result["width"], result["centre"] = measure.eye_width(t, core, window[0], spacing, sent, h1)
-    if result["width"] > 0:
-        result["width"], result["centre"] = measure.eye_width(t, core, result["centre"], spacing, sent, h1)
+    result["width"], result["centre"] = centred_width(t, core, window[0], spacing, sent, h1)
     result["instant"] = window[0]
     return result
 

@@ -1,6 +1,5 @@
 """PRBS7 for the generated benches"""
 
-import sys
 def prbs7(n, state=0x7f):
     out = []
     for _ in range(n):
@@ -8,6 +7,3 @@ def prbs7(n, state=0x7f):
         state = ((state << 1) | new) & 0x7f
         out.append(new)
     return out
-if __name__ == "__main__":
-    bits = prbs7(int(sys.argv[1]))
-    print(" ".join(map(str, bits)))
