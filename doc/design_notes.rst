@@ -75,6 +75,30 @@ Ladder leakage
 Subcircuit port limit
    A selector subcircuit of 138 ports lost its supply, because ngspice 45 with ``.param vdd`` defined turns the ``vdd`` port of a very long port line into a new floating node without an error. The ladder was rebuilt as a hierarchy with at most 44 nodes a line, and the lane is written as top-level fragments rather than one subcircuit.
 
+Receive clocking and deserialiser
+---------------------------------
+
+Deserialiser word flip-flop
+   The first word flip-flop passed its master node to a static slave through a pass gate, and charge sharing with the held slave overwrote the master, so every q read 0. The slave is now a clocked inverter with a keeper (0 of 96 bits wrong at every corner, deck rx_deserializer).
+
+Deserialiser dividers while gated
+   The divider flip-flops took their complement clock from the other clock input. While the clocks are gated, CK and CKB are both high, so those flip-flops went transparent. They now make their complement with local inverters. The shortest ck250_rx pulse around a gated phase change rose from 610 to 690 ps, and the rest of its cause is not found yet (deck r6_runt).
+
+Phase select skew
+   The first phase select had 34 ps of skew between true and inverted phases, because PMOS devices at twice the NMOS width made slow rising edges over about ten stages. Wider PMOS and pass-gate PMOS bring it to 8.3 ps at typical, still over 3 ps, because the pass-gate edges into the true and complement splitter remain slow. A restoring tristate-inverter mux is the next step.
+
+Trim load switches
+   NMOS-only load switches dropped the trim capacitors out of the upper half of the swing and gave only 75 to 104 ps of range with shrinking steps. The switches are full pass gates now.
+
+Trim range in one stage
+   One starved stage could not swing within half a period at high codes and lost its edge at code 15. The range is spread over two equal starved stages.
+
+Trim monotonicity
+   Putting the top bit on the first stage alone was not monotonic from code 7 to 8, because the rising and falling starved currents differ. Both stages carry the same binary bank.
+
+Trim bench edges
+   Edges measured next to a change of trim code gave a false 20 ps spacing error. The bench moves the clock phase so that edges fall mid-window.
+
 Read clock and DLL
 ------------------
 
