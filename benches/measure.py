@@ -115,7 +115,10 @@ def as_bits(bits):
 
 
 def align(sent, received, max_shift):
-    """Shift, errors and bits compared for the best match of received[k + shift] to sent[k]."""
+    """Shift, errors and bits compared for the best match of received[k + shift] to sent[k].
+
+    A sent bit with no received bit at its place counts as an error and is not counted as compared.
+    """
     sent = as_bits(sent)
     received = as_bits(received)
     if sent.size == 0:
@@ -123,14 +126,14 @@ def align(sent, received, max_shift):
     if int(max_shift) != max_shift or max_shift < 0:
         raise ValueError("max_shift must be a whole number, zero or more")
 
-    # count bits that never arrive as errors
-    best_shift, best_errors = 0, None
+    # count bits that never arrive as errors, and only arrived bits as compared
+    best = None
     for shift in range(int(max_shift) + 1):
         arrived = received[shift:shift + sent.size]
         errors = int(np.count_nonzero(arrived != sent[:arrived.size])) + sent.size - arrived.size
-        if best_errors is None or errors < best_errors:
-            best_shift, best_errors = shift, errors
-    return best_shift, best_errors, int(sent.size)
+        if best is None or errors < best[1]:
+            best = (shift, errors, int(arrived.size))
+    return best
 
 
 def words_to_bits(words, width=8, first="q0"):
@@ -182,42 +185,96 @@ def check_pattern(ui, bits):
 def eye_with_h1(t, v, first_instant, ui, bits, h1):
     """Eye height in volts at the bit instants with the DFE tap h1 applied; negative when closed."""
     bits = check_pattern(ui, bits)
-    values = sample(t, v, first_instant + ui * np.arange(bits.size))
-    return float(height(values, bits, h1))
+    return height_at(t, v, first_instant + ui * np.arange(bits.size), bits, h1)
 
 
 def eye_width(t, v, first_instant, ui, bits, h1, open_above=0.05, step=1e-12):
     """Eye width in UI of the open run around first_instant, and the run's centre instant."""
     bits = check_pattern(ui, bits)
-    if not step > 0 or ui / step > SCAN_LIMIT:
-        raise ValueError(f"step must be positive and give at most {SCAN_LIMIT} points a UI")
+    width, offset = width_at(t, v, first_instant + ui * np.arange(bits.size), ui, bits, h1, open_above, step)
+    return width, float(first_instant + offset)
 
-    # scan one UI of offsets, zero included
-    half = int(round(ui / step / 2))
-    offsets = np.arange(-half, half + 1) * step
-    instants = first_instant + offsets[:, None] + ui * np.arange(bits.size)[None, :]
-    heights = height(sample(t, v, instants.reshape(-1)).reshape(instants.shape), bits, h1)
-    is_open = heights >= open_above
-    if not is_open[half]:
-        return 0.0, float(first_instant)
 
-    # find the closed points on either side of the instant
+def check_instants(instants, bits):
+    """Instants as an array, one a bit, finite and rising."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size != bits.size:
+        raise ValueError(f"{instants.size} instants for {bits.size} bits")
+    if not np.all(np.isfinite(instants)) or np.any(np.diff(instants) <= 0):
+        raise ValueError("instants must be finite and rising")
+    return instants
+
+
+def height_at(t, v, instants, bits, h1):
+    """Eye height in volts at the given instants, one a bit, with h1 applied; negative when closed."""
+    bits = as_bits(bits)
+    check_pattern(1.0, bits)
+    instants = check_instants(instants, bits)
+    return float(height(sample(t, v, instants), bits, h1))
+
+
+def threshold_margin(values, bits, threshold):
+    """Worst distance of a bit from a fixed threshold, on its own side; negative when a bit decides wrong."""
+    ones = values[..., bits == 1].min(axis=-1) - threshold
+    zeros = threshold - values[..., bits == 0].max(axis=-1)
+    return np.minimum(ones, zeros)
+
+
+def open_run(offsets, figures, open_above, step):
+    """Width and centre offset of the open run of figures that holds offset zero, edges interpolated."""
+    zero = int(np.argmin(np.abs(offsets)))
+    is_open = figures >= open_above
+    if not is_open[zero]:
+        return 0.0, 0.0
     closed = np.nonzero(~is_open)[0]
-    below = closed[closed < half]
-    above = closed[closed > half]
-
-    # interpolate each edge between its last open and first closed offset
+    below = closed[closed < zero]
+    above = closed[closed > zero]
     if below.size:
         index = below[-1]
-        left = offsets[index] + (open_above - heights[index]) / (heights[index + 1] - heights[index]) * step
+        left = offsets[index] + (open_above - figures[index]) / (figures[index + 1] - figures[index]) * step
     else:
         left = offsets[0]
     if above.size:
         index = above[0]
-        right = offsets[index] - (open_above - heights[index]) / (heights[index - 1] - heights[index]) * step
+        right = offsets[index] - (open_above - figures[index]) / (figures[index - 1] - figures[index]) * step
     else:
         right = offsets[-1]
-    return float((right - left) / ui), float(first_instant + (left + right) / 2)
+    return float(right - left), float((left + right) / 2)
+
+
+def scan(t, v, instants, ui, step, figure):
+    """Figure of the samples at every offset common to all instants, over one UI either side."""
+    if not ui > 0 or not step > 0 or ui / step > SCAN_LIMIT:
+        raise ValueError(f"ui and step must be positive, with at most {SCAN_LIMIT} steps a UI")
+    count = int(round(ui / step))
+    offsets = np.arange(-count, count + 1) * step
+    grid = instants[None, :] + offsets[:, None]
+    return offsets, figure(sample(t, v, grid.reshape(-1)).reshape(grid.shape))
+
+
+def width_at(t, v, instants, ui, bits, h1, open_above=0.05, step=1e-12):
+    """Eye width in UI where the h1-corrected eye is open by open_above, moving every instant by one common offset.
+
+    Returns the width and the centre of the open run as an offset from the instants; zero width when
+    the instants themselves sample a closed eye.
+    """
+    bits = as_bits(bits)
+    check_pattern(ui, bits)
+    instants = check_instants(instants, bits)
+    offsets, heights = scan(t, v, instants, ui, step, lambda values: height(values, bits, h1))
+    width, centre = open_run(offsets, heights, open_above, step)
+    return width / ui, centre
+
+
+def window_at_threshold(t, v, instants, ui, bits, threshold, margin=0.0, step=1e-12):
+    """Width in UI over which every bit decides right against a fixed threshold by margin, moving every instant
+    by one common offset, and the window's centre as an offset from the instants."""
+    bits = as_bits(bits)
+    check_pattern(ui, bits)
+    instants = check_instants(instants, bits)
+    offsets, margins = scan(t, v, instants, ui, step, lambda values: threshold_margin(values, bits, threshold))
+    width, centre = open_run(offsets, margins, margin, step)
+    return width / ui, centre
 
 
 def energy(t, current, volts, start, stop):

@@ -17,21 +17,20 @@ sys.path.insert(0, str(ROOT))
 from benches import lane, measure  # noqa: E402
 from channel import rlgc  # noqa: E402
 
-READ_NAMES = ["time", "v(dq_core)", "v(ck)", "v(ckb)", "v(ck250_rx)", *(f"v(q{bit})" for bit in range(8)),
-              *(f"i(v{name})" for name in lane.READ_SUPPLIES)]
+READ_NAMES = ["time", *lane.READ_PROBES]
 
 
 def run(folder, jobs):
-    """Run the read burst at every phase with the other codes as committed."""
+    """Run the read burst at every phase with the other codes of the first cut."""
     corner, _, header, cells, vdd = lane.corner_settings()
-    codes, ladder = lane.load_codes(corner)
+    codes = lane.check_codes(dict({"leg_en": 31, "odt_leg_en": 31}, **lane.first_cut_codes()))
     pending = []
     for phase in range(8):
         place = folder / f"phase{phase}"
         place.mkdir(parents=True, exist_ok=True)
         channel_file = (place / "channel.spice").resolve()
         rlgc.write_netlist(channel_file)
-        (place / "deck.spice").write_text(lane.read_deck(vdd, header, cells, dict(codes, phase=phase), ladder, channel_file))
+        (place / "deck.spice").write_text(lane.read_deck(vdd, header, cells, dict(codes, phase=phase), channel_file))
         (place / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         pending.append(place)
 
@@ -48,12 +47,12 @@ def run(folder, jobs):
             raise RuntimeError(f"ngspice failed in {place}")
 
 
-def figures(folder, codes, ladder, vdd):
+def figures(folder, vdd):
     """Errors, eye height and width at every phase."""
     rows = []
     for phase in range(8):
         waves = measure.read_columns(folder / f"phase{phase}" / "waves.txt", READ_NAMES)
-        result = lane.read_figures(waves, vdd, dict(codes, phase=phase), ladder)
+        result = lane.read_figures(waves, vdd)
         rows.append((phase, result["errors"], result["height"] * 1e3, result["width"]))
         print(f"scan: phase {phase} errors {result['errors']} height {result['height'] * 1e3:.1f} mV width {result['width']:.3f} UI", flush=True)
     return rows
@@ -82,15 +81,15 @@ def plot(rows, path, title):
 def main():
     parser = argparse.ArgumentParser(description="Read eye at every phase of the DLL")
     parser.add_argument("--folder", default=str(ROOT / "build/runs/phase_scan"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--plot-only", action="store_true", help="analyse the runs already in the folder")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
     corner, _, _, _, vdd = lane.corner_settings()
-    codes, ladder = lane.load_codes(corner)
+    codes = lane.first_cut_codes()
     if not arguments.plot_only:
         run(folder, arguments.jobs)
-    rows = figures(folder, codes, ladder, vdd)
+    rows = figures(folder, vdd)
     plot(rows, ROOT / "doc" / f"phase_scan_{corner}.png", f"read eye against phase, {corner}, schematic lane, trim {codes['trim']}")
 
 

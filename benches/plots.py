@@ -38,11 +38,11 @@ def eye(axes, t, v, first, count, title, marks=()):
 
 def eyes(write_waves, read_waves, write, read, vdd, folder, corner="typical"):
     """Write the read eye at the slicer input and the write eye at the DRAM pad."""
-    if read.get("instant") is not None:
+    if read.get("instants") is not None:
         t = read_waves["time"]
         figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
         vref, h1 = read["vref"], read["h1"]
-        eye(axes, t, read_waves["v(dq_core)"], read["instant"], 127,
+        eye(axes, t, read_waves["v(dq_core)"], read["instants"][0], 127,
             f"read eye at the slicer input, {corner}, schematic lane", marks=(vref - h1, vref + h1))
         figure.tight_layout()
         figure.savefig(folder / f"read_eye_{corner}.png")

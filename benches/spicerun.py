@@ -18,6 +18,8 @@ CORNERS = {
     # crossed corners, outside CI
     "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "passives": "high"},
     "fast_hot": {"process": "ff", "vdd": 1.71, "temp": 105, "passives": "low"},
+    "slow_lowrc": {"process": "ss", "vdd": 1.71, "temp": 105, "passives": "low"},
+    "fast_highrc": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "high"},
 }
 
 

@@ -60,22 +60,28 @@ def pwl(bits, ui, edge, low, high, start=0.0):
     return _points(pairs)
 
 
-def clock_pwl(period, edge, low, high, start, stop):
+def clock_pwl(period, edge, low, high, start, stop, idle=None):
     """PWL point list for a square clock, without the pwl( ) around it.
 
-    The clock is low until start. Rising edges begin at start + n*period and falling edges at
-    start + n*period + period/2, each lasting edge, so the high time at mid-swing is exactly
-    period/2. Edges that would end after stop are left out.
+    The clock rests at idle (low unless given) until start. Rising edges begin at start + n*period and
+    falling edges at start + n*period + period/2, each lasting edge, so the high time at mid-swing is
+    exactly period/2. Edges that would end after stop are left out.
     """
     period, edge = _number("period", period), _number("edge", edge)
     low, high = _number("low", low), _number("high", high)
     start, stop = _number("start", start), _number("stop", stop)
+    idle = low if idle is None else _number("idle", idle)
     if period <= 0 or not 0 < edge < period / 2:
         raise ValueError(f"need 0 < edge < period/2, got edge {edge} and period {period}")
     if start < 0 or stop <= start:
         raise ValueError(f"need 0 <= start < stop, got start {start} and stop {stop}")
+    if idle != low and start <= 2 * edge:
+        raise ValueError(f"a clock resting away from low needs start beyond two edges, got {start}")
 
-    pairs = [] if start == 0 else [(0.0, low)]
+    # Step from the idle level to low over the edge before the first rise.
+    pairs = [] if start == 0 else [(0.0, idle)]
+    if idle != low:
+        pairs += [(start - 2 * edge, idle), (start - edge, low)]
     for n in range(int((stop - start) / period) + 1):
         rise = start + n * period
         fall = rise + period / 2

@@ -34,26 +34,45 @@ xdfe e_hi e_lo o_hi o_lo d_even d_odd vdd_rx vss dfe_select
 xdes d_even d_odd ck ckb rx_rst_n q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx vdd_rx vss rx_deserializer
 
 * read-clock pin and its one-leg termination
+* The pin carries the same five pull-up and five pull-down legs as DQ, so both pads load their channels alike.
+* Only the first pull-up leg is driven, by its own enable cell; the other legs are tied off.
 xpad_rck rck rck_core vdd_rckterm vss pad_esd
-xrck_pre vss vss vdd_rckterm pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 vss vss vss vss vss rck_leg_en0 rck_leg_en1 rck_leg_en2 rck_leg_en3 rck_leg_en4
-+ rck_pdg0_0 rck_pdg0_1 rck_pdg0_2 rck_pdg0_3 rck_pdg0_4 rck_pdg0_5 rck_pdg0_6 rck_pdg1_0 rck_pdg1_1 rck_pdg1_2 rck_pdg1_3 rck_pdg1_4 rck_pdg1_5 rck_pdg1_6 rck_pdg2_0 rck_pdg2_1 rck_pdg2_2 rck_pdg2_3 rck_pdg2_4 rck_pdg2_5 rck_pdg2_6 rck_pdg3_0 rck_pdg3_1 rck_pdg3_2 rck_pdg3_3 rck_pdg3_4 rck_pdg3_5 rck_pdg3_6 rck_pdg4_0 rck_pdg4_1 rck_pdg4_2 rck_pdg4_3 rck_pdg4_4 rck_pdg4_5 rck_pdg4_6
-+ rck_pug0_0 rck_pug0_1 rck_pug0_2 rck_pug0_3 rck_pug0_4 rck_pug0_5 rck_pug0_6 rck_pug1_0 rck_pug1_1 rck_pug1_2 rck_pug1_3 rck_pug1_4 rck_pug1_5 rck_pug1_6 rck_pug2_0 rck_pug2_1 rck_pug2_2 rck_pug2_3 rck_pug2_4 rck_pug2_5 rck_pug2_6 rck_pug3_0 rck_pug3_1 rck_pug3_2 rck_pug3_3 rck_pug3_4 rck_pug3_5 rck_pug3_6 rck_pug4_0 rck_pug4_1 rck_pug4_2 rck_pug4_3 rck_pug4_4 rck_pug4_5 rck_pug4_6 vdd_rckterm vss tx_predriver
-xrck_pd rck_core rck_pdg0_0 rck_pdg0_1 rck_pdg0_2 rck_pdg0_3 rck_pdg0_4 rck_pdg0_5 rck_pdg0_6 rck_pdg1_0 rck_pdg1_1 rck_pdg1_2 rck_pdg1_3 rck_pdg1_4 rck_pdg1_5 rck_pdg1_6 rck_pdg2_0 rck_pdg2_1 rck_pdg2_2 rck_pdg2_3 rck_pdg2_4 rck_pdg2_5 rck_pdg2_6 rck_pdg3_0 rck_pdg3_1 rck_pdg3_2 rck_pdg3_3 rck_pdg3_4 rck_pdg3_5 rck_pdg3_6 rck_pdg4_0 rck_pdg4_1 rck_pdg4_2 rck_pdg4_3 rck_pdg4_4 rck_pdg4_5 rck_pdg4_6 vdd_rckterm vss tx_pulldown
-xrck_pu rck_core rck_pug0_0 rck_pug0_1 rck_pug0_2 rck_pug0_3 rck_pug0_4 rck_pug0_5 rck_pug0_6 rck_pug1_0 rck_pug1_1 rck_pug1_2 rck_pug1_3 rck_pug1_4 rck_pug1_5 rck_pug1_6 rck_pug2_0 rck_pug2_1 rck_pug2_2 rck_pug2_3 rck_pug2_4 rck_pug2_5 rck_pug2_6 rck_pug3_0 rck_pug3_1 rck_pug3_2 rck_pug3_3 rck_pug3_4 rck_pug3_5 rck_pug3_6 rck_pug4_0 rck_pug4_1 rck_pug4_2 rck_pug4_3 rck_pug4_4 rck_pug4_5 rck_pug4_6 vdd_rckterm vss odt_pullup
+xrck_term rck_en pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 rck_pug0_0 rck_pug0_1 rck_pug0_2 rck_pug0_3
++ rck_pug0_4 rck_pug0_5 rck_pug0_6 vdd_rckterm vss rck_term_enable
+xrck_pd rck_core
++ vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss
++ vdd_rckterm vss tx_pulldown
+xrck_pu rck_core
++ rck_pug0_0 rck_pug0_1 rck_pug0_2 rck_pug0_3 rck_pug0_4 rck_pug0_5 rck_pug0_6
++ vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm
++ vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm
++ vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm
++ vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm vdd_rckterm
++ vdd_rckterm vss odt_pullup
 
 * read-clock receiver and DLL
-xrck rck_core vref_ck rck_en ck_in vdd_clk vss rck_receiver
-xdac dll_code0 dll_code1 dll_code2 dll_code3 dll_code4 dll_code5 dll_code6 dll_code7 dll_code8 vbn vbp vdd_clk vss dll_bias_dac
+xrck rck_core vref_ck rck_en rck_duty0 rck_duty1 rck_duty2 rck_duty3 rck_duty4 rck_duty5 ck_in vdd_rck vss rck_receiver
+xdac dll_code0 dll_code1 dll_code2 dll_code3 dll_code4 dll_code5 dll_code6 dll_code7 dll_code8 balance0 balance1 balance2
++ balance3 balance4 vbn vbp vdd_clk vss dll_bias_dac
 xdll ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_clk vss dll_delay_line
-cw_vbn vbn vss 30f $ 150 um bias route across the byte
-cw_vbp vbp vss 30f $ 150 um bias route across the byte
 
-* taps across the byte
-* Each tap also feeds the phase selects of the other eight pins (8 x 2.5 fF at the tap, run coord psel) over 150 um of route.
-cbyte_ckd0 ckd0 vss 50f $ eight pins and 150 um
-cbyte_ckd90 ckd90 vss 50f $ eight pins and 150 um
-cbyte_ckd225 ckd225 vss 50f $ eight pins and 150 um
-cbyte_ckd315 ckd315 vss 50f $ eight pins and 150 um
+* DLL detectors on the taps, strobes parked during a burst
+xphase_detector ckd0 ckd90 ckd225 ckd315 detector_swap detector_strobe phase_up vdd_det vss dll_phase_detector
+xduty_detector ckd0 ckd225 duty_tap_sel detector_swap detector_strobe duty_high vdd_det vss dll_duty_detector
+xduty_load90 ckd90 vdd_det vss dll_duty_detector_load
+xduty_load315 ckd315 vdd_det vss dll_duty_detector_load
+
+* the other eight pins of the byte on the taps and the bias
+* The loads run from their own supply, so this pin is charged for driving them but not for the other pins' buffers.
+xbyte_ckd0 ckd0 vdd_byte vss byte_tap_load
+xbyte_ckd90 ckd90 vdd_byte vss byte_tap_load
+xbyte_ckd225 ckd225 vdd_byte vss byte_tap_load
+xbyte_ckd315 ckd315 vdd_byte vss byte_tap_load
+xbyte_bias vbn vbp vdd_byte vss byte_trim_load
 
 * phase select and trim of this pin
 xsel ckd0 ckd90 ckd225 ckd315 phase0 phase1 phase2 ck_en ckp ckn vdd_clk vss phase_select

@@ -1,7 +1,9 @@
 nervelane datasheet
 ===================
 
-nervelane is one DQ slice of a GDDR-style memory-controller PHY on SKY130 at 1.8 V. It carries 2 Gb/s NRZ with POD signalling in both directions over the project's channel model, and is clocked at half rate. This page gives the first transistor cut of the slice. Every figure names the run that made it and comes from schematics with estimated wire loads. No layout is extracted yet.
+nervelane is one DQ slice of a GDDR-style memory-controller PHY on SKY130 at 1.8 V. It carries 2 Gb/s NRZ with POD signalling in both directions over the project's channel model, clocked at half rate. The DRAM forwards a 1 GHz read clock, which a four-stage current-starved DLL locked to T/8 turns into eight phases. Two duty loops, one on the receiver's trim and one on the delay line's balance trim, hold the complement phases. The driver and the on-die termination are 240 ohm legs with binary fingers set by ZQ calibration, and the receiver is a one-tap loop-unrolled DFE of four StrongARM slicers. The SystemVerilog logic calibrates ZQ, locks the DLL, trains the read phase and aligns the words.
+
+Every figure on this page names the bench or deck and the corner that made it, and says whether it comes from the schematic, from the model or from RTL simulation. The schematics carry estimated wire loads. No layout is extracted, so no row that asks for an extracted DLL is met by any run here.
 
 Operating conditions
 --------------------
@@ -14,24 +16,54 @@ Operating conditions
      - VDD
      - Junction temperature
      - Passives
+     - Use
    * - typical
      - tt
      - 1.80 V
      - 27 C
      - nominal
+     - CI
    * - slow
      - ss
      - 1.71 V
      - 105 C
      - high R and C
+     - CI
    * - fast
      - ff
      - 1.89 V
      - -40 C
      - low R and C
+     - CI
+   * - slow_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high R and C
+     - crossed, outside CI
+   * - fast_hot
+     - ff
+     - 1.71 V
+     - 105 C
+     - low R and C
+     - crossed, outside CI
+   * - slow_lowrc
+     - ss
+     - 1.71 V
+     - 105 C
+     - low R and C
+     - crossed, outside CI
+   * - fast_highrc
+     - ff
+     - 1.89 V
+     - -40 C
+     - high R and C
+     - crossed, outside CI
 
 Lane results
 ------------
+
+The lane bench (``benches/lane.py``) trains the lane at each corner before it runs. It characterises the blocks at the corner, builds the model's plant file, runs the RTL's training on that plant through ``tb/train.py``, and then runs the transistor lane with the codes that training found. The write run carries 127 PRBS7 bits from the serialiser through the predriver, legs, pad and channel into the DRAM model and compares them at the DRAM die. The read run carries 127 PRBS7 bits from the DRAM model's 48 ohm driver through the channel, pad, slicers, DFE and deserialiser, clocked by the forwarded read clock through the receiver, DLL, phase select and trim, and compares the deserialiser's words. Both detectors of the DLL sit on its taps with their strobes parked, so the taps carry their real load.
 
 .. list-table::
    :header-rows: 1
@@ -43,43 +75,118 @@ Lane results
      - Limit
    * - PRBS7 bit errors, write / read
      - 0 / 0
-     - 12 / 15
-     - 0 / 19
-     - 0 (prbs_typical, prbs_corners)
+     - 0 / 0
+     - 0 / 0
+     - 0
    * - bits compared, write / read
      - 127 / 127
      - 127 / 127
      - 127 / 127
      - at least 127 each
    * - read eye height at the slicer input, h1 applied
-     - 413 mV
-     - 325 mV
-     - -8 mV (closed)
+     - 399.7 mV
+     - 386.5 mV
+     - 419.4 mV
      - at least 180 mV at slow
-   * - read eye width, open by at least 50 mV
-     - 0.815 UI
-     - 0.817 UI
-     - 0 UI
+   * - read eye width, open by 50 mV
+     - 0.823 UI
+     - 0.795 UI
+     - 0.779 UI
      - at least 0.45 UI at slow
-   * - write eye at the DRAM die, height / width, no equalisation
-     - 256 mV / 0.657 UI
-     - 137 mV / 0.593 UI
-     - 369 mV / 0.712 UI
-     - none
-   * - CK rising edge after the DRAM's data edge, modulo 1 UI
-     - 239 ps
-     - 175 ps
-     - 404 ps
-     - none
+   * - read eye centre minus the sampling instant
+     - -14.8 ps
+     - -29.8 ps
+     - -29.9 ps
+     -
+   * - Vref / h1, read from the simulated thresholds
+     - 1391.8 / 70.3 mV
+     - 1322.3 / 66.8 mV
+     - 1463.3 / 73.9 mV
+     -
+   * - write eye height at the DRAM die, no equalisation
+     - 278.6 mV
+     - 257.1 mV
+     - 304.0 mV
+     -
+   * - write eye width, open by 50 mV
+     - 0.648 UI
+     - 0.598 UI
+     - 0.668 UI
+     -
+   * - write window at the DRAM's 0.75 VDD threshold
+     - 0.634 UI
+     - 0.587 UI
+     - 0.601 UI
+     - at least 0.45 UI at slow (target)
+   * - energy per bit, write and read burst, DBI off
+     - 17.62 pJ
+     - 15.83 pJ
+     - 18.91 pJ
+     - at most 30 at typical (stretch 22)
+   * - model eye height at the lane's instants
+     - 405.1 mV
+     - 388.9 mV
+     - 431.2 mV
+     -
+   * - lane.model_eye_error_pct
+     - 1.36 %
+     - 0.64 %
+     - 2.83 %
+     - at most 20 %
+   * - model's sampling instant minus the lane's
+     - -16.1 ps
+     - -41.4 ps
+     - -33.5 ps
+     -
+   * - training status
+     - duty_fail
+     - duty_fail
+     - all passed
+     -
 
-The figures come from the lane bench run by hand at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``, folders ``build/runs/lane/CORNER``) on schematics, with the typical codes at every corner. At slow the slicer input is open by 325 mV at the sampling instants, and the ladder's thresholds decide every read bit right there, but 15 bits come out of the deserialiser wrong. The fault lies in the receive timing after the slicers and is not isolated yet. At fast the clock path is shorter, so the typical phase samples 404 ps after the data edge, near the next edge. The write errors at slow come from the typical leg codes, which leave the pull-down legs weak at slow (code 53 is needed there). These misses close with ZQ and read training, and stand in ``signoff/pending`` under prbs_corners.
+These figures come from the lane bench run at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``) on the schematic. The model rows compare the model's deterministic eye, taken at the lane's own CK and CKB edges, with the transistor eye. The read eye is taken at the slicer input at each bit's own CK or CKB rising edge with h1 applied, and its width is the span of one offset common to every instant over which the eye stays open by 50 mV. The write eye is given open by 50 mV and as the window in which every bit is right at the DRAM's fixed 0.75 VDD threshold.
 
-The read phase was chosen from a sweep of all eight phases at trim 8 on the read run at typical, with sel_hi 80 and sel_lo 62 (the same h1 as now, Vref four steps lower). Phases 3 and 7 gave the largest height (409 mV), phases 2 and 6 333 mV, phases 1 and 5 134 mV, and phases 0 and 4 sampled on the data edge (27 errors). ``make phase-scan`` repeats the sweep with the committed codes, and was not run on them yet.
+At typical and slow the balance loop ends with duty_fail, so the lane runs there with the balance trim at its safe code 16. On the model's plants a higher balance code shortens CKD0's high time at typical and slow, which is the opposite of the trim's intended sense, and the loop's crossing lands on a rail. This stands open at slow.
 
-The lane bench (``benches/lane.py``, bench ``lane`` of ``signoff/lane.toml``) runs two transients at the corner. The write run carries 127 PRBS7 bits from the word registers through the serialiser, predriver, legs, pad and channel into the DRAM model, and compares them at the DRAM die. The read run carries 127 PRBS7 bits from the DRAM model's 48 ohm driver through the channel, pad, slicers, DFE and deserialiser, clocked by the forwarded read clock through the receiver, DLL, phase select and trim, and compares the deserialiser's words. The read eye is taken at the slicer input at the measured CK and CKB rising edges, with h1 applied. The eye width is the span of sampling offsets around that instant where the corrected eye is open by at least 50 mV.
+A later run of the lane bench at typical through ``signoff sim``, on a later state of the cells, trained with every status bit passing. Its configuration was a copy of ``signoff/lane.toml`` that also lists rck_term_enable and dll_duty_detector_load as cells. It met every lane row at typical on the schematic. It read 0 / 0 errors of 127 / 127, a read eye of 397.9 mV and 0.829 UI, a write eye of 278.6 mV and 0.648 UI (0.634 UI at the threshold), 17.67 pJ/bit, and a model eye error of 1.43 % with the model's instant 13.6 ps early. Its codes were pd_code 27, pu_code 27, dll_code 138, balance 23, rck_duty 24, phase 1 and trim 14, and it took 95 CPU-s for the write run, 252 CPU-s for the read run and 430.5 CPU-s in all.
+
+With the trained codes CKB's rising edge follows CK's by 505.0 ps at typical, 483.5 ps at slow and about 475 ps at fast, against 500 ps plus or minus 5 ps. Because every bit is sampled at its own edge, this spacing now reaches the read eye. The eye's centre lies 15 to 30 ps from the sampling instant.
+
+Trained codes
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typical
+     - slow
+     - fast
+   * - pd_code / pu_code
+     - 27 / 27
+     - 53 / 44
+     - 9 / 15
+   * - leg_en / odt_leg_en
+     - 31 / 31
+     - 31 / 31
+     - 31 / 31
+   * - sel_hi / sel_lo / sel_ref
+     - 87 / 67 / 28
+     - 87 / 67 / 28
+     - 87 / 67 / 28
+   * - dll_code / balance / rck_duty
+     - 122 / 16 / 22
+     - 142 / 16 / 14
+     - 69 / 22 / 37
+   * - phase / trim
+     - 6 / 8
+     - 4 / 5
+     - 7 / 4
+
+The lane no longer runs the codes of ``benches/codes.toml``. That file is kept as the record of the first cut's codes and as the ladder's tap law. With those codes and the present wiring, the lane at typical reads 0 / 0 errors, a read eye of 429.2 mV and 0.812 UI with the instant 78 ps off the eye centre, and 17.38 pJ/bit (lane bench with ``--first-cut-codes``, schematic).
 
 Energy
-------
+~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -87,200 +194,916 @@ Energy
    * - Supply, at typical
      - pJ/bit
    * - DRAM model's termination over the write burst
-     - 3.87
+     - 4.06
    * - DQ legs as ODT over the read burst
-     - 4.00
+     - 3.98
    * - DQ legs as the driver's pull-up over the write burst
-     - 0.20
-   * - read-clock termination (one 240 ohm leg), both bursts
-     - 2.86
-   * - read-clock receiver, DLL, bias DAC, phase select and trim, both bursts
-     - 2.52
+     - -0.01
    * - serialiser and predriver, both bursts
-     - 0.98
+     - 0.90
    * - ladder, slicers, latches, DFE and deserialiser, both bursts
-     - 0.45
+     - 0.52
+   * - read-clock receiver, bias DAC, delay line, detectors, phase select and trim, both bursts
+     - 5.37
+   * - read-clock termination (one 240 ohm leg), both bursts
+     - 2.81
    * - Total (limit 30, stretch 22)
-     - 14.88
+     - 17.62
 
-At slow the total is 11.66 pJ/bit and at fast 18.34 pJ/bit, from the same runs. The termination lines are per bit of both bursts together, so the DRAM's termination is 7.7 pJ for each bit written.
+Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits (lane bench, typical, schematic). The pull-up line is slightly negative because the pad's overshoot returns charge through the ESD diode. Each direction is simulated on its own, so a block idle in one burst is charged at its idle power there. The read-clock receiver, DLL and termination are charged to this pin alone, although the byte's nine pins share them. The other pins' tap buffers run from their own supply (0.33 pJ/bit at typical) and are left out of the total. At fast the clock supply splits into 0.62 pJ/bit for the receiver, 3.93 pJ/bit for the DAC, line, phase select and trim, and 1.06 pJ/bit for the detectors. The clock path stands at about 2.5 times its budget of 2 pJ/bit, although the total meets both the limit and the stretch.
 
-Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits. Because each direction is simulated on its own, a block idle in one burst is charged at its idle power there: the transmitter at its power over the idle words ahead of the write burst, and the receiver, read-clock path and read-clock termination at their power during the read burst. The read-clock receiver, DLL and termination are charged to this pin alone. Shared by the nine pins of a byte, they would cost a ninth of that.
-
-Codes
+Model
 -----
 
-The lane runs the codes in ``benches/codes.toml``. They were chosen at the typical corner as that file says, and the sequencer's trained codes replace them once the logic exists.
-
-Block figures
--------------
+The model bench (``benches/model_bench.py``) characterises the blocks at the corner in short schematic runs, composes the plant file, trains the RTL on it, and gives the read eye at the trained instant. Its deterministic eye uses the lane's definition (the 127-bit PRBS7 with h1 applied, no offset, noise or jitter). The stated impairments enter only the statistical eye, the bathtub and the timing margin.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Figure
+   * - Figure (model bench, model from schematic blocks)
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - model.read_eye_height_mv, with h1, at the trained instant
+     - 399.9
+     - 378.9
+     - 420.4
+     - at least 180
+   * - model.timing_margin_ui, opening at 1e-12
+     - 0.598
+     - 0.610
+     - 0.610
+     - at least 0.25 (stretch)
+   * - read eye width, open by 50 mV
+     - 0.828 UI
+     - 0.826 UI
+     - 0.830 UI
+     -
+   * - trained phase / trim
+     - 7 / 1
+     - 4 / 7
+     - 3 / 15
+     -
+   * - trained instant from the model's window centre
+     - 3.0 ps
+     - 1.0 ps
+     - 2.4 ps
+     -
+   * - residual phase error used
+     - 23.2 ps
+     - 20.8 ps
+     - 21.9 ps
+     -
+   * - noise at dq_core, .noise from 1 MHz to 50 GHz
+     - 99 uV rms
+     - 109 uV rms
+     - 92 uV rms
+     -
+   * - write eye at the DRAM die, height / width
+     - 331 mV / 0.750 UI
+     - 311 mV / 0.750 UI
+     - 351 mV / 0.754 UI
+     -
+   * - CPU time of the whole bench
+     - 149 s
+     - 147 s
+     - 189 s
+     - about 180 s
+
+.. list-table:: Stated impairments of the timing margin
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Treatment
+   * - slicer offset
+     - 25 mV
+     - threshold moved by plus and by minus 25 mV, the worse kept
+   * - slicer input-referred noise
+     - 1.0 mV rms
+     - added in quadrature to the .noise result
+   * - termination, pad and channel noise at dq_core
+     - 92 to 109 uV rms
+     - Gaussian, from .noise
+   * - deterministic jitter, read clock against data
+     - 10 ps peak to peak
+     - dual Dirac
+   * - random jitter, read clock against data
+     - 2.0 ps rms
+     - Gaussian
+   * - residual phase error
+     - 5 degrees plus half the corner's largest trim step
+     - static, of either sign, the worse kept
+
+The model bench's codes come from its own characterisation run, a few minutes apart from the lane's, while the cells were still changing, so its trained phase and trim differ from the lane's. Each bench trains on its own plant. The model bench also ran before read training learned to centre in time. On the same typical plant the present RTL picks phase 6, trim 9, 2.2 ps before the model eye's centre (``tb/trace.py``).
+
+.. figure:: bathtub_typical.png
+
+   Read bathtub from the model at typical, against the sampling instant from the trained instant, with offset and noise alone and with jitter and phase error added (model bench, typical).
+
+Training
+--------
+
+After reset the sequencer calibrates ZQ, locks the DLL and runs both duty loops, then trains the read phase of every pin and aligns the words. Each step ends in a status bit, and a step that fails loads safe codes and reports.
+
+1. ZQ compares the pull-up replica against the 240 ohm reference on the zq pin, then the pull-down replica against the calibrated pull-up. Each 6-bit code is found by two interleaved successive approximations, one for each swap position of the comparator, and the code applied is the mean of the two crossings. The whole calibration takes 24 comparisons, about 6.2 us.
+2. The DLL searches its 9-bit code by successive approximation on swapped pairs of phase decisions. The receiver's duty trim is then searched on CKD225 and the balance trim on CKD0, and the lock is searched again over plus and minus 32 codes. Tracking then takes one phase pair, one CKD225 pair and one CKD0 pair in turn.
+3. Lock is declared after four reversals, and only while the clock-activity detector accepts ck_in and the code is off 0 and 511. Lock fails after 64 phase pairs without it, and a duty trim fails when either crossing of its pair ends on a rail.
+4. Read training sweeps each phase over its own trim span, from the delay table, so every step is later in time. Each setting is checked on 127 or more PRBS7 bits, with no run longer than PRBS7 allows. The widest passing window is found, both of its edges are probed, and the setting of any phase nearest the window's centre in time is applied. Training fails when no setting passes and when every setting passes.
+5. A known word (0x4D2E87F1) aligns each pin by bit-slip, and read_ready rises.
+
+Every change of phase or trim is made with ck_en low and the deserialiser and the FIFO's write side held in reset. Counting starts 176 ns after release, past the last bit of the previous setting. DBI-DC is forced off during training. If the read clock stops, lock and read_ready drop, the codes freeze, and after the clock returns the lane relocks, trains and realigns. ZQ repeats while the pin is idle, and new codes are applied only between bursts.
+
+On the model's plants the whole sequence takes 61.8 us at typical, 71.3 us at slow and 71.5 us at fast (``tb/train.py``, RTL in Icarus Verilog). The trace below checks 65 settings over trim spans of 7 to 9 codes, probes both window edges once, and agrees with the model eye at every one of them. It was drawn only for pin 0 at typical, and the slow and fast plants were not traced.
+
+.. figure:: training_trace_typical.png
+
+   Read training sweep of pin 0 on the model's typical plant (``tb/trace.py``, RTL training in Icarus on the plant from the schematic characterisation). The passing window runs from 2488.5 to 2904.0 ps after the read-clock launch edge (415.5 ps, wrapping past the end of the sweep), the logic's centre is 2696.2 ps, and the final setting is phase 6, trim 9 at 2692.8 ps, 2.2 ps before the model eye's centre. The failing settings show the testbench's flipped bits, not a bit error ratio.
+
+Handshake timing
+~~~~~~~~~~~~~~~~
+
+Every output of the logic to the analog blocks is a register on clk_core (62.5 MHz, 16 ns), and every decision is the raw output of its comparator. The logic forms the decision XOR swap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Slot
+     - Strobe
+     - Decision sampled
+   * - ZQ (zq_replica)
+     - 16 clk cycles, codes, step and swap change at its start
+     - high in cycles 8 to 11
+     - at the end of cycle 15, 128 ns after the strobe rises
+   * - DLL phase and duty (dll_phase_detector, dll_duty_detector)
+     - 8 clk cycles, codes and swap change at the end of cycle 0
+     - high in cycle 7
+     - at the end of cycle 7, 16 ns after the strobe rises
+   * - Read training
+     - ck_en falls at cycle 0, deser_rst_n at 2, codes change at 3, ck_en rises at 5, deser_rst_n at 6
+     -
+     - counting from cycle 17, 5 words a check or a time-out after 40 cycles
+
+The clock-activity detector counts ck_div (ck_in divided by 8) over windows of 256 clk cycles and accepts the clock after four windows in a row of 128 plus or minus 1 counts of four ck_div cycles (plus or minus 0.8 %). Eight clk cycles without a change clear it at once.
+
+Registers
+~~~~~~~~~
+
+The register port has a 6-bit address and 16-bit data. Defaults come from ``rtl/regs_defaults.svh``, which ``model/defaults.py`` generates from the model's typical plant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Default
+     - Meaning
+   * - 0
+     - vref_code
+     - 7
+     - 77
+     - ladder tap of Vref
+   * - 1
+     - h1_code
+     - 6
+     - 10
+     - DFE tap in ladder steps, 0 turns the DFE off
+   * - 2
+     - sel_ref
+     - 7
+     - 28
+     - ladder tap of the read-clock receiver's reference
+   * - 3
+     - dbi_enable
+     - 1
+     - 1
+     - DBI-DC in mission mode, forced off during training
+   * - 4
+     - trim_span (all)
+     - 5
+     - 8
+     - writes the trim span of every phase, 1 to 16 codes
+   * - 5
+     - zq_interval
+     - 16
+     - 64
+     - periodic ZQ interval in units of 1,024 clk cycles, 0 turns periodic ZQ off
+   * - 8 to 15
+     - trim_span of phase 0 to 7
+     - 5
+     - 8
+     - trim codes that span one phase step, 1 to 16
+   * - 16 to 23
+     - phase_delay of phase 0 to 7
+     - 10
+     - 125 ps a phase
+     - delay of phase p at trim 0 after phase 0, ps, 0 to 999
+   * - 32 to 47
+     - trim_delay of code 0 to 15
+     - 10
+     - 16 ps a code
+     - delay of trim code t after trim 0, ps, 0 to 999
+
+The thresholds follow from these registers: sel_hi is vref_code plus h1_code, held at 127, and sel_lo is vref_code minus h1_code, held at 0. Software writes the span, phase-delay and trim-delay registers from the clock path's delay table at the locked code before training.
+
+Status
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Asserted when
+   * - clock_active
+     - the activity detector accepts ck_in at 1 GHz
+   * - zq_done / zq_fail
+     - ZQ has finished / a ZQ code ended at 0 or 63 or a search overran, with both codes at 32
+   * - lock / lock_fail
+     - the DLL is locked / 64 phase pairs passed without lock, with the safe codes 256, 32 and 16
+   * - duty_fail
+     - a crossing of the receiver trim or balance trim pair ended on a rail, with that trim at its safe code
+   * - train_done / train_fail
+     - training has finished / no setting passed, or every setting passed
+   * - align_done / align_fail
+     - word alignment has finished / a pin did not find the known word in 63 slips
+   * - pin_fail[8:0]
+     - the pin failed training or alignment
+   * - read_ready
+     - lock, training and alignment passed, and the read clock is present
+   * - dbi_active
+     - DBI-DC is on and training is not running
+
+Logic results
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (RTL in Icarus Verilog 13, cocotb 2.1)
+     - Value
+     - Limit
+   * - logic.failures, logic bench (model's plants for bring-up, synthetic plants for the other cases)
+     - 0 of 246 checks
+     - 0
+   * - logic.reset_unknown_outputs, reset test over 41 outputs
+     - 0
+     - 0
+   * - worst centring error, eye moved through one phase step at 1.04, 2 and 2.4 phase steps of trim
+     - 13.3 ps
+     - half a trim step plus 5 ps (15.0 ps)
+   * - Yosys generic cells / flip-flops of nervelane_ctrl
+     - 41,930 / 5,866
+     -
+
+An off-line model of the same training algorithm, over 250 eye positions a UI, still finds a few positions up to 0.5 ps over the centring limit where no other phase's code falls inside a trim step (6 of 250 on the synthetic slow plant at 1.3 phase steps). A finer trim step would close this. The OpenROAD flow was not run, so the setup, hold, DRC and antenna rows stay open.
+
+Block figures
+-------------
+
+Each block figure comes from the block's own deck, run at the corner with ``benches/spicerun.py``, on the schematic. A figure outside its budget stands as a row of ``signoff/pending``. The cells changed while these decks ran, so a block deck and the lane or model may have seen different states of a neighbouring cell. The DLL's lock code is an example: deck dll_open_loop finds 89, 93 and 94 at balance 16, while the model and lane trained on the characterisation of their own run.
+
+Transmit path
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
      - typical
      - slow
      - fast
      - Budget
-     - Deck in benches/blocks
-   * - tx_serializer
-     - latency, ck250 edge to first bit at dout
-     - 3.75 ns
-     - 3.84 ns
-     - 3.72 ns
-     - any
-     - tx_serializer, tx_serializer_reset
-   * - tx_serializer
-     - duty distortion of dout
-     - 3.5 ps
-     - 15.0 ps
-     - 14.7 ps
+     - Deck
+   * - tx_predriver, pull-up release to pull-down on, least
+     - 74.7 ps
+     - 98.9 ps
+     - 56.0 ps
+     - above 0
+     - tx_predriver
+   * - tx_predriver, pull-down release to pull-up on, least
+     - 152.4 ps
+     - 203.7 ps
+     - 113.8 ps
+     - above 0
+     - tx_predriver
+   * - tx_predriver, pad fall minus rise delay
+     - -3.5 ps
+     - +6.7 ps
+     - -12.0 ps
+     -
+     - tx_predriver
+   * - tx_predriver, worst gate edge, 20 to 80 %
+     - 69.5 ps
+     - 90.6 ps
+     - 57.7 ps
+     - 100 ps at slow
+     - tx_predriver
+   * - tx_predriver, pad fall after din
+     - 424 ps
+     - 531 ps
+     - 334 ps
+     -
+     - tx_predriver
+   * - tx_predriver, energy at the mid code / all legs
+     - 1.24 / 1.64 pJ
+     - 0.87 / 1.14 pJ
+     - 1.35 / 1.82 pJ
+     -
+     - tx_predriver
+   * - tx_serializer, spread of all dout edges on PRBS
+     - 32.2 ps
+     - 41.8 ps
+     - 35.4 ps
+     -
+     - tx_serializer
+   * - tx_serializer, dout duty distortion
+     - 12.1 ps
+     - 12.8 ps
+     - 26.8 ps
      - 15 ps
-     - tx_serializer, tx_serializer_reset
-   * - tx_serializer
-     - reset release times with the right bit order
-     - not run
+     - tx_serializer
+   * - tx_serializer, setup window, bit errors of 48
+     - 1.69 ns, 0
+     - 1.81 ns, 0
+     - 1.61 ns, 0
+     - 1 ns
+     - tx_serializer
+   * - tx_serializer, release times with the right bit order
+     - 8 of 8
      - 8 of 8
      - 8 of 8
      - all
      - tx_serializer_reset
-   * - tx_predriver
-     - worst gate edge, 20-80 %
-     - 81.9 ps
-     - 99.1 ps
-     - 70.5 ps
-     - 100 ps at slow
-     - tx_predriver
-   * - tx_pulldown
-     - code for 240 ohm, largest step
+   * - tx_serializer, lowest dout during reset
+     - 1799 mV
+     - 1709 mV
+     - 1889 mV
+     - high
+     - tx_serializer_reset
+   * - tx_serializer, error of the first word's bit 0 after release
+     - 3.3 ps
+     - 3.6 ps
+     - 7.3 ps
+     -
+     - tx_serializer_reset
+
+The serialiser deck loads dout with the real predriver and legs. At fast 8.1 ps of the duty distortion is already on the bench's ck1g, and both odd-slot edge classes move early together, so the error is in the clock's duty rather than in the ckt to ckc skew.
+
+Legs, pad and ZQ
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - typical
+     - slow
+     - fast
+     - Budget
+     - Deck or bench
+   * - tx_pulldown, code for 240 ohm, largest step
      - 27, 2.42 %
      - 53, 2.82 %
      - 9, 2.85 %
      - 3 to 60, 3 %
      - leg_codes.py
-   * - odt_pullup
-     - code for 240 ohm, largest step
-     - 20, 2.82 %
-     - 57, 2.82 %
-     - 5, 2.76 %
+   * - odt_pullup, code for 240 ohm, largest step
+     - 27, 2.63 %
+     - 45, 2.62 %
+     - 15, 2.65 %
      - 3 to 60, 3 %
      - leg_codes.py
-   * - odt_pullup
-     - linearity, VDD/2 to VDD
-     - 6.25 %
-     - 3.01 %
-     - 9.32 %
+   * - resistance beyond the nearer end of the range, pull-down / pull-up
+     - 33.1 / 35.4 %
+     - 8.9 / 18.2 %
+     - 21.8 / 39.3 %
+     - at least 5 %
+     - leg_codes.py
+   * - odt_pullup, linearity of one leg, VDD/2 to VDD
+     - 5.06 %
+     - 4.09 %
+     - 6.46 %
      - 10 %
      - leg_codes.py
-   * - pad_esd
-     - pad, ESD and route at 0.75 VDD
+   * - read-clock leg through rck_term_enable, at the pull-up code
+     - 240.9 ohm
+     - 239.0 ohm
+     - 239.6 ohm
+     -
+     - leg_codes.py
+   * - pad_esd, pad, ESD and route at 0.75 VDD
      - 198.8 fF
      - 222.7 fF
      - 174.0 fF
      - 200 fF
      - pad_esd
-   * - pad_esd
-     - added by the legs, all off
-     - 201.0 fF
-     - 218.0 fF
-     - 183.3 fF
+   * - pad_esd, added by the legs, all off
+     - 222.2 fF
+     - 235.1 fF
+     - 208.3 fF
      - 150 fF
      - pad_esd
-   * - strongarm
-     - resolve 10 mV at 1.35 V common mode
-     - 54 ps
-     - 79 ps
+   * - zq, pu_code / pd_code found
+     - 27 / 27
+     - 44 / 52
+     - 14 / 8
+     -
+     - zq
+   * - zq, driver pull-down at the pad
+     - 48.29 ohm
+     - 48.53 ohm
+     - 49.23 ohm
+     - 44 to 52 ohm
+     - zq
+   * - zq, ODT at the pad
+     - 48.39 ohm
+     - 48.71 ohm
+     - 48.98 ohm
+     - 44 to 52 ohm
+     - zq
+   * - zq, residual of the replica
+     - 0.90 %
+     - 0.55 %
+     - 0.89 %
+     - 1.5 %
+     - zq
+
+The legs add 222 fF on the pad against 150 fF, mostly the pull-up's PMOS junction and overlap, and this stays open. The zq bench chooses codes up to one step weak, because with no offset both crossings fall on one code and the logic rounds the tie down (pull-down 3.26 % weak at fast). With mismatch, over 30 samples at typical, the replica's residual reaches 2.32 % in its worst sample against 1.5 % (3 of 30 over), and the pad's pull-down spreads from 39.70 to 55.24 ohm and its ODT from 41.47 to 56.36 ohm. The uneven steps of the present pull-up leg under mismatch cause this, and it stays open. Calibrated at slow_cold and measured at slow, the pull-down moves 24.5 % and ODT 5.0 %, so ZQ must repeat within about 18 C of die heating (zq bench, run r15_drift). The replica has no enable and draws 3.75 mA and 94 uA at all times.
+
+Receive path
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - typical
+     - slow
+     - fast
+     - Budget
+     - Deck or bench
+   * - slicer, offset with no mismatch
+     - 0.16 mV
+     - 0.16 mV
+     - 0.16 mV
+     -
+     - slicer
+   * - slicer, worst offset of 30 mismatch samples
+     - 22.97 mV
+     - 21.72 mV
+     - 21.09 mV
+     - 25 mV
+     - slicer
+   * - slicer, sigma at 0.75 VDD
+     - 9.5 mV
+     - 9.7 mV
+     - 10.0 mV
+     -
+     - slicer
+   * - strongarm, resolve 10 mV at 1.35 V
+     - 56 ps
+     - 83 ps
      - 36 ps
      - 200 ps at slow
      - strongarm
-   * - strongarm, sr_latch
-     - clk to q, 1.35 V common mode
-     - 140 ps
-     - 185 ps
-     - 119 ps
+   * - strongarm and sr_latch, clk to q at 1.35 V
+     - 139 ps
+     - 189 ps
+     - 108 ps
      - 250 ps at slow
      - strongarm
-   * - dfe_select
-     - CK to d_even valid, hold after capture
-     - 275, 447 ps
-     - 367, 601 ps
-     - 217, 333 ps
+   * - strongarm, resolve 10 mV at 0.8 V
+     - 289 ps
+     - 298 ps
+     - 241 ps
+     -
+     - strongarm
+   * - sr_latch, clk to q, and with a 3 mV input
+     - 140 / 171 ps
+     - 185 / 253 ps
+     - 105 / 129 ps
+     - 250 ps at slow
+     - sr_latch
+   * - dfe_select, CK to d_even valid / d_even hold after CKB
+     - 279 / 445 ps
+     - 379 / 605 ps
+     - 215 / 333 ps
      - 400 ps at slow
      - dfe_select
-   * - vref_ladder
-     - step, kick-back residual at 500 ps
-     - 7.03 mV, 1.68 mV
-     - 6.68 mV, 1.71 mV
-     - 7.38 mV, 1.58 mV
-     - 8 mV, 2 mV
+   * - vref_ladder, step, INL
+     - 7.03 mV, 0.001 LSB
+     - 6.68 mV, 0.001 LSB
+     - 7.38 mV, 0.001 LSB
+     - 8 mV
      - vref_ladder
-   * - rx_deserializer
-     - q settled before ck250_rx
-     - 1.98 ns
-     - 1.90 ns
-     - 1.97 ns
-     - 1 ns
+   * - vref_ladder, range
+     - 0.851 to 1.744 V
+     - 0.808 to 1.657 V
+     - 0.893 to 1.831 V
+     - 0.9 to 1.7 V
+     - vref_ladder
+   * - vref_ladder, kick-back left after 500 ps, vth_hi / vth_lo
+     - 1.68 / 1.53 mV
+     - 1.95 / 1.81 mV
+     - 1.87 / 1.67 mV
+     - 2 mV
+     - vref_ladder
+   * - rx_deserializer, bit errors of 96, release points framed alike
+     - 0, 8 of 8
+     - 0, 8 of 8
+     - 0, 8 of 8
+     - 0, all
      - rx_deserializer
-   * - phase_select
-     - selection skew
-     - 8.3 ps
-     - not run
-     - not run
-     - 3 ps
-     - phase_select
-   * - clock_trim
-     - range, largest step
-     - 245, 19.6 ps
-     - 266, 22.0 ps
-     - 219, 19.0 ps
-     - 155 ps, 20 ps
-     - clock_trim
-   * - clock_trim
-     - CK to CKB spacing error
-     - 4.9 ps
-     - 5.07 ps
-     - 5.58 ps
-     - 5 ps
-     - clock_trim
-   * - rck_receiver
-     - ck_in duty error over the termination window and vref +-8 mV
-     - 3.81 ps
-     - 13.67 ps
-     - 10.11 ps
+   * - rx_deserializer, latency, q settled before ck250_rx
+     - 6.99 ns, 2.00 ns
+     - 7.17 ns, 2.17 ns
+     - 6.88 ns, 2.01 ns
+     - 1 ns settled
+     - rx_deserializer
+   * - rx_deserializer, energy
+     - 0.128 pJ/bit
+     - 0.117 pJ/bit
+     - 0.137 pJ/bit
+     -
+     - rx_deserializer
+   * - four slicers, latches, DFE and deserialiser at 10 mV overdrive, ladder thresholds
+     - 0 of 96
+     - 0 of 96
+     - 0 of 96
+     - 0
+     - r7_rx_path
+
+The slicer bench bisects the input offset over plus and minus 80 mV at 0.75 VDD and at VDD/2 and reports the larger. The strongarm's resolve time at 0.8 V matters only to ZQ and the DLL detectors, whose strobes leave tens of nanoseconds. The ladder is ratiometric, so its range at 1.71 V is 0.808 to 1.657 V and reaches 1.7 V only from 1.76 V of supply. Covering 0.9 V at 1.89 V and 1.7 V at 1.71 V would need 133 taps of the 256-unit string, which 128 codes cannot reach, so the range budget is out of reach for this selector width. Thresholds above VDD minus 50 mV carry no POD data, and the taps were kept at 121 to 248. The kick-back left at slow rose from the first cut's 1.71 mV to 1.95 mV, and the same deck with the first cut's ladder gives 1.94 mV, so the resized slicer's larger kick sets it rather than the lighter selectors. The present cell has five decoupling capacitors on each threshold, and the typical, slow and fast rows were run with four, so they are upper bounds. Decks sr_latch and dfe_select run the resized strongarm in front of the unchanged latch and DFE, with no bit errors at any corner.
+
+Read clock and DLL
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - typical
+     - slow
+     - fast
+     - Budget
+     - Deck
+   * - dll_delay_line, lock code for 125 ps a stage at balance 16
+     - 89
+     - 93
+     - 94
+     -
+     - dll_open_loop
+   * - dll_delay_line, stage delay at code 0 and 511
+     - 153.5, 79.2 ps
+     - 149.9, 92.1 ps
+     - 157.7, 69.6 ps
+     -
+     - dll_open_loop
+   * - dll_delay_line, range margin at the nearer end
+     - 22.8 %
+     - 19.9 %
+     - 26.2 %
+     - 25 %
+     - dll_open_loop
+   * - dll_delay_line, rise minus fall at lock, balance 16
+     - +4.82 ps
+     - -2.45 ps
+     - +8.06 ps
+     - 2 ps at typical
+     - dll_open_loop
+   * - dll_delay_line, worst tap error at exact lock before the duty loops
+     - -3.95 ps
+     - -5.79 ps
+     - +6.20 ps
+     -
+     - dll_open_loop
+   * - dll_delay_line, tap swing at code 0, worst low / high
+     - 0.015 V / 0.992 VDD
+     - 0.015 V / 0.997 VDD
+     - 0.043 V / 0.975 VDD
+     - full swing
+     - dll_open_loop
+   * - dll_bias_dac, step near lock
+     - 0.265 ps
+     - 0.197 ps
+     - 0.312 ps
+     - 0.4 ps
+     - dll_open_loop
+   * - dll_bias_dac, DNL near lock
+     - 0.09 LSB
+     - 0.27 LSB
+     - 0.34 LSB
+     - 0.5 LSB
+     - dll_open_loop
+   * - dll_bias_dac, error 30 ns after a jump from code 511
+     - 0.13 LSB
+     - 0.29 LSB
+     - 0.04 LSB
+     - settled
+     - dll_open_loop
+   * - dll_bias_dac, code 0 current over lock current
+     - 0.70
+     - 0.69
+     - 0.69
+     - at least 0.5
+     - dll_open_loop
+   * - supply current at lock, line (with five byte tap loads) / DAC
+     - 1851 / 969 uA
+     - 1807 / 1031 uA
+     - 1920 / 936 uA
+     -
+     - dll_open_loop
+   * - balance trim, rise minus fall at balance 0 / 16 / 31
+     - +17.5 / +4.8 / -2.2 ps
+     - +1.5 / -2.4 / -5.4 ps
+     - +39.7 / +8.1 / -5.8 ps
+     - plus and minus 16 ps
+     - dll_characterise
+   * - balance trim, largest mean-delay step
+     - 0.78 ps
+     - 0.41 ps
+     - 1.42 ps
+     - 0.5 ps
+     - dll_characterise
+   * - stage spread of rise minus fall, near the loops' operating point
+     - 2.1 ps
+     - 0.9 ps
+     - 3.2 ps
+     - 1.5 ps
+     - dll_characterise
+   * - CKD0 high time minus T/2 at balance 0 / 16 / 31
+     - -13.1 / -4.0 / +1.1 ps
+     - -7.6 / -4.3 / -3.5 ps
+     - -24.5 / +0.1 / +12.3 ps
+     -
+     - dll_characterise
+   * - dll_phase_detector, residual after a swapped pair
+     - 0.186 deg
+     - 0.236 deg
+     - 0.203 deg
+     - 0.3 deg
+     - dll_phase_detector
+   * - dll_duty_detector, residual after a swapped pair
+     - 1.50 ps
+     - 2.91 ps
+     - 1.03 ps
+     - 0.5 ps
+     - dll_duty_detector
+   * - dll_duty_detector, null moved by the strobe's phase
+     - 0.56 ps
+     - 1.06 ps
+     - 0.53 ps
+     - within the residual
+     - dll_duty_detector
+
+A 20-sample mismatch run at typical, code 89, gives a stage sigma of 1.03 ps on the mean delay and 1.57 ps on the falling edge against 0.8 ps (scratch deck, schematic with the kit's mismatch models). The balance trim cannot give plus and minus 16 ps at every corner, because the line stage is limited by its switches rather than its starving current, and its mean delay moves more than 0.5 ps a step at typical and fast. These rows stay open. The phase detector reads every corner's delay about 0.6 ps long. The duty detector's residual is three to six times its budget and stays open.
+
+The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``) feeds the delay line from the real receiver through the channel, pad and termination leg, sets its start codes from two short open-loop runs, and then runs at most five short decision runs of swapped pairs on the transistor detectors before it measures the eight phases at the final codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dll bench, schematic)
+     - typical
+     - slow
+     - fast
+     - Limit
+   * - lock declared
+     - no
+     - no
+     - no
+     - yes
+   * - dll.phase_error_deg as printed
+     - 180
+     - 180
+     - 180
+     - at most 5
+   * - worst phase error at the final codes
+     - 3.95 deg (135)
+     - 7.35 deg (135)
+     - 10.71 deg (135)
+     -
+   * - final dll_code, rck_duty, balance
+     - 146, 41, 31
+     - 192, 31, 31
+     - 149, 35, 16
+     -
+   * - CKD225 / CKD0 high time minus T/2 at the final codes
+     - -12.8 / +4.8 ps
+     - -0.7 / +0.1 ps
+     - -20.3 / +3.4 ps
+     -
+   * - CPU time of one run
+     - 558 s
+     - 572 s
+     - 808 s
+     - 240 s booked
+
+No corner declared lock, so the bench prints 180 degrees, its failing figure. At slow and fast the phase pairs bracketed their crossing, and at typical the phase search was still open when the bench's run count was spent. A duty loop was left open or on its rail at every corner. The balance code ended at 31 at typical and slow, and at fast the receiver trim wandered on open-loop estimates that jumped between runs. The large CKD225 error is what puts 45 and 135 degrees furthest off. A last run at typical with limited outward steps (dll_typical_final, 453 CPU-s) also ended without lock, at code 148, trim 41 and balance 31 with a worst phase of 4.32 degrees. Its taps showed CKD225 at -12.7 ps and CKD0 at +5.2 ps of duty, yet every duty pair decided the other way. The duty detector's second filter section moves only about 12 % of the way in the bench's 14 ns from a common start, so start-up disturbances decided. The bench now starts the tap side of the duty filter at the predicted duty. The 10-sample mismatch row and the dll bench at the crossed corners were not run.
+
+Two recorded runs at typical sit outside CI. Started at code 0 (run r10_code0), the swapped pair says raise and every tap swings 0.98 of the supply, so code 0 gives no false lock. With 25 mV forced on both detectors in either sign (runs r1_plus25 and r1_minus25), every raw decision took one value and lock failed, because 14 ns after release the filters carry only about 38 % of their final difference, so 25 mV spans about 13 codes each way. Longer settling or more decision runs would cure this at a CPU cost the bench cannot carry now.
+
+Read-clock front end
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - typical
+     - slow
+     - fast
+     - Budget
+     - Deck
+   * - rck_receiver, ck_in duty error at trim code 32
+     - 2.35 ps
+     - 1.43 ps
+     - 19.5 ps
+     - 3 ps at typical
+     - rck_receiver
+   * - rck_receiver, trim reach down / up from code 32
+     - -36.7 / +38.4 ps
+     - -43.4 / +47.4 ps
+     - -28.5 / +27.9 ps
+     - plus and minus 25 ps
+     - rck_receiver
+   * - rck_receiver, duty step least / mean / largest
+     - 0.33 / 1.19 / 2.04 ps
+     - 0.50 / 1.44 / 2.18 ps
+     - 0.30 / 0.89 / 1.84 ps
+     - 0.8 to 1.5 ps, monotonic
+     - rck_receiver
+   * - rck_receiver, tail / supply current
+     - 287 / 555 uA
+     - 209 / 448 uA
+     - 381 / 661 uA
+     - tail 1 mA
+     - rck_receiver
+   * - rck_receiver, supply current disabled
+     - 0.007 uA
+     - 0.026 uA
+     - 0.030 uA
+     -
+     - rck_receiver
+   * - rck_receiver, worst duty error over 223 to 257 ohm and vref_ck plus and minus 8 mV
+     - 12.39 ps (nominal 5.52 ps)
+     - 7.97 ps (nominal 2.01 ps)
+     - 28.84 ps (nominal 19.68 ps)
      - 3 ps
      - r5_rck_duty
-   * - dll_delay_line
-     - lock code for 125 ps a stage
-     - 136
-     - 194
-     - 113
+   * - rck_receiver, edges on ck_in in 200 ns with no read clock
+     - 0
+     - 0
+     - 0
+     - 0
+     - rck_no_clock
+   * - phase_select, selection skew
+     - 4.35 ps
+     - 64.4 ps
+     - 37.4 ps
+     - 3 ps
+     - phase_select
+   * - phase_select, ckp to ckn error on the real taps / of phase_select alone
+     - 2.88 / 3.78 ps
+     - 68.3 / 64.4 ps
+     - 40.3 / 37.4 ps
+     - 3 ps
+     - phase_select
+   * - clock_trim, range, largest step
+     - 192.8, 15.6 ps
+     - 185.8, 14.7 ps
+     - 191.4, 16.2 ps
+     - 155 ps, 20 ps
+     - clock_trim
+   * - clock_trim, CK to CKB error
+     - 3.54 ps
+     - 3.92 ps
+     - 3.18 ps
+     - the rest of 5 ps
+     - clock_trim
+   * - clock_trim, power
+     - 1.34 mW
+     - 1.26 mW
+     - 1.44 mW
+     -
+     - clock_trim
+   * - shortest CK or CKB pulse around a gated change of selection
+     - 480 ps
+     - 405 ps
      - not run
-     - dll_open_loop
-   * - dll_delay_line
-     - stage delay at code 511 and code 0
-     - 88.0, 171.6 ps
-     - 105.3, 173.8 ps
-     - 72.2, 168.6 ps
-     - 94 to 156 ps inside
-     - dll_open_loop
-   * - dll_delay_line
-     - rise minus fall at lock
-     - -1.31 ps
-     - -11.97 ps
-     - +8.04 ps
-     - 2 ps
-     - dll_open_loop
-   * - dll_bias_dac
-     - step near lock, DNL near lock
-     - 0.23 ps, 0.25
-     - 0.12 ps, 0.65
-     - 0.32 ps, 0.15
-     - 0.4 ps, 0.5
-     - dll_open_loop
+     - 400 ps
+     - r6_runt
+   * - chain, CK to CKB error, worst of eight phases
+     - 23.4 ps
+     - 72.3 ps
+     - 42.1 ps
+     - 5 ps
+     - chain
 
-The block figures come from each block's own deck, run at the corner with ``benches/spicerun.py``, on schematics. A figure outside its budget stands as a row of ``signoff/pending``. The R7 deck (``r7_rx_path.sp``), which runs the four slicers, latches, DFE and deserialiser on real CK and CKB at 10 mV overdrive, read 44 of 96 bits wrong at typical, because the slicers' kick-back dips the data node by about 15 mV at the sampling edge.
+The rck_receiver deck feeds the receiver through the channel, pad and termination leg, loads it with the real delay line, and holds each of the 64 duty codes for 10 ns (8 ns at typical). Every code steps up, so the trim is monotonic, but the steps at the carries and, at slow, over the upper codes fall outside 0.8 to 1.5 ps. A code change kicks ck_in's duty by up to 5 ps and settles with a time constant near 2 ns, so part of the low step at each carry is settling. The open-loop duty error at typical reads 2.35 ps in deck rck_receiver and 5.52 ps in deck r5_rck_duty, which read code 32 at different times after a start, and stays open.
+
+phase_select's same and inverse outputs of one tap pass through different device sequences, so they are matched at typical but 60 ps apart at slow and 34 ps at fast. This stays open and needs complement taps from the line or a splitter with the same device sequence on both outputs. clock_trim meets its range, step and spacing at all three corners with the byte's trim load on vbn and vbp.
+
+The chain deck runs the receiver, bias DAC, delay line, phase_select, clock_trim, slicers and deserialiser with the trims set as the duty loops would leave them. At typical (leg code 27, DLL code 71, receiver code 31, balance 23, 130.6 ps a stage) CKB follows CK by 497.9, 522.1, 497.4, 523.4, 509.0, 484.0, 509.1 and 483.6 ps at phases 0 to 7. At slow (leg code 44, DLL code 85, receiver code 23, balance 27, 127.8 ps a stage) it follows by 569.5, 460.0, 572.3, 463.2, 437.3, 547.1, 434.7 and 541.0 ps, which adds phase_select's spread at slow. At fast (leg code 14, DLL code 69, receiver code 34, balance 19, 131.0 ps a stage) it follows by 472.9, 537.2, 463.3, 538.1, 533.5, 468.0, 542.1 and 467.1 ps. At typical the odd phases carry most of the error, because the balance trim also moves CKD225 on the present line, and a single pass of the two duty loops leaves the odd taps 16 to 23 ps off. The r5_rck_duty deck leaves at least 25.3 ps of trim at typical and 34.2 ps at slow beyond the worst case, but only 0.6 ps at fast, where the open-loop error is already 19.7 ps.
+
+Deck r6_runt makes thirteen changes of selection with ck_en low and the deserialiser in reset, and one with the clocks running (typical, ideal taps through 200 ohm). The shortest pulse on CK and CKB is 480 ps with the clocks gated and 475 ps for the ungated change, against 400 ps, and the shortest ck250_rx pulse is 1.085 ns. At slow the gated changes give 405 ps on CK and 420 ps on CKB and ck250_rx 865 ps, close to the limit, because phase_select's same and inverse paths differ by about 60 ps there. Fast was not run.
+
+The first cut's 15 read errors at slow are not explained yet. The chain deck at slow puts CKB 36.8 ps early at phase 3, which leaves d_even 76 to 106 ps of setup before CKB captures it and makes the even-bit capture the suspect. The first cut's r7_rx_path deck at slow with CKB moved by -57, 0 and +57 ps gave 25, 25 and 26 errors of 96 at every shift, because its fixed codes place CK elsewhere than training would, so it neither confirms nor clears the cause. A lane read at slow with CKB moved by the measured spacing would decide it and was not run.
+
+
+Crossed corners
+---------------
+
+Each block's shortest deck was run once at each crossed corner, outside CI, on the schematic. The lane bench was not run at the crossed corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck or bench
+     - slow_cold
+     - fast_hot
+     - slow_lowrc
+     - fast_highrc
+   * - leg_codes.py, pd / pu code, worst linearity
+     - 33 / 41, 7.23 %
+     - 29 / 20, 5.35 %
+     - 52 / 32, 6.08 %
+     - 9 / 25, 4.29 %
+   * - tx_predriver, least break-before-make, worst gate edge
+     - 82.3 ps, 86.2 ps
+     - 85.7 ps, 72.2 ps
+     - 98.7 ps, 90.6 ps
+     - 56.0 ps, 57.8 ps
+   * - tx_serializer, dout duty distortion (15 ps)
+     - 26.7 ps, fails
+     - 17.2 ps, fails
+     - 12.8 ps
+     - 26.8 ps, fails
+   * - pad_esd, added by the legs (150 fF)
+     - 230.6 fF, fails
+     - 212.8 fF, fails
+     - 235.2 fF, fails
+     - 208.3 fF, fails
+   * - zq, pull-down / ODT (44 to 52 ohm)
+     - 48.96 / 48.76 ohm
+     - 48.77 / 48.49 ohm
+     - 48.77 / 48.90 ohm
+     - 49.50 / 48.71 ohm
+   * - slicer, offset with no mismatch
+     - 0.16 mV
+     - 0.16 mV
+     - 0.16 mV
+     - 0.16 mV
+   * - dll_phase_detector, residual (0.3 deg)
+     - 0.304 deg, fails
+     - 0.203 deg
+     - 0.236 deg
+     - 0.203 deg
+   * - dll_characterise, stage delay at the lowest codes
+     - swing lost at codes 0 and 64
+     - 118.5 ps at code 0, no lock
+     - 123.2 ps at code 0, no lock
+     - swing lost at code 64
+   * - vref_ladder, step, INL, kick-back left (2 mV)
+     - 6.68 mV, 0.017 LSB, 1.42 mV
+     - 6.69 mV, 0.021 LSB, 1.82 mV
+     - 6.68 mV, 0.001 LSB, 1.87 mV
+     - 7.38 mV, 0.001 LSB, 1.40 mV
+   * - rck_no_clock, edges on ck_in in 200 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phase_select, skew, ckp to ckn error on the real taps
+     - 16.0 ps, 26.5 ps
+     - line cannot slow to 125 ps (code 1)
+     - not run
+     - not run
+   * - rx_deserializer, errors of 96, release points framed alike
+     - 0, 8 of 8
+     - 0, 8 of 8
+     - not run
+     - not run
+   * - dfe_select, CK to d_even valid (400 ps at slow)
+     - 427 ps
+     - 257 ps
+     - 369 ps
+     - 210 ps
+   * - sr_latch, clk to q
+     - 204 ps
+     - 134 ps
+     - 185 ps
+     - 105 ps
+   * - model bench, read eye height, timing margin
+     - clock path failed (0 mV, 0 UI)
+     - 179.0 mV, 0.592 UI on the safe codes after lock_fail
+     - 380.9 mV, 0.590 UI, duty_fail
+     - 421.7 mV, 0.604 UI, duty_fail
+
+The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The duty detector was not run at the crossed corners, and clock_trim, rx_deserializer, phase_select and the dll bench only where the table shows.
 
 Simulation cost
 ---------------
@@ -288,17 +1111,131 @@ Simulation cost
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Bench or deck, CPU-s
      - typical
      - slow
      - fast
-   * - write run, 88 ns of transient
-     - 398 s
-     - 402 s
-     - 435 s
-   * - read run, 102.5 ns of transient
-     - 1416 s
-     - 1329 s
-     - 1507 s
+   * - lane bench, whole (training and model included)
+     - 519
+     - 575
+     - 687
+   * - lane bench, write run
+     - 124
+     - 145
+     - 129
+   * - lane bench, read run
+     - 268
+     - 300
+     - 365
+   * - model bench
+     - 149
+     - 147
+     - 189
+   * - zq bench, one corner
+     - 61.5
+     - 62.6
+     - 70.0
+   * - zq bench, one mismatch sample
+     - 50 to 66
+     -
+     -
+   * - slicer bench, one sample
+     - 2.7
+     - 2.1
+     - 2.2
+   * - logic bench (cases and reset test)
+     - 108.4
+     -
+     -
+   * - tb/train.py, one plant
+     - 4.8 to 6.0
+     -
+     -
+   * - tb/trace.py, typical plant
+     - 6.0 to 7.1
+     -
+     -
+   * - tx_predriver
+     - 114.4
+     - 103.0
+     - 107.5
+   * - tx_serializer
+     - 61.8
+     - 61.4
+     - 64.3
+   * - tx_serializer_reset
+     - 381.5
+     - 354.4
+     - 363.3
+   * - leg_codes.py
+     - 51.9
+     - not timed
+     - not timed
+   * - pad_esd
+     - 0.4
+     - 0.4
+     - 0.4
+   * - dll_open_loop
+     - 33.8
+     - 32.0
+     - 89.9
+   * - dll_characterise
+     - 21.7
+     - 19.8
+     - 23.0
+   * - dll bench, one run
+     - 558
+     - 572
+     - 808
+   * - dll_phase_detector
+     - 156
+     - 148
+     - 165
+   * - dll_duty_detector
+     - 286
+     - 315
+     - 188
+   * - rx_deserializer
+     - not timed
+     - 225
+     - 230
+   * - r7_rx_path
+     - 373
+     - 360
+     - 401
+   * - vref_ladder
+     - not timed
+     - 38
+     - not timed
+   * - rck_receiver
+     - 291
+     - 350
+     - 363
+   * - r5_rck_duty
+     - 83
+     - 88
+     - 104
+   * - rck_no_clock
+     - 13.5
+     - 13.6
+     - 13.0
+   * - phase_select
+     - 146
+     - 124
+     - 138
+   * - r6_runt
+     - 239
+     - 215
+     - not run
+   * - clock_trim
+     - 150
+     - 171
+     - 193
+   * - chain
+     - 488
+     - 403
+     - 691
 
-These are the wall times of the by-hand runs above, six ngspice runs side by side on eight cores, one thread each, so they stand close to CPU time. The bench now also prints the CPU time of its simulations as simulation_cpu_s. The read run holds about 3,100 transistors, a third of them in the threshold ladder's selectors, and costs about 14 s of CPU for each nanosecond of transient.
+The CPU budget of the lane is 200 CPU-s for the write run and 450 CPU-s for the read run at typical, and both are met. The zq bench at typical runs with trapezoidal integration and KLU, and its slow and fast figures come from earlier runs with gear, which cost about 29 % more. Its 30 mismatch samples take about 30 CPU-minutes, against 21 booked. Most of these runs shared eight cores with a load of 8 to 12, which inflates CPU time.
+
+The read run holds 2,383 transistors, of which the threshold ladder's selectors are 660 (28 %). In the first cut the ladder held 1,266 of 2,820 (45 %), not a third as this page once gave. The read run's cost fell from 1,330 to 1,510 CPU-s in the first cut to 268 to 365 CPU-s, through the lighter ladder, a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap. On one read deck at typical that control stays within 2.2 mV of height, 0.0003 UI of width, 1.6 ps of sampling instant and 0.1 % of energy of a gear run with a 10 ps cap.

@@ -1,7 +1,11 @@
+============
 Design notes
 ============
 
-Each note is a design failure met while the first cut of the lane was built, with its cause and the fix. Figures name the run in ``build/runs/`` that showed them, and every one comes from schematics.
+Each note is a design failure met while the lane was built, with its cause and the fix. Figures name the deck or bench and the corner that showed them. Circuit figures come from schematics, the model's from schematic block runs, and the logic's from RTL simulation.
+
+First cut
+=========
 
 Sizing tables
 -------------
@@ -146,3 +150,191 @@ Slow read after the slicers
 
 Fast read phase
    The clock path is shorter at fast, so the typical phase puts CK 404 ps after the data edge, near the next edge, and 19 bits are wrong. Read training per corner closes this.
+
+Second cut
+==========
+
+These notes come from the repairs of the first cut and from the blocks added with them (ZQ replica, DLL detectors, model and logic).
+
+Transmitter
+-----------
+
+Crowbar in the predriver
+   Break-before-make set by sizing alone tracked badly over the corners, because the release and turn-on paths have different stack heights. Each leg is now interlocked, so the order is structural. The cost is latency, with the pad falling 334 to 531 ps after din, and a pull-up that turns on 114 to 204 ps after the pull-down lets go (deck tx_predriver at fast and slow).
+
+Serialiser complement clock
+   The complement pass gate carries the falling edge through its NFET and the rising edge through its PMOS, so the two must be sized separately. A 0.42 um NFET left ckc's falling edge 27 ps late at slow and 0.63 um left it 10 ps early, and 0.55/1.26 um was kept. The 26.8 ps of duty distortion left at fast is duty rather than skew, because both odd-slot edge classes move together, and 8.1 ps of it is already on the bench's ck1g (deck tx_serializer, fast).
+
+Serialiser load
+   The wide release PMOS of the pull-up enable put about 70 fF on din, and the serialiser's duty distortion at slow rose to 45 to 55 ps. A two-inverter buffer at the predriver's input brings the load back to about 16 fF with its route (deck tx_serializer, slow).
+
+Pull-up leg resistors
+   res_xhigh_po segments cost the least pad capacitance, but the kit model's body resistance goes negative for large Newton steps, and the serialiser deck at slow found an operating point at -244 V on the leg nodes. res_high_po models 0.4 fF of poly capacitance a segment, which made 407 fF of legs. The leg uses res_generic_po, which has no capacitance model, so it carries an explicit 6.7 fF estimate for its poly.
+
+Serialiser reset deck
+   The deck released reset 3.8 to 7.3 ns after power-up, before the ck250 reset flip-flops had seen two edges, so its early copies never saw a reset. The deck now holds reset until 15.8 to 19.3 ns.
+
+ZQ and driver legs
+------------------
+
+Kick-back through the swap
+   A systematic error that does not flip with the swap is not cancelled, and the two comparator sources differ (the 120 ohm pin against a 4.8 kohm divider). Hold capacitors after the swap supply the evaluation charge, and a matching 4.8 kohm segment in the node path equalises the recharge. With 25 mV forced in either sign the codes are then those of the nominal run (zq bench, typical).
+
+Copy of the pull-up
+   The pull-down is compared with a copy of the pull-up at the same code on an inner node, because the 240 ohm reference stays on the pin. Mismatch between the copy and the pin leg passes straight into the pull-down code, which spreads from 18 to 43 over 30 samples (zq bench with mismatch, typical).
+
+Table precision and cost
+   A 0.1 ns step cap cost 483 CPU-s a corner, and reltol 1e-3 put 6 of 128 decision-table entries wrong, some 10 codes from the crossing. The bench runs with tmax 20 ns, reltol 1e-4 and trapezoidal integration with KLU, which gives the same 60 decisions as gear at 29 % less CPU.
+
+Mean of codes
+   The logic averages the two crossing codes, but the present leg's steps are uneven under mismatch, so the code mean can sit 2.3 % from the voltage mean, which is the offset-free crossing (sample 23 of the zq mismatch run at typical). This is why zq_mismatch misses 1.5 % in 3 of 30 samples. A leg with better-matched segments is needed.
+
+Receiver
+--------
+
+Slicer offset
+   With a 2/1 um latch the worst of 30 mismatch samples was 34.8 mV at typical, because the input pair runs at high overdrive at 0.75 VDD and the latch's own mismatch reaches the input. An 8/4 um latch gave 22.0 mV but lost the 10 mV decision at 1.35 and 1.6 V. A pair of 8/0.18 um with a 4/2 um latch gives 23.0 mV and passes deck strongarm at every common mode and corner, at the cost of about 20 % more input capacitance and 298 ps to resolve at 0.8 V at slow (slicer bench, typical).
+
+Kick-back in the slicer deck
+   A first slicer deck fed the threshold through a ladder-like tap and read -8.3 mV with no mismatch, because the kick-back stayed on the threshold's capacitor while the data's 25 ohm source absorbed it. The deck now drives both inputs through 25 ohm, so it measures the slicer's own offset.
+
+Ladder selectors
+   Every tap of the three selectors lies between 0.47 and 0.97 VDD, so a single PMOS passes any of them. A 3-to-8 NAND decode and PMOS trees bring each selector from 422 to 220 transistors, with an INL of 0.017 LSB and 1.42 mV of kick-back left after 500 ps at slow_cold (deck vref_ladder). The ladder is ratiometric, so its top tap is 1.657 V at 1.71 V and the range reaches 1.7 V only from 1.76 V of supply.
+
+Ladder kick-back at the crossed corners
+   With four 1.8 pF decoupling capacitors on each threshold, 2.21 mV of kick-back was left 500 ps after a slicer edge at fast_hot and 2.25 mV at slow_lowrc, over 2 mV. The first cut's ladder gives the same figure in the same deck, so the resized slicer's larger kick sets it. A fifth capacitor on each threshold brings them to 1.82 and 1.87 mV (deck vref_ladder).
+
+Deserialiser reset release
+   The static flop's master forced the released state during reset while its slave forced the set state, so a release with the clock high passed straight through the transparent slave. Both latches now hold the set state, the flop leaves reset only at a rising clock edge, and two such flops on CKB synchronise rx_rst_n (deck rx_deserializer, 8 of 8 release points framed alike).
+
+Read clock and DLL
+------------------
+
+Receiver slice bias
+   The first cut held the slice node at the slicer output's own average, so the slicer cut the pair's triangle at its trip point and ck_in's duty moved with the corner. The slice node is now biased through 10 kohm from a replica inverter closed through an equal resistor, and the trim is the difference of two steered currents from one PMOS mirror, with code 32 balanced at DC (1.41 mV a code at typical).
+
+Receiver width bins
+   Binary current sources drawn as single wide devices gave 103 nA for one unit, 249 nA for 16 and 462 nA for 32 at typical, because the 0.42 um device falls in another model bin. Every source and the mirror diode are now 1 um fingers, and the slicer and restoring stage are finger copies of the replica, since a quarter-scale replica put the trip point tens of millivolts away and gave 70 ps of duty error.
+
+Receiver enable
+   PMOS headers for the enable degenerated the slicer's pull-up and made its rising output 30 to 50 ps slower than its falling one. NMOS footers replaced them, and the disabled receiver draws 0.007 to 0.030 uA (deck rck_receiver).
+
+Receiver trim step
+   With the first cut's shaping capacitors the triangle's slope was set by tail current over capacitance, and the trim step went from 0.7 ps at fast to 1.6 ps at slow. Without them the slope comes from the channel's edge times the pair's gain, and the mean step runs from 0.89 to 1.44 ps. The steps at the carries and the upper codes at slow still fall outside 0.8 to 1.5 ps, partly because a code change settles with a time constant near 2 ns (deck rck_receiver).
+
+Timestep failure in the receiver sweep
+   The 650 ns duty sweep stopped at 530 ns with "timestep too small" at slow and fast, where six duty pulses share a breakpoint. ``.options minbreak=1p`` in the deck cleared it.
+
+phase_select splitter
+   Phase p takes the same output of a tap and phase p+4 the inverse output, so their edges pass through different sequences of pull-ups, pull-downs and a pass gate. The two delays agree at typical but part by 60 ps at slow and 34 ps at fast (deck phase_select). A tried AC-coupled tap input worked in a short deck but gave 21.8 ps of skew at typical in the full deck and was withdrawn. Complement taps from the line or a splitter with the same device sequence on both outputs would be needed.
+
+clock_trim current at slow
+   The first cut's trim switches, not its starving devices, set the current at slow, so the range grew with the corner and the upper codes compressed (steps from 24 down to 8 ps). With starving devices and switches both at three quarters of the present line stage the range is 186 to 193 ps and the steps 10.5 to 16.2 ps. Last buffers about 1.6 times larger cut the CK to CKB error from the deserialiser's unequal loads to 3.9 ps at slow (deck clock_trim).
+
+Duty loops in the chain
+   With three shaping stages ahead of CKD0, the balance trim moves CKD225 as well as CKD0. In the chain deck at typical the balance went from 16 to 23 after the receiver trim had nulled CKD225, and the odd phases ended 16 to 23 ps off, which gives 23.4 ps of CK to CKB error. A single pass of the two loops is therefore not enough on the present line, and the pairing of the loops must be checked again.
+
+Rise minus fall of a line stage
+   Current injected into vbn and vbp showed that a 10 % change of one starving current moves a stage's rise minus fall by only 1 to 2 ps, while a 30 % change of the PMOS switch width moves it 12 to 15 ps. The stage is limited by its switches, so its rise minus fall is mostly the trip point's offset from VDD/2 times the input slope. The PMOS switch went from 25 to 20 um, which moved rise minus fall at slow from -12.6 to -2.4 ps (deck dll_characterise).
+
+Balance trim
+   NMOS fingers alone moved the mean stage delay by 36 ps at slow and 66 ps at fast over the trim range. Combined with PMOS fingers that move the other way, the mean moves 8.2 ps at slow and 27 ps at fast, still more than 0.5 ps a step at typical and fast. Unit fingers placed with ``m`` keep the bits binary, because narrow fingers of different widths put a 3.5 ps jump at the top bit.
+
+Duty errors passed down the line
+   A stage's 10 to 90 % transition is about three times its delay, so an edge starts before the previous one has settled, and a duty error at CKD0 comes out larger and of alternating sign at each later tap. Stage 2 therefore reads 1.5 to 3 ps off stages 1 and 3 unless every tap's duty is near zero. Three faster inverting sub-stages per stage cannot reach 94 ps at slow in this kit, since a fan-out-1 inverter alone takes 43 ps there.
+
+Edge shaping ahead of the line
+   The matched first stage's output slope differed from the line's own slope, which left stage 1's rise minus fall 3.7 ps off the others at slow. A single shaping stage would invert CKD0 against ck_in and cancel the balance trim in CKD0's duty, so two were added.
+
+Sign of the balance trim at CKD0
+   With the first shaping stage unloaded, CKD0's high time fell as the balance code rose (-0.64 ps a code at typical), against the interface. A 22 fF load on its output and a 16 um PMOS switch give +0.46, +0.13 and +1.19 ps a code at typical, slow and fast (deck dll_characterise). The model's open-loop runs on the same cells still read -0.43 and -0.64 ps a code at typical and slow, so the sign is not settled.
+
+Swing at the low codes
+   The taps lose their swing once the stage delay passes about 160 ps at 1 GHz. A base current of 6 x 28 um lost the swing at fast, 8 x 28 um left only 12.5 % of range at slow, and 7 x 28 um is kept. The range at code 0 then misses 25 % at typical and slow (22.8 and 19.9 %, deck dll_open_loop).
+
+DAC settling
+   The slow tail came from two weak bias nodes: the cascode bias, kicked 130 mV by the 100 um cascode's gate, and the unit bias, with a 27 ns time constant into 5.5 pF of bit gates. The cascode bias now carries 45 uA and the unit bias 90 uA, a bleeder keeps the dump cascode on, and the decoupling is 0.13 pF, which leaves 0.13 to 0.29 LSB after 30 ns (deck dll_open_loop).
+
+DAC DNL
+   The stacked low bits delivered 3 to 9 % less than the wide bits, which put 0.67 LSB at every major transition at slow. Bits 0, 1 and 2 were widened by 9, 7.5 and 3 %, and the worst step is 0.27 LSB at slow and 0.37 LSB at fast.
+
+Bias reference at the crossed corners
+   The beta multiplier's current follows its resistor, so at slow_lowrc and fast_hot the base current alone makes stages of 123.2 and 118.5 ps and the DLL cannot lock, while at slow_cold and fast_highrc the lowest codes lose their swing (deck dll_characterise). This needs a reference that tracks the line or a coarse range bit, and is not fixed.
+
+Step cap of the DLL decks
+   ``.tran 2p`` capped ngspice's step at 2 ps. A 5 ps cap moves the measured delays by less than 0.1 ps and cut dll_open_loop from 124.1 to 37.6 CPU-s on one and the same circuit at typical.
+
+Phase detector null
+   One XOR cell a side nulled 4.3 ps long at typical, because the splitter's complement lags its true output by 3 to 9 ps and the cell's inputs differ. Each side now averages four identical branches that use every tap on both inputs. A wider XOR stack, splitters and drive inverters brought slow from 0.64 to 0.24 degrees (deck dll_phase_detector).
+
+Duty detector null
+   A complement made by one more inverter carries that inverter's rise minus fall as duty, and a null tuned at typical moved beyond 4 ps at slow and fast. The tap is now averaged directly against a half-supply divider through the same filter, which removes every threshold but leaves 1.5, 2.9 and 1.0 ps at typical, slow and fast (deck dll_duty_detector). The rest seems to come from the tap edges' shapes through the switch's junction capacitance, and the row stays open.
+
+Detector filters at start-up
+   At the operating point the taps stand still, and the receiver's coupling takes a few nanoseconds to centre, so the filters were pushed by tens of millivolts before the first strobe. The dll bench holds both sides of each filter at a common level until 6 ns and lets them run 14 ns before each swapped pair. Holding the expected difference instead made the decisions follow the bench's estimate, which was 13 mV off at slow.
+
+Balance loop on its rail
+   In the dll runs the CKD0 loop ran to balance 31 at typical and slow, so no lock was declared, and at slow the eight phases were up to 7.35 degrees off with the phase pairs bracketing code 192 (dll bench, slow). A higher balance code shortened CKD0's high time on the delay line of those runs, which is the opposite of the trim's intended sense.
+
+Open-loop estimates in the dll bench
+   The bench refits a linear view of the line after every run and steers each open loop toward its estimate. With the duties moving 20 to 80 ps over the open-loop codes, the fits jumped by up to 20 trim codes between runs at fast, and the receiver trim wandered from 43 to 63 and back. Each outward step is now limited to 16 codes for the phase loop and 4 for the duty loops. Run r10_code0 then showed the phase loop crawling one code a run behind a stale estimate, so the step now doubles once past the estimate. The tests cover both changes, and no corner run has used them yet.
+
+Duty decisions in the dll bench
+   With both sides of the duty filter started at a common level, the duty pairs contradicted the taps (CKD225 at -12.7 ps read as high, CKD0 at +5.2 ps read as low, run dll_typical_final, typical). Each filter section has a time constant near 29 ns, so the two-section filter reaches only about 12 % of its final difference in the 14 ns before a pair, and start-up disturbances decide. The tap side now starts at the predicted duty, and a settle of about 60 ns would be cleaner at about 90 CPU-s more a run.
+
+Forced offset in the dll bench
+   With 25 mV forced on both detectors, every raw decision took one value and no crossing was bracketed in five decision runs (runs r1_plus25 and r1_minus25, typical). The filters carry only about 38 % of their final difference 14 ns after release, so 25 mV spans about 13 codes each way. Longer settling or more decision runs would cure it, at a CPU cost the bench cannot carry now.
+
+Model
+-----
+
+Step superposition
+   Superposed rising and falling step responses drifted by 12 mV a pair of transitions, because each step was cut while the channel's skin-effect tail still moved. The model carries the bulk in the mean step and fades the rise and fall asymmetry out between 1.5 and 3 ns after each edge, with 12 ns runs a step.
+
+Receiver settling
+   In the first chain runs the receiver's coupling node took tens of nanoseconds to settle, and the duty moved 5 to 7 ps a nanosecond. The receiver is run alone for 41 ns into an unbiased delay line, and the chain run supplies only the delays from ck_in's edges onward.
+
+Write deck at slow
+   Gmin stepping settled the channel's lossless line on a wrong solution, with the pad at 3.0 V above a 1.71 V rail, and the write eye read 5 mV. A ``.nodeset`` of the pin and the channel at the idle level fixes it, and every step response is now checked to lie inside the rails.
+
+Trim edges after a code change
+   The first CK edge after a trim change came up to 90 ps early while the switched loads charged. The slots are 3 ns and only each slot's last edge is kept.
+
+Cost of the trim run
+   The deserialiser took 60 % of the trim run's CPU, so the trim run uses lumped 60 fF loads, since it takes only differences. Lumping the chain run's loads as well saved nothing (12.8 plus 21 CPU-s against 34 CPU-s at typical) and was reverted.
+
+Logic
+-----
+
+Checker width
+   The checker's scan returned 27 bits for a 28-bit result, so the oldest history bit was lost and every setting failed with one to four errors. The bench's comparison of every setting with the plant found it (logic bench).
+
+Previous setting's bits
+   The slip window gives out the previous word at slip 0, so the old setting's last bits arrive one word later than the deserialiser and FIFO alone suggest, 80 ns after release. Counting starts at 176 ns (case pipeline_latency).
+
+Sweep without a clock
+   A sweep that lost its read clock kept running and would have reported a window measured without data. The sequencer now aborts the sweep when lock drops and starts a new one after relock (case clock_stop_and_return).
+
+Duty pair on opposite rails
+   A duty pair whose crossings sat on opposite rails had its mean mid-range, so a rule on the mean alone accepted it. Either crossing on a rail now fails the trim, and the same rule holds for ZQ (case saturating_rails).
+
+Clock at the wrong frequency
+   A clock at the wrong frequency let the loops reach four reversals while the activity detector withheld lock, and the DLL then waited with no failure. The time-out now runs until a lock is declared (case irregular_clock).
+
+Centring in time
+   One span for all phases centred 26.8 ps off on a model plant whose phase steps ranged from 110 to 144 ps, so each phase has its own span register. Centring by setting index still missed by up to a whole trim step when the window held an even number of settings (15.6 to 18.3 ps). Training now probes both window edges at the setting of any phase nearest each edge and picks the setting nearest the centre in time, from phase-delay and trim-delay registers (worst 13.3 ps against 15.0 ps, case eye_through_phase_step).
+
+Wander in tracking
+   In tracking, a loop drives its swap-0 crossing code for one slot and its swap-1 code for the next, and holds their mean for the other four slots. With a wide offset band the DLL code moves by half the band a third of the time, which the read path sees as phase wander.
+
+Lane bench
+----------
+
+Operating point of the read run
+   The bias DAC's switched fingers leave floating source nodes, and the read run's operating point fell through gmin and source stepping into a transient operating point. 1 Tohm from every node to ground converges it in about 470 iterations. The read clock is held at its mean level until 1 ns, and the burst starts at 14 ns, after vbn and vbp have settled to about 1 ps of CK movement (lane bench, typical).
+
+Step control of the read run
+   With the detectors and the byte loads, the truncation error and not the cap set the step of the gear runs. Trapezoidal integration with trtol 20 halves the timepoints (5,369 against 10,541) with height, width, instant and energy inside their stated tolerances (read run, typical).
+
+CK to CKB in the lane
+   With the trained codes CKB follows CK by 505.0, 483.5 and about 475 ps at typical, slow and fast. Every bit is now sampled at its own edge, so this spacing reaches the read eye, and the eye centre lies 15 to 30 ps from the sampling instant (lane bench).

@@ -33,10 +33,10 @@ def through_points(values, first_instant=1e-9, ui=UI):
 
 
 def nrz(bits, amplitude, ramp, first_instant=2e-9, ui=UI):
-    """NRZ waveform with linear ramps of the given length centred on the bit boundaries, one padding bit each side."""
+    """NRZ waveform with linear ramps of the given length centred on the bit boundaries, two padding bits each side."""
     times, levels = [], []
-    for k, bit in enumerate(np.concatenate([[1], bits, [0]])):
-        centre = first_instant + (k - 1) * ui
+    for k, bit in enumerate(np.concatenate([[1, 1], bits, [0, 0]])):
+        centre = first_instant + (k - 2) * ui
         level = MID + (amplitude if bit else -amplitude)
         times += [centre - ui / 2 + ramp / 2, centre + ui / 2 - ramp / 2]
         levels += [level, level]
@@ -44,10 +44,10 @@ def nrz(bits, amplitude, ramp, first_instant=2e-9, ui=UI):
 
 
 def with_isi(bits, amplitude, tap, first_instant=2e-9, ui=UI):
-    """Waveform through MID + amplitude*s[k] + tap*s[k-1] at the bit instants, s = +-1, one padding bit each side."""
-    symbols = 2 * np.concatenate([[1, 1], bits, [0]]) - 1
+    """Waveform through MID + amplitude*s[k] + tap*s[k-1] at the bit instants, s = +-1, two padding bits each side."""
+    symbols = 2 * np.concatenate([[1, 1, 1], bits, [0, 0]]) - 1
     values = MID + amplitude * symbols[1:] + tap * symbols[:-1]
-    return through_points(values, first_instant - ui, ui)
+    return through_points(values, first_instant - 2 * ui, ui)
 
 
 def write_wrdata(path, time, vectors, header=None):
@@ -165,8 +165,8 @@ def test_align_prefers_fewest_errors_in_both_orders(flips, expected):
 def test_align_counts_bits_that_never_arrive():
     sent = prbs7(60)
     received = np.concatenate([[0, 1], sent[:-5]])
-    assert measure.align(sent, received, 4) == (2, 5, 60)
-    assert measure.align(sent, [], 2) == (0, 60, 60)
+    assert measure.align(sent, received, 4) == (2, 5, 55)
+    assert measure.align(sent, [], 2) == (0, 60, 0)
 
 
 def test_align_shift_is_bounded():
@@ -271,14 +271,14 @@ def test_eye_width_of_ramped_nrz(offset):
     assert best == pytest.approx(2e-9, abs=0.5e-12)
 
 
-def test_eye_width_stops_at_scan_and_needs_open_instant():
+def test_eye_width_follows_the_run_from_an_off_centre_instant():
     bits = prbs7(127)
     t, v = nrz(bits, amplitude=0.2, ramp=200e-12)
 
-    # open from -237.5 to 237.5 ps, scan from -100 to 400 ps around the eye centre
+    # open from -237.5 to 237.5 ps about the eye centre, found from 150 ps late
     width, best = measure.eye_width(t, v, 2e-9 + 150e-12, UI, bits, 0.0)
-    assert width == pytest.approx(337.5 / 500, abs=1e-3)
-    assert best == pytest.approx(2e-9 + 68.75e-12, abs=0.5e-12)
+    assert width == pytest.approx(475 / 500, abs=1e-3)
+    assert best == pytest.approx(2e-9, abs=0.5e-12)
 
     # closed between the eyes, although open runs lie on both sides
     assert measure.eye_width(t, v, 2e-9 + 250e-12, UI, bits, 0.0) == (0.0, 2e-9 + 250e-12)
@@ -404,3 +404,81 @@ def test_rising_edges_interpolates_between_points():
 def test_rising_edges_garbled_raise(t, v):
     with pytest.raises(ValueError):
         measure.rising_edges(t, v, 0.5)
+
+
+# eye at the real sampling instants
+
+def test_height_at_sees_a_late_odd_clock():
+    # 400 ps ramps leave each bit flat for 100 ps and move 1 mV/ps beyond, so odd bits 100 ps late lose 50 mV a side
+    bits = prbs7(127)
+    t, v = nrz(bits, amplitude=0.2, ramp=400e-12)
+    centres = 2e-9 + UI * np.arange(127)
+    assert measure.height_at(t, v, centres, bits, 0.0) == pytest.approx(0.4, abs=1e-9)
+    skewed = centres + np.where(np.arange(127) % 2 == 1, 100e-12, 0.0)
+    assert measure.height_at(t, v, skewed, bits, 0.0) == pytest.approx(0.3, abs=1e-9)
+
+    # spreading the skew over the mean spacing would hide it
+    mean_spacing = float(np.mean(np.diff(skewed)))
+    assert measure.eye_with_h1(t, v, skewed[0], mean_spacing, bits, 0.0) > 0.35
+
+
+@pytest.mark.parametrize("late, width", [(0.0, 0.92), (100e-12, 0.72)])
+def test_width_at_moves_every_instant_together(late, width):
+    # open by 40 mV where every instant lies within 230 ps of its bit centre
+    bits = prbs7(127)
+    t, v = nrz(bits, amplitude=0.2, ramp=400e-12)
+    instants = 2e-9 + UI * np.arange(127) + np.where(np.arange(127) % 2 == 1, late, 0.0)
+    measured, centre = measure.width_at(t, v, instants, UI, bits, 0.0, open_above=0.04)
+    assert measured == pytest.approx(width, abs=1e-3)
+    assert centre == pytest.approx(-late / 2, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_width_at_picks_the_worse_clock_in_both_orders(early):
+    # even bits sampled 60 ps early and odd bits 20 ps late, or the reverse: offsets from -170 to 210 ps stay open
+    bits = prbs7(127)
+    t, v = nrz(bits, amplitude=0.2, ramp=400e-12)
+    skew = np.where(np.arange(127) % 2 == 0, -60e-12, 20e-12)
+    instants = 2e-9 + UI * np.arange(127) + (skew if early else -skew)
+    measured, centre = measure.width_at(t, v, instants, UI, bits, 0.0, open_above=0.04)
+    assert measured == pytest.approx(0.76, abs=1e-3)
+    assert centre == pytest.approx(20e-12 if early else -20e-12, abs=0.5e-12)
+
+
+def test_width_at_closed_instant_and_bad_inputs():
+    bits = prbs7(127)
+    t, v = nrz(bits, amplitude=0.2, ramp=200e-12)
+    instants = 2e-9 + UI * np.arange(127)
+    assert measure.width_at(t, v, instants + 250e-12, UI, bits, 0.0) == (0.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.width_at(t, v, instants[:-1], UI, bits, 0.0)
+    with pytest.raises(ValueError):
+        measure.width_at(t, v, instants[::-1], UI, bits, 0.0)
+    with pytest.raises(ValueError):
+        measure.height_at(t, v, np.full(127, np.nan), bits, 0.0)
+
+
+@pytest.mark.parametrize("values, threshold, expected", [
+    ([1.0, 0.2, 1.4, 0.5, 1.1], 0.9, 0.1),
+    ([1.0, 0.2, 1.4, 0.8, 1.5], 0.9, 0.1),
+    ([1.6, 0.2, 1.4, 0.5, 1.1], 0.9, 0.2),
+    ([1.6, 0.2, 1.4, 0.5, 0.85], 0.9, -0.05),
+])
+def test_threshold_margin_picks_worst_side(values, threshold, expected):
+    assert measure.threshold_margin(np.array(values), np.array([1, 0, 1, 0, 1]), threshold) == pytest.approx(expected)
+
+
+def test_window_at_threshold_of_an_offset_eye():
+    # 0.9 V +- 0.2 V, flat for 100 ps and 1 mV/ps beyond: against 1.0 V the ones fall through it 150 ps
+    # from the centre, so the error-free window is 0.6 UI; against 0.95 V it is 0.8 UI
+    bits = prbs7(127)
+    t, v = nrz(bits, amplitude=0.2, ramp=400e-12)
+    instants = 2e-9 + UI * np.arange(127)
+    width, centre = measure.window_at_threshold(t, v, instants, UI, bits, 1.0)
+    assert width == pytest.approx(0.6, abs=1e-3)
+    assert centre == pytest.approx(0.0, abs=0.5e-12)
+    width, _ = measure.window_at_threshold(t, v, instants, UI, bits, 0.95)
+    assert width == pytest.approx(0.8, abs=1e-3)
+    width, _ = measure.window_at_threshold(t, v, instants, UI, bits, 0.95, margin=0.05)
+    assert width == pytest.approx(0.6, abs=1e-3)
+    assert measure.window_at_threshold(t, v, instants, UI, bits, 1.2) == (0.0, 0.0)

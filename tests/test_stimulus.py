@@ -139,6 +139,15 @@ def test_clock_pwl_edges():
     assert times[-1] == pytest.approx(5e-9)
 
 
+def test_clock_pwl_idle_level():
+    times, levels = parse(stimulus.clock_pwl(1e-9, 80e-12, 0.0, 1.8, 0.5e-9, 3e-9, idle=0.9))
+    assert list(times[:5]) == pytest.approx([0, 0.34e-9, 0.42e-9, 0.5e-9, 0.58e-9])
+    assert list(levels[:5]) == pytest.approx([0.9, 0.9, 0.0, 0.0, 1.8])
+    assert np.all(np.diff(times) > 0)
+    with pytest.raises(ValueError):
+        stimulus.clock_pwl(1e-9, 80e-12, 0.0, 1.8, 0.16e-9, 3e-9, idle=0.9)
+
+
 @pytest.mark.parametrize("period,edge,start,stop", [
     (1e-9, 500e-12, 0, 5e-9),
     (0, 80e-12, 0, 5e-9),

@@ -4,6 +4,7 @@ Clock trim bench
 .include $ROOT/circuits/clock/clock_trim.spice
 .include $ROOT/circuits/rx/strongarm.spice
 .include $ROOT/circuits/rx/rx_deserializer.spice
+.include $ROOT/benches/byte_load.spice
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -24,12 +25,20 @@ vcode5 code5 0 0
 vcode6 code6 0 0
 vcode7 code7 0 0
 vcode8 code8 0 0
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
+vbalance0 balance0 0 0
+vbalance1 balance1 0 0
+vbalance2 balance2 0 0
+vbalance3 balance3 0 0
+vbalance4 balance4 0 {vdd}
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
 xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd vss dll_delay_line
 ct0 ckd0 0 57f
 ct225 ckd225 0 57f
 ct90 ckd90 0 57f
 ct315 ckd315 0 57f
+
+* The other eight pins' trims on the shared bias
+xbyte_bias vbn vbp vdd vss byte_trim_load
 
 * Selected phase and complement, falling at 0.72 ns and 1.22 ns
 vckp ckp_source 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)

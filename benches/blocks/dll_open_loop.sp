@@ -1,6 +1,7 @@
 DLL open-loop delay against code
 .include $ROOT/circuits/clock/dll_bias_dac.spice
 .include $ROOT/circuits/clock/dll_delay_line.spice
+.include $ROOT/benches/byte_load.spice
 
 * Supplies, split to read each block's current
 vline vdd_line 0 {vdd}
@@ -22,18 +23,35 @@ vcode6 code6 0 0
 vcode7 code7 0 0
 vcode8 code8 0 0
 
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd_dac 0 dll_bias_dac
+* Balance trim at 16, no trim
+vbalance0 balance0 0 0
+vbalance1 balance1 0 0
+vbalance2 balance2 0 0
+vbalance3 balance3 0 0
+vbalance4 balance4 0 {vdd}
+
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd_dac 0 dll_bias_dac
 xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_line 0 dll_delay_line
 
-* Tap loads
-* Nine phase_select inputs at 3 fF and 150 um of byte route at 0.2 fF/um on every tap.
-cload0 ckd0 0 57f
-cload225 ckd225 0 57f
-cload90 ckd90 0 57f
-cload315 ckd315 0 57f
-cload180 ckd180 0 57f
+* Byte loads
+* The other eight pins' phase_select inputs sit on every tap and their clock_trims on vbn and vbp.
+xbyte_bias vbn vbp vdd_line 0 byte_trim_load
+xbyte_tap0 ckd0 vdd_line 0 byte_tap_load
+xbyte_tap225 ckd225 vdd_line 0 byte_tap_load
+xbyte_tap90 ckd90 vdd_line 0 byte_tap_load
+xbyte_tap315 ckd315 vdd_line 0 byte_tap_load
+xbyte_tap180 ckd180 vdd_line 0 byte_tap_load
 
-.tran 2p 6n
+* Own pin's loads
+* This pin's phase_select input and the duty detector's selector, or its dummy, on every tap.
+cown0 ckd0 0 8f
+cown225 ckd225 0 8f
+cown90 ckd90 0 8f
+cown315 ckd315 0 8f
+cown180 ckd180 0 8f
+
+* A 5 ps step cap holds every delay within 0.1 ps of a 2 ps cap at a third of the CPU time.
+.tran 5p 6n 0 5p
 
 .control
 op
@@ -75,24 +93,57 @@ foreach code 0 64 128 192 256 320 384 448 511
   let rise_ps = 1e12 * ((t1r - t0f) + (t2r - t1f) + (t3r - t2f)) / 3
   let stage_ps = (rise_ps + fall_ps) / 2
   let diff_ps = rise_ps - fall_ps
+  meas tran low0 min v(ckd0) from=3.5n to=5.5n
+  meas tran high0 max v(ckd0) from=3.5n to=5.5n
+  meas tran low225 min v(ckd225) from=3.5n to=5.5n
+  meas tran high225 max v(ckd225) from=3.5n to=5.5n
+  meas tran low90 min v(ckd90) from=3.5n to=5.5n
+  meas tran high90 max v(ckd90) from=3.5n to=5.5n
   meas tran low315 min v(ckd315) from=3.5n to=5.5n
   meas tran high315 max v(ckd315) from=3.5n to=5.5n
-  meas tran low180 min v(ckd180) from=3.5n to=5.5n
-  meas tran high180 max v(ckd180) from=3.5n to=5.5n
-  let swing_low = low315
-  if low180 > swing_low
-    let swing_low = low180
+  let swing_low = low0
+  let swing_high = high0
+  if low225 > swing_low
+    let swing_low = low225
   end
-  let swing_high = high315 / $supplyvalue
-  if high180 < high315
-    let swing_high = high180 / $supplyvalue
+  if low90 > swing_low
+    let swing_low = low90
   end
+  if low315 > swing_low
+    let swing_low = low315
+  end
+  if high225 < swing_high
+    let swing_high = high225
+  end
+  if high90 < swing_high
+    let swing_high = high90
+  end
+  if high315 < swing_high
+    let swing_high = high315
+  end
+  let swing_high = swing_high / $supplyvalue
   echo "stage_delay_code$code = $&stage_ps"
   echo "rise_fall_code$code = $&diff_ps"
   echo "tap_low_code$code = $&swing_low"
   echo "tap_high_fraction_code$code = $&swing_high"
+  if $code = 0
+    set longest = "$&stage_ps"
+  end
+  if $code = 511
+    set shortest = "$&stage_ps"
+  end
   destroy all
 end
+
+* Range margin
+let margin_low = 125 - $shortest
+let margin_high = $longest - 125
+let range_margin_pct = 100 * margin_low / 125
+if margin_high < margin_low
+  let range_margin_pct = 100 * margin_high / 125
+end
+echo "range_margin_pct = $&range_margin_pct"
+destroy all
 
 * Search for 125 ps a stage
 * Bisect nine times, so low and high end one code apart around the crossing.
@@ -285,7 +336,7 @@ echo "dac_current_ua = $&dac_ua"
 destroy all
 
 * DAC transfer at dc
-* Read the diode current at every code and track the worst step against the average step.
+* Read the DAC output current through the cascode at every code and track the worst step against the average step.
 let lockcode = $lock
   let b0 = (floor(0 / 1) - 2 * floor(0 / 2)) * $supplyvalue
   alter vcode0 dc = $&b0
@@ -306,7 +357,7 @@ let lockcode = $lock
   let b8 = (floor(0 / 256) - 2 * floor(0 / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
 op
-let first = @m.xdac.xmndiode.msky130_fd_pr__nfet_01v8[id]
+let first = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
 set firstvalue = "$&first"
 destroy all
   let b0 = (floor(511 / 1) - 2 * floor(511 / 2)) * $supplyvalue
@@ -328,7 +379,7 @@ destroy all
   let b8 = (floor(511 / 256) - 2 * floor(511 / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
 op
-let last = @m.xdac.xmndiode.msky130_fd_pr__nfet_01v8[id]
+let last = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
 let average_step = (last - $firstvalue) / 511
 set stepvalue = "$&average_step"
 let code0_ua = 1e6 * $firstvalue
@@ -340,6 +391,7 @@ echo "sweeping 512 codes at dc"
 set previous = $firstvalue
 set dnl_worst = 0
 set dnl_lock_worst = 0
+set dnl_lock_code = 0
 set smallest_step = 1
 set code = 1
 repeat 511
@@ -363,7 +415,7 @@ repeat 511
   let b8 = (floor(code / 256) - 2 * floor(code / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
   op
-  let current = @m.xdac.xmndiode.msky130_fd_pr__nfet_01v8[id]
+  let current = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
   let dnl = abs((current - $previous) / $stepvalue - 1)
   let step_ratio = (current - $previous) / $stepvalue
   if dnl > $dnl_worst
@@ -372,6 +424,7 @@ repeat 511
   if abs(code - $lock) < 65
     if dnl > $dnl_lock_worst
       set dnl_lock_worst = "$&dnl"
+      set dnl_lock_code = "$&code"
     end
   end
   if step_ratio < $smallest_step
@@ -380,6 +433,7 @@ repeat 511
   if code = $lock
     let lock_vbn = v(vbn)
     set vbn_lock = "$&lock_vbn"
+    set lock_current = "$&current"
   end
   if code = $lock + 1
     let dv = v(vbn) - $vbn_lock
@@ -392,8 +446,12 @@ repeat 511
 end
 echo "dac_dnl_worst_lsb = $dnl_worst"
 echo "dac_dnl_near_lock_lsb = $dnl_lock_worst"
+echo "dac_dnl_near_lock_code = $dnl_lock_code"
 echo "dac_smallest_step_lsb = $smallest_step"
-echo "dac_average_step_ua = $stepvalue"
+let average_step_ua = 1e6 * $stepvalue
+echo "dac_average_step_ua = $&average_step_ua"
+let code0_ratio = $firstvalue / $lock_current
+echo "code0_to_lock_current = $&code0_ratio"
 
 * Settling after a code jump
 * Hold the top or bottom code, jump to the lock code at 10 ns, and compare vbn 30 ns later with its final value.
@@ -418,7 +476,7 @@ foreach start 511 0
   alter vcode8 dc = $&b8
   echo "settling from code $start"
   stop when time = 10n
-  tran 2p 90n
+  tran 20p 90n 0 20p
   let lockcode = $lock
   let b0 = (floor(lockcode / 1) - 2 * floor(lockcode / 2)) * $supplyvalue
   alter vcode0 dc = $&b0

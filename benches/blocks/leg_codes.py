@@ -17,12 +17,19 @@ CODES = 64
 SPARE = 3
 STEP_LIMIT = 3.0
 LINEARITY_LIMIT = 10.0
+RESISTANCE_SPARE = 5.0
 START_CODES = {"pd": 27, "pu": 20}
 
 
 def read_figures(log):
     """Name and value pairs echoed by the deck."""
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log)}
+    figures = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log):
+        try:
+            figures[name] = float(value)
+        except ValueError as error:
+            raise RuntimeError(f"unparsed figure {name} = {value}") from error
+    return figures
 
 
 def sweep(figures, kind):
@@ -49,6 +56,8 @@ def summary(resistances):
         "step_min_pct": min(steps),
         "spare_low": nearest,
         "spare_high": CODES - 1 - nearest,
+        "range_low_pct": 100 * (resistances[0] / TARGET - 1),
+        "range_high_pct": 100 * (1 - resistances[-1] / TARGET),
     }
 
 
@@ -81,6 +90,9 @@ def report(corner, figures):
         if min(result["spare_low"], result["spare_high"]) < SPARE:
             print(f"FAIL {kind} at {corner}: code {result['code']} has fewer than {SPARE} codes to spare", flush=True)
             failures += 1
+        if min(result["range_low_pct"], result["range_high_pct"]) < RESISTANCE_SPARE:
+            print(f"FAIL {kind} at {corner}: less than {RESISTANCE_SPARE} % of resistance beyond the code range", flush=True)
+            failures += 1
         if result["step_max_pct"] > STEP_LIMIT:
             print(f"FAIL {kind} at {corner}: largest step {result['step_max_pct']:.2f} %", flush=True)
             failures += 1
@@ -91,9 +103,13 @@ def report(corner, figures):
     # report the legs at the codes under test
     names = {"r_pd_leg": "r_pd_leg", "r_pu_leg": "r_pu_leg", "r_pd_five": "r_pd_five", "r_pu_five": "r_pu_five",
              "lin_pu_pct_oneu": "lin_pu_leg_pct", "lin_pu_pct_fiveu": "lin_pu_five_pct",
-             "i_pd_off_ua": "i_pd_off_ua", "i_pu_off_ua": "i_pu_off_ua"}
+             "i_pd_off_ua": "i_pd_off_ua", "i_pu_off_ua": "i_pu_off_ua",
+             "r_rck_leg": "r_rck_leg", "i_rck_off_ua": "i_rck_off_ua"}
     for printed, name in names.items():
         lines.append((f"{name}_{corner}", figures[printed]))
+    if abs(figures["r_rck_leg"] / figures["r_pu_leg"] - 1) > 0.005:
+        print(f"FAIL rck_term_enable at {corner}: leg at {figures['r_rck_leg']:.1f} ohm against {figures['r_pu_leg']:.1f}", flush=True)
+        failures += 1
     if figures["lin_pu_pct_oneu"] > LINEARITY_LIMIT:
         print(f"FAIL pu at {corner}: linearity {figures['lin_pu_pct_oneu']:.2f} %", flush=True)
         failures += 1

@@ -1,6 +1,7 @@
 * Driver and ODT leg codes
 .include $ROOT/circuits/tx/tx_pulldown.spice
 .include $ROOT/circuits/tx/odt_pullup.spice
+.include $ROOT/circuits/tx/rck_term_enable.spice
 
 * Supply
 vsupply vdd 0 {vdd}
@@ -86,6 +87,20 @@ xfiveu fiveu
 + vdd vss odt_pullup
 vfiveu fiveu 0 {vdd/2}
 
+* Read-clock termination, one leg through its enable cell
+vrk1 rk1 0 {vdd*pu_finger1}
+vrk2 rk2 0 {vdd*pu_finger2}
+vrk3 rk3 0 {vdd*pu_finger3}
+vrk4 rk4 0 {vdd*pu_finger4}
+vrk5 rk5 0 {vdd*pu_finger5}
+vrk6 rk6 0 {vdd*pu_finger6}
+xrckon vdd rk1 rk2 rk3 rk4 rk5 rk6 rg0 rg1 rg2 rg3 rg4 rg5 rg6 vdd vss rck_term_enable
+xrcklegon rckon rg0 rg1 rg2 rg3 rg4 rg5 rg6 vdd vss odt_pullup_leg
+vrckon rckon 0 {vdd/2}
+xrckoff vss rk1 rk2 rk3 rk4 rk5 rk6 rf0 rf1 rf2 rf3 rf4 rf5 rf6 vdd vss rck_term_enable
+xrcklegoff rckoff rf0 rf1 rf2 rf3 rf4 rf5 rf6 vdd vss odt_pullup_leg
+vrckoff rckoff 0 {vdd/2}
+
 * All legs off, for leakage
 xoffd offd
 + vss vss vss vss vss vss vss  vss vss vss vss vss vss vss  vss vss vss vss vss vss vss
@@ -142,6 +157,10 @@ echo "r_pd_leg = $&r_pd_leg"
 echo "r_pu_leg = $&r_pu_leg"
 echo "r_pd_five = $&r_pd_five"
 echo "r_pu_five = $&r_pu_five"
+let r_rck_leg = ($supply - v(rckon)) / i(vrckon)
+let i_rck_off = 1e6 * i(vrckoff)
+echo "r_rck_leg = $&r_rck_leg"
+echo "i_rck_off_ua = $&i_rck_off"
 let i_pd_off = 1e6 * (-i(voffd))
 let i_pu_off = 1e6 * i(voffu)
 echo "i_pd_off_ua = $&i_pd_off"

@@ -23,15 +23,15 @@ xoffu coreoff
 + vdd vss odt_pullup
 voff padoff 0 dc {0.75*vdd} ac 1
 
-* Pad in a read, ODT on at code 20 (fingers 0, 3 and 5)
+* Pad in a read, ODT on at code 27, the typical code nearest 240 ohm
 xread padread coreread vdd vss pad_esd
 xreadd coreread
 + vss vss vss vss vss vss vss  vss vss vss vss vss vss vss  vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss  vss vss vss vss vss vss vss
 + vdd vss tx_pulldown
 xreadu coreread
-+ vss vdd vdd vss vdd vss vdd  vss vdd vdd vss vdd vss vdd  vss vdd vdd vss vdd vss vdd
-+ vss vdd vdd vss vdd vss vdd  vss vdd vdd vss vdd vss vdd
++ vss vss vss vdd vss vss vdd  vss vss vss vdd vss vss vdd  vss vss vss vdd vss vss vdd
++ vss vss vss vdd vss vss vdd  vss vss vss vdd vss vss vdd
 + vdd vss odt_pullup
 vread padread 0 dc {0.75*vdd} ac 1
 
@@ -56,6 +56,6 @@ echo "c_pad_esd_ff = $&c_alone_high"
 echo "c_pad_legs_off_ff = $&c_off_high"
 echo "c_legs_off_ff = $&c_legs_high"
 echo "c_pad_read_ff = $&c_read_high"
-echo "r_pad_read_code20_ohm = $&r_read_low"
+echo "r_pad_read_code27_ohm = $&r_read_low"
 .endc
 .end

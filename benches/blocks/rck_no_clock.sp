@@ -16,19 +16,32 @@ vpin pin_source 0 pwl(0 {vdd} 60n {vdd} 60.1n {vdd + 3m} 120n {vdd + 3m} 120.1n 
 rterm pin_source rck 240
 xpad rck_pad rck vdd_rest 0 pad_esd
 
-xrx rck vref_ck en ck_in vdd_rx 0 rck_receiver
+* Duty code 32
+vduty0 duty0 0 0
+vduty1 duty1 0 0
+vduty2 duty2 0 0
+vduty3 duty3 0 0
+vduty4 duty4 0 0
+vduty5 duty5 0 {vdd}
 
-* Delay line as load, at the typical lock code 136
+xrx rck vref_ck en duty0 duty1 duty2 duty3 duty4 duty5 ck_in vdd_rx 0 rck_receiver
+
+* Delay line as load, mid code and no balance trim
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0
-vcode3 code3 0 {vdd}
+vcode3 code3 0 0
 vcode4 code4 0 0
 vcode5 code5 0 0
 vcode6 code6 0 0
-vcode7 code7 0 {vdd}
-vcode8 code8 0 0
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd_rest 0 dll_bias_dac
+vcode7 code7 0 0
+vcode8 code8 0 {vdd}
+vbalance0 balance0 0 0
+vbalance1 balance1 0 0
+vbalance2 balance2 0 0
+vbalance3 balance3 0 0
+vbalance4 balance4 0 {vdd}
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd_rest 0 dll_bias_dac
 xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_rest 0 dll_delay_line
 * Tap loads, nine phase_select inputs and 150 um of route
 cload0 ckd0 0 57f
@@ -40,7 +53,7 @@ cload180 ckd180 0 57f
 .tran 10p 200n
 
 .control
-echo "running 200 ns with no read clock"
+echo "rck_no_clock: running 200 ns with no read clock"
 run
 
 * Count ck_in crossings of half supply

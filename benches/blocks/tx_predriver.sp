@@ -149,5 +149,70 @@ codt_pad o_pad 0 200f
 .meas tran odt_off_dip_mv param='1000*(vdd-min(odt_code_off_dip,odt_leg_off_dip))'
 .meas tran odt_pdg_peak_mv param='1000*odt_pdg_peak'
 
-.tran 20p 66n
+.control
+tran 20p 66n
+let supply = v(vdd)
+let half = supply[0]/2
+let off_low = 0.25*supply[0]
+let off_high = 0.75*supply[0]
+let pad_mid = 0.75*supply[0]
+
+* break before make on leg 0, every finger, eight edges each way
+* A finger counts as off once its gate is within a quarter of VDD of its off rail.
+let gap_release_pu_min = 1
+let gap_release_pd_min = 1
+let skew_sum = 0
+let skew_max = -1
+let skew_min = 1
+foreach n 1 2 3 4 5 6 7 8
+  meas tran din_fall when v(din)=$&half fall=$n td=10n
+  meas tran din_rise when v(din)=$&half rise=$n td=10n
+  let pu_release = 0
+  let pd_on = 1
+  let pd_release = 0
+  let pu_on = 1
+  foreach j 0 1 2 3 4 5 6
+
+    * count a finger that is already off when the data edge arrives as released at that edge
+    meas tran level_a find v(a_pug0_$j) at=$&din_fall
+    meas tran level_c find v(a_pdg0_$j) at=$&din_rise
+    let t_a = din_fall
+    let t_c = din_rise
+    if level_a lt off_high
+      meas tran t_a when v(a_pug0_$j)=$&off_high rise=1 from=$&din_fall
+    end
+    if level_c gt off_low
+      meas tran t_c when v(a_pdg0_$j)=$&off_low fall=1 from=$&din_rise
+    end
+    meas tran t_b when v(a_pdg0_$j)=$&off_low rise=1 from=$&din_fall
+    meas tran t_d when v(a_pug0_$j)=$&off_high fall=1 from=$&din_rise
+    let pu_release = max(pu_release, t_a)
+    let pd_on = min(pd_on, t_b)
+    let pd_release = max(pd_release, t_c)
+    let pu_on = min(pu_on, t_d)
+  end
+  let gap_release_pu_min = min(gap_release_pu_min, pd_on - pu_release)
+  let gap_release_pd_min = min(gap_release_pd_min, pu_on - pd_release)
+
+  * pad edges at the middle of the swing
+  meas tran pad_fall when v(a_pad)=$&pad_mid fall=1 from=$&din_fall
+  meas tran pad_rise when v(a_pad)=$&pad_mid rise=1 from=$&din_rise
+  let skew = (pad_fall - din_fall) - (pad_rise - din_rise)
+  let skew_sum = skew_sum + skew
+  let skew_max = max(skew_max, skew)
+  let skew_min = min(skew_min, skew)
+end
+let gap_pu_ps = gap_release_pu_min*1e12
+let gap_pd_ps = gap_release_pd_min*1e12
+let skew_mean_ps = skew_sum/8*1e12
+let skew_spread_ps = (skew_max - skew_min)*1e12
+echo "bbm_pu_release_to_pd_on_ps = $&gap_pu_ps"
+echo "bbm_pd_release_to_pu_on_ps = $&gap_pd_ps"
+echo "pad_fall_minus_rise_ps = $&skew_mean_ps"
+echo "pad_fall_minus_rise_spread_ps = $&skew_spread_ps"
+meas tran pad_delay_fall when v(a_pad)=$&pad_mid fall=1 from=$&din_fall
+let pad_delay_ps = (pad_delay_fall - din_fall)*1e12
+echo "pad_fall_delay_ps = $&pad_delay_ps"
+quit
+.endc
 .end

@@ -91,6 +91,41 @@ end
 echo "bits_checked = 48"
 echo "bit_errors = $&errors"
 
+* spread of every edge class on the PRBS words
+* Offsets are taken from the first rising edge, so a class that one clock phase launches shows up as a shifted mean.
+let k = 1
+let offset_max = -1
+let offset_min = 1
+let class_sum = vector(4)*0
+let class_count = vector(4)*0
+while k < 48
+  if expect[k] ne expect[k-1]
+    let boundary = t_first + k*0.5n
+    let window = boundary - 0.2n
+    meas tran t_edge when v(dout)=$&half cross=1 from=$&window
+    let offset = t_edge - boundary
+    let offset_max = max(offset_max, offset)
+    let offset_min = min(offset_min, offset)
+    let class = 2*expect[k] + k - 2*floor(k/2)
+    let class_sum[class] = class_sum[class] + offset
+    let class_count[class] = class_count[class] + 1
+  end
+  let k = k + 1
+end
+let edge_spread = (offset_max - offset_min)*1e12
+let class_mean = class_sum/class_count*1e12
+let fall_even = class_mean[0]
+let fall_odd = class_mean[1]
+let rise_even = class_mean[2]
+let rise_odd = class_mean[3]
+let class_spread = vecmax(class_mean) - vecmin(class_mean)
+echo "edge_offset_fall_even_ps = $&fall_even"
+echo "edge_offset_fall_odd_ps = $&fall_odd"
+echo "edge_offset_rise_even_ps = $&rise_even"
+echo "edge_offset_rise_odd_ps = $&rise_odd"
+echo "edge_class_spread_ps = $&class_spread"
+echo "edge_spread_ps = $&edge_spread"
+
 * duty distortion on the alternating words
 meas tran rise1 when v(dout)=$&half rise=1 td=37n
 meas tran rise2 when v(dout)=$&half rise=2 td=37n

@@ -98,7 +98,7 @@ end
 echo "vref_ladder: kick-back with four slicers clocked"
 alter vcode_hi dc = 85
 alter vshift_lo dc = -28
-alter vshift_ref dc = -21
+alter vshift_ref dc = -57
 tran 2p 8.6n 0 2p
 let late = time gt 2.9n
 let kick_hi = v(vth_hi) - v(vth_hi)[0]

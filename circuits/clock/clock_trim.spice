@@ -7,11 +7,12 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 
 * Starved inverter with the DLL bias
 * The starving devices are three quarters of a delay-line stage at the same length, so the trim current follows the DLL bias.
+* Scale the switches from the line stage as well, because narrow switches set the current at slow, which stretched the range and compressed the upper codes.
 .subckt clock_trim_starved in out vbn vbp vdd vss
-xmp_starve sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ three quarters of the line stage, 60/0.3
-xmp_switch out in sp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3x the n switch, well above the starved current
-xmn_switch out in sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ well above the starved current, light input load
-xmn_starve sn vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ three quarters of the line stage, 24/0.3
+xmp_starve sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=0.3 ad=16.97 as=16.97 pd=117.58 ps=117.58 $ three quarters of the line stage, 78/0.3
+xmp_switch out in sp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ three quarters of the line stage's switch, so the starving device sets the current at slow
+xmn_switch out in sn vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ three quarters of the line stage's switch
+xmn_starve sn vbn vss vss sky130_fd_pr__nfet_01v8 w=23.25 l=0.3 ad=6.74 as=6.74 pd=47.08 ps=47.08 $ three quarters of the line stage, 31/0.3
 .ends
 
 * Switched load on a full pass gate
@@ -41,9 +42,10 @@ xsecond first second vbn vbp vdd vss clock_trim_starved
 xsecond_bank second trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b vdd vss clock_trim_bank
 
 * Sampling clock buffers
+* Size the last stage well above the clock load, so the deserialiser's unequal ck and ckb loads move the spacing little.
 xbuffer1 second stage1 vdd vss clock_trim_inv
-xbuffer2 stage1 stage2 vdd vss clock_trim_inv wn=1 wp=2.6
-xbuffer3 stage2 out vdd vss clock_trim_inv wn=3 wp=8
+xbuffer2 stage1 stage2 vdd vss clock_trim_inv wn=1.5 wp=3.9
+xbuffer3 stage2 out vdd vss clock_trim_inv wn=5 wp=13
 
 .ends
 

@@ -35,51 +35,84 @@ xmna y a nm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmnb nm b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable input, static while the clock runs
 .ends
 
+* Restoring tristate inverter, drives out while en is high
+* The enable devices sit next to the output, so a deselected input does not couple onto the shared node.
+.subckt phase_select_tristate in out en enb vdd vss
+xmpin pm in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ stacked, twice the single inverter
+xmpen out enb pm vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xmnen out en nm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnin nm in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+.subckt phase_select_nand3 a b c y vdd vss
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static decode, minimum speed
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+* One decoded select line for both muxes
+.subckt phase_select_decode a b c en enb vdd vss
+xnand a b c enb vdd vss phase_select_nand3
+xinv enb en vdd vss phase_select_inv wn=0.84 wp=2.2
+.ends
+
+* Tap splitter into a true and a complement of equal delay
+* The complement takes a pass gate where the true path has its first inverter, and the quarter-size cross-coupled pair pulls the two crossings together.
+.subckt phase_select_split tap same inverse vdd vss
+xbuffer tap tap_b vdd vss phase_select_inv wn=0.42 wp=1.1
+xfirst tap_b first vdd vss phase_select_inv wn=0.64 wp=1.66 $ sized with xpass for equal same and inverse delay at typical (deck phase_select)
+xdrive_inverse first inverse vdd vss phase_select_inv wn=1.68 wp=4.4
+xpass tap_b passed vdd vss vdd vss phase_select_tg wn=0.84 wp=2.52
+xdrive_same passed same vdd vss phase_select_inv wn=1.68 wp=4.4
+xcross_a same inverse vdd vss phase_select_inv wn=0.42 wp=1.1
+xcross_b inverse same vdd vss phase_select_inv wn=0.42 wp=1.1
+cw_same same vss 4f $ 20 um to both muxes, 0.2 fF/um
+cw_inverse inverse vss 4f $ 20 um to both muxes, 0.2 fF/um
+.ends
+
+* Restoring 8:1 mux
+.subckt phase_select_mux in0 in1 in2 in3 in4 in5 in6 in7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 out vdd vss
+xslot0 in0 shared en0 enb0 vdd vss phase_select_tristate
+xslot1 in1 shared en1 enb1 vdd vss phase_select_tristate
+xslot2 in2 shared en2 enb2 vdd vss phase_select_tristate
+xslot3 in3 shared en3 enb3 vdd vss phase_select_tristate
+xslot4 in4 shared en4 enb4 vdd vss phase_select_tristate
+xslot5 in5 shared en5 enb5 vdd vss phase_select_tristate
+xslot6 in6 shared en6 enb6 vdd vss phase_select_tristate
+xslot7 in7 shared en7 enb7 vdd vss phase_select_tristate
+xrestore shared out vdd vss phase_select_inv wn=0.84 wp=2.2
+cw_shared shared vss 3f $ 15 um across the eight slots, 0.2 fF/um
+.ends
+
 .subckt phase_select ckd0 ckd90 ckd225 ckd315 sel0 sel1 sel2 ck_en ckp ckn vdd vss
 
+* Split every tap
+* A tap's own phase is its same output and the phase four steps on is its inverse.
+xsplit0 ckd0 phase0 phase4 vdd vss phase_select_split
+xsplit225 ckd225 phase5 phase1 vdd vss phase_select_split
+xsplit90 ckd90 phase2 phase6 vdd vss phase_select_split
+xsplit315 ckd315 phase7 phase3 vdd vss phase_select_split
+
 * Decode selection
-* The tap index is sel1 sel0 and the output is inverted when sel0 differs from sel2.
 xsel0_inv sel0 sel0_b vdd vss phase_select_inv
 xsel1_inv sel1 sel1_b vdd vss phase_select_inv
 xsel2_inv sel2 sel2_b vdd vss phase_select_inv
-xflip_0 sel0 flip_raw sel2_b sel2 vdd vss phase_select_tg
-xflip_1 sel0_b flip_raw sel2 sel2_b vdd vss phase_select_tg
-xflip_inv flip_raw flip_b vdd vss phase_select_inv
-xflip_buf flip_b flip vdd vss phase_select_inv
+xdecode0 sel2_b sel1_b sel0_b en0 enb0 vdd vss phase_select_decode
+xdecode1 sel2_b sel1_b sel0 en1 enb1 vdd vss phase_select_decode
+xdecode2 sel2_b sel1 sel0_b en2 enb2 vdd vss phase_select_decode
+xdecode3 sel2_b sel1 sel0 en3 enb3 vdd vss phase_select_decode
+xdecode4 sel2 sel1_b sel0_b en4 enb4 vdd vss phase_select_decode
+xdecode5 sel2 sel1_b sel0 en5 enb5 vdd vss phase_select_decode
+xdecode6 sel2 sel1 sel0_b en6 enb6 vdd vss phase_select_decode
+xdecode7 sel2 sel1 sel0 en7 enb7 vdd vss phase_select_decode
 
-* Buffer taps
-* One minimum inverter on each tap keeps the delay-line load the same for every selection.
-xtap0 ckd0 tap0_b vdd vss phase_select_inv
-xtap225 ckd225 tap225_b vdd vss phase_select_inv
-xtap90 ckd90 tap90_b vdd vss phase_select_inv
-xtap315 ckd315 tap315_b vdd vss phase_select_inv
-
-* Select tap
-xpick_a0 tap0_b pair_a sel0_b sel0 vdd vss phase_select_tg wn=0.64 wp=1.92
-xpick_a1 tap225_b pair_a sel0 sel0_b vdd vss phase_select_tg wn=0.64 wp=1.92
-xpick_b0 tap90_b pair_b sel0_b sel0 vdd vss phase_select_tg wn=0.64 wp=1.92
-xpick_b1 tap315_b pair_b sel0 sel0_b vdd vss phase_select_tg wn=0.64 wp=1.92
-xpick_0 pair_a picked_b sel1_b sel1 vdd vss phase_select_tg wn=0.64 wp=1.92
-xpick_1 pair_b picked_b sel1 sel1_b vdd vss phase_select_tg wn=0.64 wp=1.92
-* Set the n width of this inverter to balance the slow pass-gate edges, so a tap's rising and falling edges leave with equal delay.
-xpicked picked_b picked vdd vss phase_select_inv wn=0.68 wp=1.66
-
-* Split into true and complement
-* The complement path uses a pass gate in place of the first inverter, and the cross-coupled pair pulls the two crossings together.
-xsplit_a picked split_a vdd vss phase_select_inv wn=0.64 wp=1.66
-xsplit_true split_a true vdd vss phase_select_inv wn=0.64 wp=1.66
-xsplit_pass picked split_b vdd vss vdd vss phase_select_tg wn=0.64 wp=1.92
-xsplit_comp split_b comp vdd vss phase_select_inv wn=0.64 wp=1.66
-xcross_tc true comp vdd vss phase_select_inv wn=0.64 wp=1.66
-xcross_ct comp true vdd vss phase_select_inv wn=0.64 wp=1.66
-
-* Swap for inverted phases
-xswap_p0 comp lead_b flip_b flip vdd vss phase_select_tg wn=0.64 wp=1.92
-xswap_p1 true lead_b flip flip_b vdd vss phase_select_tg wn=0.64 wp=1.92
-xswap_n0 true lag_b flip_b flip vdd vss phase_select_tg wn=0.64 wp=1.92
-xswap_n1 comp lag_b flip flip_b vdd vss phase_select_tg wn=0.64 wp=1.92
-xlead lead_b lead vdd vss phase_select_inv wn=0.64 wp=1.66
-xlag lag_b lag vdd vss phase_select_inv wn=0.64 wp=1.66
+* Select phase p and phase p + 4
+* The two muxes are identical and share the decode, so every phase signal carries one slot of each.
+xmux_lead phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 lead vdd vss phase_select_mux
+xmux_lag phase4 phase5 phase6 phase7 phase0 phase1 phase2 phase3 en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7 lag vdd vss phase_select_mux
 
 * Retime enable
 * The ckn enable changes just after lead rises and the ckp enable half a cycle later, each while its own clock is low.
@@ -90,11 +123,12 @@ xenable_p enable_n enable_p lag lead vdd vss phase_select_dff
 * Gate and drive
 xgate_p lead enable_p ckp_b vdd vss phase_select_nand
 xgate_n lag enable_n ckn_b vdd vss phase_select_nand
-xdrive_p ckp_b ckp vdd vss phase_select_inv wn=1 wp=2.6
-xdrive_n ckn_b ckn vdd vss phase_select_inv wn=1 wp=2.6
+xdrive_p ckp_b ckp vdd vss phase_select_inv wn=2 wp=5.2 $ drives the trim's first starved stage, about 30 fF
+xdrive_n ckn_b ckn vdd vss phase_select_inv wn=2 wp=5.2
 
 * Wire loads
-cw_picked picked vss 2f $ 10 um, 0.2 fF/um
+cw_lead lead vss 2f $ 10 um, 0.2 fF/um
+cw_lag lag vss 2f $ 10 um, 0.2 fF/um
 cw_ckp ckp vss 4f $ 20 um to the trim, 0.2 fF/um
 cw_ckn ckn vss 4f $ 20 um to the trim, 0.2 fF/um
 

@@ -25,6 +25,13 @@ xmna y a nm vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.8
 xmnb nm b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ series pair at 1.5x minimum
 .ends
 
+.subckt rx_deserializer_nor a b y vdd vss
+xmpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84 $ series pair at 3x minimum
+xmpb y b pm vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=2.84 ps=2.84 $ series pair at 3x minimum
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+.ends
+
 * Dynamic C2MOS flop, captures d on the rising edge of c
 .subckt rx_deserializer_dff d q c cb vdd vss
 xmaster d m cb c vdd vss rx_deserializer_cinv
@@ -40,9 +47,11 @@ xhold qb q cb c vdd vss rx_deserializer_cinv
 .ends
 
 * Static flop, q set high while rst_n is low
+* The master holds the set state too, so a release while the slave is transparent waits for the next rising edge of c.
 .subckt rx_deserializer_sff d q c cb rst_n vdd vss
+xrst_inv rst_n rst vdd vss rx_deserializer_inv
 xpass1 d m cb c vdd vss rx_deserializer_tg
-xgate1 m rst_n mb vdd vss rx_deserializer_nand
+xgate1 m rst mb vdd vss rx_deserializer_nor
 xhold1 mb m c cb vdd vss rx_deserializer_cinv
 xpass2 mb s c cb vdd vss rx_deserializer_tg
 xgate2 s rst_n q vdd vss rx_deserializer_nand
@@ -56,9 +65,10 @@ xhold2 q s cb c vdd vss rx_deserializer_cinv
 xck_inv ck ck_local_b vdd vss rx_deserializer_inv
 xckb_inv ckb ckb_local_b vdd vss rx_deserializer_inv
 
-* Retime reset release on ckb
-* The release reaches the divider half a cycle before its next ck edge, so it never meets a divider edge.
-xreset vss reset_hold ckb ckb_local_b rst_n vdd vss rx_deserializer_sff
+* Synchronise reset release to ckb
+* Two flops give the first one a CKB period to settle, and the release reaches the divider half a cycle before its next ck edge.
+xreset1 vss reset_first ckb ckb_local_b rst_n vdd vss rx_deserializer_sff
+xreset2 reset_first reset_hold ckb ckb_local_b rst_n vdd vss rx_deserializer_sff
 xreset_inv reset_hold divider_rst_n vdd vss rx_deserializer_inv
 
 * Divide by four on ck

@@ -11,180 +11,96 @@ xr6 t6 t7 vss sky130_fd_pr__res_high_po_1p41 l=0.5
 xr7 t7 top vss sky130_fd_pr__res_high_po_1p41 l=0.5
 .ends vref_ladder_string8
 
-.subckt vref_ladder_switch a b on on_b vdd vss
-xm_n a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ up to 36 kohm at slow (delay table tgate), carries no DC current
-xm_p a on_b b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ up to 36 kohm at slow (delay table tgate), carries no DC current
+.subckt vref_ladder_switch a b on_b vdd
+xm a on_b b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, carries no DC current; every tap lies above 0.8 V, so a lone pfet passes it (deck vref_ladder, slow_cold)
 .ends vref_ladder_switch
 
-.subckt vref_ladder_mux8 in0 in1 in2 in3 in4 in5 in6 in7 on0 on1 on2 on3 on4 on5 on6 on7 on0_b on1_b
-+ on2_b on3_b on4_b on5_b on6_b on7_b out vdd vss
-xswitch0 in0 out on0 on0_b vdd vss vref_ladder_switch
-xswitch1 in1 out on1 on1_b vdd vss vref_ladder_switch
-xswitch2 in2 out on2 on2_b vdd vss vref_ladder_switch
-xswitch3 in3 out on3 on3_b vdd vss vref_ladder_switch
-xswitch4 in4 out on4 on4_b vdd vss vref_ladder_switch
-xswitch5 in5 out on5 on5_b vdd vss vref_ladder_switch
-xswitch6 in6 out on6 on6_b vdd vss vref_ladder_switch
-xswitch7 in7 out on7 on7_b vdd vss vref_ladder_switch
+.subckt vref_ladder_mux8 in0 in1 in2 in3 in4 in5 in6 in7 on0_b on1_b on2_b on3_b on4_b on5_b on6_b on7_b out vdd
+xswitch0 in0 out on0_b vdd vref_ladder_switch
+xswitch1 in1 out on1_b vdd vref_ladder_switch
+xswitch2 in2 out on2_b vdd vref_ladder_switch
+xswitch3 in3 out on3_b vdd vref_ladder_switch
+xswitch4 in4 out on4_b vdd vref_ladder_switch
+xswitch5 in5 out on5_b vdd vref_ladder_switch
+xswitch6 in6 out on6_b vdd vref_ladder_switch
+xswitch7 in7 out on7_b vdd vref_ladder_switch
 .ends vref_ladder_mux8
 
-.subckt vref_ladder_mux4 in0 in1 in2 in3 on0 on1 on2 on3 on0_b on1_b on2_b on3_b out vdd vss
-xswitch0 in0 out on0 on0_b vdd vss vref_ladder_switch
-xswitch1 in1 out on1 on1_b vdd vss vref_ladder_switch
-xswitch2 in2 out on2 on2_b vdd vss vref_ladder_switch
-xswitch3 in3 out on3 on3_b vdd vss vref_ladder_switch
-.ends vref_ladder_mux4
+.subckt vref_ladder_mux2 in0 in1 bit bit_b out vdd
+xswitch0 in0 out bit vdd vref_ladder_switch
+xswitch1 in1 out bit_b vdd vref_ladder_switch
+.ends vref_ladder_mux2
 
-.subckt vref_ladder_decode3 a0 a1 a2 y0 y1 y2 y3 y4 y5 y6 y7 y0_b y1_b y2_b y3_b y4_b y5_b y6_b y7_b
-+ vdd vss
-* input complements
-xm_a0_inv_p a0_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
-xm_a0_inv_n a0_b a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a1_inv_p a1_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a1_inv_n a1_b a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a2_inv_p a2_b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a2_inv_n a2_b a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* one NAND3 and one inverter a line
-xm_y0_p0 y0_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
-xm_y0_p1 y0_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_p2 y0_b a2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_n0 y0_b a0_b y0_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_n1 y0_s0 a1_b y0_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_n2 y0_s1 a2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_inv_p y0 y0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_inv_n y0 y0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_p0 y1_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_p1 y1_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_p2 y1_b a2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_n0 y1_b a0 y1_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_n1 y1_s0 a1_b y1_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_n2 y1_s1 a2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_inv_p y1 y1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_inv_n y1 y1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_p0 y2_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_p1 y2_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_p2 y2_b a2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_n0 y2_b a0_b y2_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_n1 y2_s0 a1 y2_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_n2 y2_s1 a2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_inv_p y2 y2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_inv_n y2 y2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_p0 y3_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_p1 y3_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_p2 y3_b a2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_n0 y3_b a0 y3_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_n1 y3_s0 a1 y3_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_n2 y3_s1 a2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_inv_p y3 y3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_inv_n y3 y3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_p0 y4_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_p1 y4_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_p2 y4_b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_n0 y4_b a0_b y4_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_n1 y4_s0 a1_b y4_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_n2 y4_s1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_inv_p y4 y4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y4_inv_n y4 y4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_p0 y5_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_p1 y5_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_p2 y5_b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_n0 y5_b a0 y5_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_n1 y5_s0 a1_b y5_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_n2 y5_s1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_inv_p y5 y5_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y5_inv_n y5 y5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_p0 y6_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_p1 y6_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_p2 y6_b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_n0 y6_b a0_b y6_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_n1 y6_s0 a1 y6_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_n2 y6_s1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_inv_p y6 y6_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y6_inv_n y6 y6_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_p0 y7_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_p1 y7_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_p2 y7_b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_n0 y7_b a0 y7_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_n1 y7_s0 a1 y7_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_n2 y7_s1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_inv_p y7 y7_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y7_inv_n y7 y7_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends vref_ladder_decode3
+.subckt vref_ladder_inv a y vdd vss
+xm_p y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
+xm_n y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends vref_ladder_inv
 
-.subckt vref_ladder_decode2 a0 a1 y0 y1 y2 y3 y0_b y1_b y2_b y3_b vdd vss
-* input complements
-xm_a0_inv_p a0_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
-xm_a0_inv_n a0_b a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a1_inv_p a1_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_a1_inv_n a1_b a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* one NAND2 and one inverter a line
-xm_y0_p0 y0_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
-xm_y0_p1 y0_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_n0 y0_b a0_b y0_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_n1 y0_s0 a1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_inv_p y0 y0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y0_inv_n y0 y0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_p0 y1_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_p1 y1_b a1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_n0 y1_b a0 y1_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_n1 y1_s0 a1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_inv_p y1 y1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y1_inv_n y1 y1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_p0 y2_b a0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_p1 y2_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_n0 y2_b a0_b y2_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_n1 y2_s0 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_inv_p y2 y2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y2_inv_n y2 y2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_p0 y3_b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_p1 y3_b a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_n0 y3_b a0 y3_s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_n1 y3_s0 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_inv_p y3 y3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_y3_inv_n y3 y3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends vref_ladder_decode2
+.subckt vref_ladder_nand3 a b c y vdd vss
+xm_p0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static code
+xm_p1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_p2 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_n0 y a s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_n1 s0 b s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_n2 s1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends vref_ladder_nand3
 
 .subckt vref_ladder_select group0 group1 group2 group3 group4 group5 group6 group7 group8 group9
-+ group10 group11 group12 group13 group14 group15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 fine0 fine1
-+ fine2 fine3 fine4 fine5 fine6 fine7 fine0_b fine1_b fine2_b fine3_b fine4_b fine5_b fine6_b
-+ fine7_b out vdd vss
++ group10 group11 group12 group13 group14 group15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 fine0_b fine1_b
++ fine2_b fine3_b fine4_b fine5_b fine6_b fine7_b out vdd vss
 
-* decode fine, middle and coarse bits
-xdecode_fine sel0 sel1 sel2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine0_b fine1_b fine2_b
-+ fine3_b fine4_b fine5_b fine6_b fine7_b vdd vss vref_ladder_decode3
-xdecode_middle sel3 sel4 middle0 middle1 middle2 middle3 middle0_b middle1_b middle2_b middle3_b vdd
-+ vss vref_ladder_decode2
-xdecode_coarse sel5 sel6 coarse0 coarse1 coarse2 coarse3 coarse0_b coarse1_b coarse2_b coarse3_b vdd
-+ vss vref_ladder_decode2
+* complement the code bits
+xinv0 sel0 sel0_b vdd vss vref_ladder_inv
+xinv1 sel1 sel1_b vdd vss vref_ladder_inv
+xinv2 sel2 sel2_b vdd vss vref_ladder_inv
+xinv3 sel3 sel3_b vdd vss vref_ladder_inv
+xinv4 sel4 sel4_b vdd vss vref_ladder_inv
+xinv5 sel5 sel5_b vdd vss vref_ladder_inv
+xinv6 sel6 sel6_b vdd vss vref_ladder_inv
 
-* pick one group in each quarter
-xquarter0 group0 group1 group2 group3 middle0 middle1 middle2 middle3 middle0_b middle1_b middle2_b
-+ middle3_b quarter0 vdd vss vref_ladder_mux4
-xquarter1 group4 group5 group6 group7 middle0 middle1 middle2 middle3 middle0_b middle1_b middle2_b
-+ middle3_b quarter1 vdd vss vref_ladder_mux4
-xquarter2 group8 group9 group10 group11 middle0 middle1 middle2 middle3 middle0_b middle1_b
-+ middle2_b middle3_b quarter2 vdd vss vref_ladder_mux4
-xquarter3 group12 group13 group14 group15 middle0 middle1 middle2 middle3 middle0_b middle1_b
-+ middle2_b middle3_b quarter3 vdd vss vref_ladder_mux4
+* decode the fine bits, one line low
+xfine0 sel0_b sel1_b sel2_b fine0_b vdd vss vref_ladder_nand3
+xfine1 sel0 sel1_b sel2_b fine1_b vdd vss vref_ladder_nand3
+xfine2 sel0_b sel1 sel2_b fine2_b vdd vss vref_ladder_nand3
+xfine3 sel0 sel1 sel2_b fine3_b vdd vss vref_ladder_nand3
+xfine4 sel0_b sel1_b sel2 fine4_b vdd vss vref_ladder_nand3
+xfine5 sel0 sel1_b sel2 fine5_b vdd vss vref_ladder_nand3
+xfine6 sel0_b sel1 sel2 fine6_b vdd vss vref_ladder_nand3
+xfine7 sel0 sel1 sel2 fine7_b vdd vss vref_ladder_nand3
 
-* pick the quarter
-xout quarter0 quarter1 quarter2 quarter3 coarse0 coarse1 coarse2 coarse3 coarse0_b coarse1_b
-+ coarse2_b coarse3_b out vdd vss vref_ladder_mux4
+* pick the group by a tree on the upper bits
+xtree3_0 group0 group1 sel3 sel3_b node3_0 vdd vref_ladder_mux2
+xtree3_1 group2 group3 sel3 sel3_b node3_1 vdd vref_ladder_mux2
+xtree3_2 group4 group5 sel3 sel3_b node3_2 vdd vref_ladder_mux2
+xtree3_3 group6 group7 sel3 sel3_b node3_3 vdd vref_ladder_mux2
+xtree3_4 group8 group9 sel3 sel3_b node3_4 vdd vref_ladder_mux2
+xtree3_5 group10 group11 sel3 sel3_b node3_5 vdd vref_ladder_mux2
+xtree3_6 group12 group13 sel3 sel3_b node3_6 vdd vref_ladder_mux2
+xtree3_7 group14 group15 sel3 sel3_b node3_7 vdd vref_ladder_mux2
+xtree4_0 node3_0 node3_1 sel4 sel4_b node4_0 vdd vref_ladder_mux2
+xtree4_1 node3_2 node3_3 sel4 sel4_b node4_1 vdd vref_ladder_mux2
+xtree4_2 node3_4 node3_5 sel4 sel4_b node4_2 vdd vref_ladder_mux2
+xtree4_3 node3_6 node3_7 sel4 sel4_b node4_3 vdd vref_ladder_mux2
+xtree5_0 node4_0 node4_1 sel5 sel5_b node5_0 vdd vref_ladder_mux2
+xtree5_1 node4_2 node4_3 sel5 sel5_b node5_1 vdd vref_ladder_mux2
+xtree6 node5_0 node5_1 sel6 sel6_b out vdd vref_ladder_mux2
 
 * routes across the string
-cw_quarter0 quarter0 vss 12f $ 60 um route, 0.2 fF/um
-cw_quarter1 quarter1 vss 12f $ 60 um route, 0.2 fF/um
-cw_quarter2 quarter2 vss 12f $ 60 um route, 0.2 fF/um
-cw_quarter3 quarter3 vss 12f $ 60 um route, 0.2 fF/um
+cw_node3_0 node3_0 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_1 node3_1 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_2 node3_2 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_3 node3_3 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_4 node3_4 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_5 node3_5 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_6 node3_6 vss 6f $ 30 um route, 0.2 fF/um
+cw_node3_7 node3_7 vss 6f $ 30 um route, 0.2 fF/um
+cw_node4_0 node4_0 vss 12f $ 60 um route, 0.2 fF/um
+cw_node4_1 node4_1 vss 12f $ 60 um route, 0.2 fF/um
+cw_node4_2 node4_2 vss 12f $ 60 um route, 0.2 fF/um
+cw_node4_3 node4_3 vss 12f $ 60 um route, 0.2 fF/um
+cw_node5_0 node5_0 vss 24f $ 120 um route, 0.2 fF/um
+cw_node5_1 node5_1 vss 24f $ 120 um route, 0.2 fF/um
 cw_out out vss 24f $ 120 um route, 0.2 fF/um
-cw_fine0 fine0 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine1 fine1 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine2 fine2 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine3 fine3 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine4 fine4 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine5 fine5 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine6 fine6 vss 40f $ 200 um along the string, 0.2 fF/um
-cw_fine7 fine7 vss 40f $ 200 um along the string, 0.2 fF/um
 cw_fine0_b fine0_b vss 40f $ 200 um along the string, 0.2 fF/um
 cw_fine1_b fine1_b vss 40f $ 200 um along the string, 0.2 fF/um
 cw_fine2_b fine2_b vss 40f $ 200 um along the string, 0.2 fF/um
@@ -234,179 +150,146 @@ xstring30 tap240 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 vss vre
 xstring31 tap248 tap249 tap250 tap251 tap252 tap253 tap254 tap255 vdd vss vref_ladder_string8
 
 * upper threshold from taps 121 to 248
-xhi_group0 tap121 tap122 tap123 tap124 tap125 tap126 tap127 tap128 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group0 vdd vss vref_ladder_mux8
-xhi_group1 tap129 tap130 tap131 tap132 tap133 tap134 tap135 tap136 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group1 vdd vss vref_ladder_mux8
-xhi_group2 tap137 tap138 tap139 tap140 tap141 tap142 tap143 tap144 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group2 vdd vss vref_ladder_mux8
-xhi_group3 tap145 tap146 tap147 tap148 tap149 tap150 tap151 tap152 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group3 vdd vss vref_ladder_mux8
-xhi_group4 tap153 tap154 tap155 tap156 tap157 tap158 tap159 tap160 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group4 vdd vss vref_ladder_mux8
-xhi_group5 tap161 tap162 tap163 tap164 tap165 tap166 tap167 tap168 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group5 vdd vss vref_ladder_mux8
-xhi_group6 tap169 tap170 tap171 tap172 tap173 tap174 tap175 tap176 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group6 vdd vss vref_ladder_mux8
-xhi_group7 tap177 tap178 tap179 tap180 tap181 tap182 tap183 tap184 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group7 vdd vss vref_ladder_mux8
-xhi_group8 tap185 tap186 tap187 tap188 tap189 tap190 tap191 tap192 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group8 vdd vss vref_ladder_mux8
-xhi_group9 tap193 tap194 tap195 tap196 tap197 tap198 tap199 tap200 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group9 vdd vss vref_ladder_mux8
-xhi_group10 tap201 tap202 tap203 tap204 tap205 tap206 tap207 tap208 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group10 vdd vss vref_ladder_mux8
-xhi_group11 tap209 tap210 tap211 tap212 tap213 tap214 tap215 tap216 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group11 vdd vss vref_ladder_mux8
-xhi_group12 tap217 tap218 tap219 tap220 tap221 tap222 tap223 tap224 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group12 vdd vss vref_ladder_mux8
-xhi_group13 tap225 tap226 tap227 tap228 tap229 tap230 tap231 tap232 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group13 vdd vss vref_ladder_mux8
-xhi_group14 tap233 tap234 tap235 tap236 tap237 tap238 tap239 tap240 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group14 vdd vss vref_ladder_mux8
-xhi_group15 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 hi_fine0 hi_fine1 hi_fine2
-+ hi_fine3 hi_fine4 hi_fine5 hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b
-+ hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group15 vdd vss vref_ladder_mux8
+xhi_group0 tap121 tap122 tap123 tap124 tap125 tap126 tap127 tap128 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group0 vdd vref_ladder_mux8
+xhi_group1 tap129 tap130 tap131 tap132 tap133 tap134 tap135 tap136 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group1 vdd vref_ladder_mux8
+xhi_group2 tap137 tap138 tap139 tap140 tap141 tap142 tap143 tap144 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group2 vdd vref_ladder_mux8
+xhi_group3 tap145 tap146 tap147 tap148 tap149 tap150 tap151 tap152 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group3 vdd vref_ladder_mux8
+xhi_group4 tap153 tap154 tap155 tap156 tap157 tap158 tap159 tap160 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group4 vdd vref_ladder_mux8
+xhi_group5 tap161 tap162 tap163 tap164 tap165 tap166 tap167 tap168 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group5 vdd vref_ladder_mux8
+xhi_group6 tap169 tap170 tap171 tap172 tap173 tap174 tap175 tap176 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group6 vdd vref_ladder_mux8
+xhi_group7 tap177 tap178 tap179 tap180 tap181 tap182 tap183 tap184 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group7 vdd vref_ladder_mux8
+xhi_group8 tap185 tap186 tap187 tap188 tap189 tap190 tap191 tap192 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group8 vdd vref_ladder_mux8
+xhi_group9 tap193 tap194 tap195 tap196 tap197 tap198 tap199 tap200 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group9 vdd vref_ladder_mux8
+xhi_group10 tap201 tap202 tap203 tap204 tap205 tap206 tap207 tap208 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group10 vdd vref_ladder_mux8
+xhi_group11 tap209 tap210 tap211 tap212 tap213 tap214 tap215 tap216 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group11 vdd vref_ladder_mux8
+xhi_group12 tap217 tap218 tap219 tap220 tap221 tap222 tap223 tap224 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group12 vdd vref_ladder_mux8
+xhi_group13 tap225 tap226 tap227 tap228 tap229 tap230 tap231 tap232 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group13 vdd vref_ladder_mux8
+xhi_group14 tap233 tap234 tap235 tap236 tap237 tap238 tap239 tap240 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group14 vdd vref_ladder_mux8
+xhi_group15 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 hi_fine0_b hi_fine1_b hi_fine2_b
++ hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b hi_fine7_b hi_group15 vdd vref_ladder_mux8
 xhi_select hi_group0 hi_group1 hi_group2 hi_group3 hi_group4 hi_group5 hi_group6 hi_group7 hi_group8
 + hi_group9 hi_group10 hi_group11 hi_group12 hi_group13 hi_group14 hi_group15 sel_hi0 sel_hi1
-+ sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 hi_fine0 hi_fine1 hi_fine2 hi_fine3 hi_fine4 hi_fine5
-+ hi_fine6 hi_fine7 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b hi_fine4_b hi_fine5_b hi_fine6_b
-+ hi_fine7_b vth_hi_hold vdd vss vref_ladder_select
++ sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 hi_fine0_b hi_fine1_b hi_fine2_b hi_fine3_b hi_fine4_b
++ hi_fine5_b hi_fine6_b hi_fine7_b vth_hi_hold vdd vss vref_ladder_select
 
 * lower threshold from taps 121 to 248
-xlo_group0 tap121 tap122 tap123 tap124 tap125 tap126 tap127 tap128 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group0 vdd vss vref_ladder_mux8
-xlo_group1 tap129 tap130 tap131 tap132 tap133 tap134 tap135 tap136 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group1 vdd vss vref_ladder_mux8
-xlo_group2 tap137 tap138 tap139 tap140 tap141 tap142 tap143 tap144 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group2 vdd vss vref_ladder_mux8
-xlo_group3 tap145 tap146 tap147 tap148 tap149 tap150 tap151 tap152 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group3 vdd vss vref_ladder_mux8
-xlo_group4 tap153 tap154 tap155 tap156 tap157 tap158 tap159 tap160 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group4 vdd vss vref_ladder_mux8
-xlo_group5 tap161 tap162 tap163 tap164 tap165 tap166 tap167 tap168 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group5 vdd vss vref_ladder_mux8
-xlo_group6 tap169 tap170 tap171 tap172 tap173 tap174 tap175 tap176 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group6 vdd vss vref_ladder_mux8
-xlo_group7 tap177 tap178 tap179 tap180 tap181 tap182 tap183 tap184 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group7 vdd vss vref_ladder_mux8
-xlo_group8 tap185 tap186 tap187 tap188 tap189 tap190 tap191 tap192 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group8 vdd vss vref_ladder_mux8
-xlo_group9 tap193 tap194 tap195 tap196 tap197 tap198 tap199 tap200 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group9 vdd vss vref_ladder_mux8
-xlo_group10 tap201 tap202 tap203 tap204 tap205 tap206 tap207 tap208 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group10 vdd vss vref_ladder_mux8
-xlo_group11 tap209 tap210 tap211 tap212 tap213 tap214 tap215 tap216 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group11 vdd vss vref_ladder_mux8
-xlo_group12 tap217 tap218 tap219 tap220 tap221 tap222 tap223 tap224 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group12 vdd vss vref_ladder_mux8
-xlo_group13 tap225 tap226 tap227 tap228 tap229 tap230 tap231 tap232 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group13 vdd vss vref_ladder_mux8
-xlo_group14 tap233 tap234 tap235 tap236 tap237 tap238 tap239 tap240 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group14 vdd vss vref_ladder_mux8
-xlo_group15 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 lo_fine0 lo_fine1 lo_fine2
-+ lo_fine3 lo_fine4 lo_fine5 lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b
-+ lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group15 vdd vss vref_ladder_mux8
+xlo_group0 tap121 tap122 tap123 tap124 tap125 tap126 tap127 tap128 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group0 vdd vref_ladder_mux8
+xlo_group1 tap129 tap130 tap131 tap132 tap133 tap134 tap135 tap136 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group1 vdd vref_ladder_mux8
+xlo_group2 tap137 tap138 tap139 tap140 tap141 tap142 tap143 tap144 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group2 vdd vref_ladder_mux8
+xlo_group3 tap145 tap146 tap147 tap148 tap149 tap150 tap151 tap152 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group3 vdd vref_ladder_mux8
+xlo_group4 tap153 tap154 tap155 tap156 tap157 tap158 tap159 tap160 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group4 vdd vref_ladder_mux8
+xlo_group5 tap161 tap162 tap163 tap164 tap165 tap166 tap167 tap168 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group5 vdd vref_ladder_mux8
+xlo_group6 tap169 tap170 tap171 tap172 tap173 tap174 tap175 tap176 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group6 vdd vref_ladder_mux8
+xlo_group7 tap177 tap178 tap179 tap180 tap181 tap182 tap183 tap184 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group7 vdd vref_ladder_mux8
+xlo_group8 tap185 tap186 tap187 tap188 tap189 tap190 tap191 tap192 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group8 vdd vref_ladder_mux8
+xlo_group9 tap193 tap194 tap195 tap196 tap197 tap198 tap199 tap200 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group9 vdd vref_ladder_mux8
+xlo_group10 tap201 tap202 tap203 tap204 tap205 tap206 tap207 tap208 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group10 vdd vref_ladder_mux8
+xlo_group11 tap209 tap210 tap211 tap212 tap213 tap214 tap215 tap216 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group11 vdd vref_ladder_mux8
+xlo_group12 tap217 tap218 tap219 tap220 tap221 tap222 tap223 tap224 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group12 vdd vref_ladder_mux8
+xlo_group13 tap225 tap226 tap227 tap228 tap229 tap230 tap231 tap232 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group13 vdd vref_ladder_mux8
+xlo_group14 tap233 tap234 tap235 tap236 tap237 tap238 tap239 tap240 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group14 vdd vref_ladder_mux8
+xlo_group15 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 lo_fine0_b lo_fine1_b lo_fine2_b
++ lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b lo_fine7_b lo_group15 vdd vref_ladder_mux8
 xlo_select lo_group0 lo_group1 lo_group2 lo_group3 lo_group4 lo_group5 lo_group6 lo_group7 lo_group8
 + lo_group9 lo_group10 lo_group11 lo_group12 lo_group13 lo_group14 lo_group15 sel_lo0 sel_lo1
-+ sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 lo_fine0 lo_fine1 lo_fine2 lo_fine3 lo_fine4 lo_fine5
-+ lo_fine6 lo_fine7 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b lo_fine4_b lo_fine5_b lo_fine6_b
-+ lo_fine7_b vth_lo_hold vdd vss vref_ladder_select
++ sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 lo_fine0_b lo_fine1_b lo_fine2_b lo_fine3_b lo_fine4_b
++ lo_fine5_b lo_fine6_b lo_fine7_b vth_lo_hold vdd vss vref_ladder_select
 
-* clock reference from taps 85 to 212
-xref_group0 tap85 tap86 tap87 tap88 tap89 tap90 tap91 tap92 ref_fine0 ref_fine1 ref_fine2 ref_fine3
-+ ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group0 vdd vss vref_ladder_mux8
-xref_group1 tap93 tap94 tap95 tap96 tap97 tap98 tap99 tap100 ref_fine0 ref_fine1 ref_fine2 ref_fine3
-+ ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group1 vdd vss vref_ladder_mux8
-xref_group2 tap101 tap102 tap103 tap104 tap105 tap106 tap107 tap108 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group2 vdd vss vref_ladder_mux8
-xref_group3 tap109 tap110 tap111 tap112 tap113 tap114 tap115 tap116 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group3 vdd vss vref_ladder_mux8
-xref_group4 tap117 tap118 tap119 tap120 tap121 tap122 tap123 tap124 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group4 vdd vss vref_ladder_mux8
-xref_group5 tap125 tap126 tap127 tap128 tap129 tap130 tap131 tap132 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group5 vdd vss vref_ladder_mux8
-xref_group6 tap133 tap134 tap135 tap136 tap137 tap138 tap139 tap140 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group6 vdd vss vref_ladder_mux8
-xref_group7 tap141 tap142 tap143 tap144 tap145 tap146 tap147 tap148 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group7 vdd vss vref_ladder_mux8
-xref_group8 tap149 tap150 tap151 tap152 tap153 tap154 tap155 tap156 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group8 vdd vss vref_ladder_mux8
-xref_group9 tap157 tap158 tap159 tap160 tap161 tap162 tap163 tap164 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group9 vdd vss vref_ladder_mux8
-xref_group10 tap165 tap166 tap167 tap168 tap169 tap170 tap171 tap172 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group10 vdd vss vref_ladder_mux8
-xref_group11 tap173 tap174 tap175 tap176 tap177 tap178 tap179 tap180 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group11 vdd vss vref_ladder_mux8
-xref_group12 tap181 tap182 tap183 tap184 tap185 tap186 tap187 tap188 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group12 vdd vss vref_ladder_mux8
-xref_group13 tap189 tap190 tap191 tap192 tap193 tap194 tap195 tap196 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group13 vdd vss vref_ladder_mux8
-xref_group14 tap197 tap198 tap199 tap200 tap201 tap202 tap203 tap204 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group14 vdd vss vref_ladder_mux8
-xref_group15 tap205 tap206 tap207 tap208 tap209 tap210 tap211 tap212 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group15 vdd vss vref_ladder_mux8
+* clock receiver reference from taps 121 to 248
+xref_group0 tap121 tap122 tap123 tap124 tap125 tap126 tap127 tap128 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group0 vdd
++ vref_ladder_mux8
+xref_group1 tap129 tap130 tap131 tap132 tap133 tap134 tap135 tap136 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group1 vdd
++ vref_ladder_mux8
+xref_group2 tap137 tap138 tap139 tap140 tap141 tap142 tap143 tap144 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group2 vdd
++ vref_ladder_mux8
+xref_group3 tap145 tap146 tap147 tap148 tap149 tap150 tap151 tap152 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group3 vdd
++ vref_ladder_mux8
+xref_group4 tap153 tap154 tap155 tap156 tap157 tap158 tap159 tap160 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group4 vdd
++ vref_ladder_mux8
+xref_group5 tap161 tap162 tap163 tap164 tap165 tap166 tap167 tap168 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group5 vdd
++ vref_ladder_mux8
+xref_group6 tap169 tap170 tap171 tap172 tap173 tap174 tap175 tap176 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group6 vdd
++ vref_ladder_mux8
+xref_group7 tap177 tap178 tap179 tap180 tap181 tap182 tap183 tap184 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group7 vdd
++ vref_ladder_mux8
+xref_group8 tap185 tap186 tap187 tap188 tap189 tap190 tap191 tap192 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group8 vdd
++ vref_ladder_mux8
+xref_group9 tap193 tap194 tap195 tap196 tap197 tap198 tap199 tap200 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group9 vdd
++ vref_ladder_mux8
+xref_group10 tap201 tap202 tap203 tap204 tap205 tap206 tap207 tap208 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group10 vdd
++ vref_ladder_mux8
+xref_group11 tap209 tap210 tap211 tap212 tap213 tap214 tap215 tap216 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group11 vdd
++ vref_ladder_mux8
+xref_group12 tap217 tap218 tap219 tap220 tap221 tap222 tap223 tap224 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group12 vdd
++ vref_ladder_mux8
+xref_group13 tap225 tap226 tap227 tap228 tap229 tap230 tap231 tap232 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group13 vdd
++ vref_ladder_mux8
+xref_group14 tap233 tap234 tap235 tap236 tap237 tap238 tap239 tap240 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group14 vdd
++ vref_ladder_mux8
+xref_group15 tap241 tap242 tap243 tap244 tap245 tap246 tap247 tap248 ref_fine0_b ref_fine1_b
++ ref_fine2_b ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b ref_group15 vdd
++ vref_ladder_mux8
 xref_select ref_group0 ref_group1 ref_group2 ref_group3 ref_group4 ref_group5 ref_group6 ref_group7
 + ref_group8 ref_group9 ref_group10 ref_group11 ref_group12 ref_group13 ref_group14 ref_group15
-+ sel_ref0 sel_ref1 sel_ref2 sel_ref3 sel_ref4 sel_ref5 sel_ref6 ref_fine0 ref_fine1 ref_fine2
-+ ref_fine3 ref_fine4 ref_fine5 ref_fine6 ref_fine7 ref_fine0_b ref_fine1_b ref_fine2_b ref_fine3_b
-+ ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b vref_ck vdd vss vref_ladder_select
++ sel_ref0 sel_ref1 sel_ref2 sel_ref3 sel_ref4 sel_ref5 sel_ref6 ref_fine0_b ref_fine1_b ref_fine2_b
++ ref_fine3_b ref_fine4_b ref_fine5_b ref_fine6_b ref_fine7_b vref_ck vdd vss vref_ladder_select
 
 * hold each threshold against slicer kick-back
-xdecap_hi1 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, four keep the kick below 2 mV at 500 ps
+xdecap_hi1 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, five keep the kick below 2 mV at 500 ps at the crossed corners too (deck vref_ladder, slow_lowrc)
 xdecap_hi2 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_hi3 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_hi4 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_lo1 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, four keep the kick below 2 mV at 500 ps
+xdecap_hi5 vth_hi_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_lo1 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, five keep the kick below 2 mV at 500 ps at the crossed corners too (deck vref_ladder, slow_lowrc)
 xdecap_lo2 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_lo3 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_lo4 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_lo5 vth_lo_hold vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecap_ref vref_ck vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF against the receiver's continuous kick
 
 * Each threshold pin sees 51 ohm at kick-back frequencies, twice the 25 ohm of the DQ pad because

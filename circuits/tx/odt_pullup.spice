@@ -2,21 +2,30 @@
 
 .subckt odt_pullup_leg pad g0 g1 g2 g3 g4 g5 g6 vdd vss
 
-* Pad segment
-xr drain pad sky130_fd_pr__res_generic_po w=4 l=11.21 $ 137 ohm, 57 % of the leg, keeps the fast corner within 10 % of linear
-
-* Always-on finger
-* Use low-threshold fingers at their minimum L of 0.35 um. A standard PMOS leg departs 13 % from linear between VDD/2 and VDD at the fast corner, and the extra overdrive brings that under 10 %.
-xm0 drain g0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.03 l=0.35 nf=23 ad=4.0898 as=4.0898 pd=35.165 ps=35.165 $ 23.5 units of 1.15 um, holds the code-0 step under 3 %
-
-* Binary fingers
+* Every finger carries its own poly segment, so each code adds a fixed share of conductance at every corner.
+* The segments share one width and scale in length only, so their ratios hold over process and temperature.
 * Junctions count shared diffusion, with int((nf+1)/2) drain and int((nf+2)/2) source strips of 0.29 um.
-xm1 drain g1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.35 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ 1 unit, 4.5 kohm um at 20 mV typical
-xm2 drain g2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.35 nf=2 ad=0.3335 as=0.667 pd=2.88 ps=5.76 $ 2 units
-xm3 drain g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=0.35 nf=4 ad=0.667 as=1.0005 pd=5.76 ps=8.64 $ 4 units
-xm4 drain g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=0.35 nf=8 ad=1.334 as=1.6675 pd=11.52 ps=14.4 $ 8 units
-xm5 drain g5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=0.35 nf=16 ad=2.668 as=3.0015 pd=23.04 ps=25.92 $ 16 units
-xm6 drain g6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=0.35 nf=32 ad=5.336 as=5.6695 pd=46.08 ps=48.96 $ 32 units
+
+* Always-on branch
+xm0 d0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.64 l=0.15 nf=38 ad=4.298 as=4.524 pd=40.66 ps=42.8 $ 38 units, holds the code-0 step at 2.6 %
+xr0 d0 pad sky130_fd_pr__res_generic_po w=0.4 l=1.905 $ 56 % of each branch at typical, keeps the leg within 10 % of linear at every corner
+
+* Binary branches
+xm1 d1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.78 l=0.15 nf=1 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 $ 1 unit, about 6.9 kohm at VDD/2 typical (leg_codes deck)
+xr1 d1 pad sky130_fd_pr__res_generic_po w=0.4 l=72.4 $ 8.7 kohm unit segment
+xm2 d2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 nf=2 ad=0.2262 as=0.4524 pd=2.14 ps=4.28 $ 2 units
+xr2 d2 pad sky130_fd_pr__res_generic_po w=0.4 l=36.2 $ length scaled by 1/2
+xm3 d3 g3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.12 l=0.15 nf=4 ad=0.4524 as=0.6786 pd=4.28 ps=6.42 $ 4 units
+xr3 d3 pad sky130_fd_pr__res_generic_po w=0.4 l=18.1 $ length scaled by 1/4
+xm4 d4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.24 l=0.15 nf=8 ad=0.9048 as=1.131 pd=8.56 ps=10.7 $ 8 units
+xr4 d4 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ length scaled by 1/8
+xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 nf=16 ad=1.81 as=2.036 pd=17.12 ps=19.26 $ 16 units
+xr5 d5 pad sky130_fd_pr__res_generic_po w=0.4 l=4.525 $ length scaled by 1/16
+xm6 d6 g6 vdd vdd sky130_fd_pr__pfet_01v8 w=24.96 l=0.15 nf=32 ad=3.619 as=3.845 pd=34.24 ps=36.38 $ 32 units
+xr6 d6 pad sky130_fd_pr__res_generic_po w=0.4 l=2.263 $ length scaled by 1/32
+
+* Poly segments over field oxide
+cw_poly pad vss 6.7f $ 64 um2 of poly with end caps, 0.106 fF/um2
 
 * Gate routes
 cw_g0 g0 vss 3f $ 30 um from the predriver, 0.1 fF/um

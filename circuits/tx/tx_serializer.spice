@@ -42,6 +42,28 @@ xp5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nfet
 .ends tx_serializer_dffr
 
+* TSPC flip-flop with synchronous set, q = d or s
+.subckt tx_serializer_dffs d s ck q qb vdd vss
+* merge the set into stage 1
+xp1 a1 d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, 3x min
+xp1s a s a1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series pair, 3x min
+xp2 n1 ck a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 3x min
+xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nfet
+xn1s n1 s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nfet
+
+* precharge and evaluate
+xp3 n2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a 1 GHz period at slow
+xn2 n2 n1 b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast discharge keeps the stage 3 glitch short
+xn3 b ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xn2
+
+* output stage and buffer
+xp4 qb n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min
+xn4 qb n2 c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak stack keeps the glitch off q
+xn5 c ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak stack
+xp5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min
+xn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nfet
+.ends tx_serializer_dffs
+
 * minimum inverter
 .subckt tx_serializer_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x min for equal edges
@@ -66,9 +88,16 @@ xck1n ckx ck1g vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xck2p ckt ckx vdd vdd sky130_fd_pr__pfet_01v8 w=2.83 l=0.15 ad=0.8207 as=0.8207 pd=6.24 ps=6.24 $ 2.25x the nfet, balances ckt duty between slow and fast
 xck2n ckt ckx vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ five flip-flops and the output mux
 
-* pass ckx through an always-on gate to match the ckt stage delay
-xck3n ckx vdd ckc vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ matches the ckt stage
-xck3p ckx vss ckc vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ matches the ckt stage
+* pass ckx through an always-on gate for the complement
+* A full-size gate leads ckt by 40 to 70 ps, so this one is small and a cross-coupled pair pulls the two crossings together.
+xck3n ckx vdd ckc vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ passes the falling edge, 0.42 um left it 27 ps late and 0.63 um 10 ps early at slow
+xck3p ckx vss ckc vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ passes the rising edge, sized with the nfet so both ckc edges meet ckt at slow
+
+* hold ckt and ckc in antiphase
+xlatch1p ckc ckt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a fifth of the ckt driver, pulls the crossings together without slowing the edges
+xlatch1n ckc ckt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the pfet
+xlatch2p ckt ckc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xlatch1p
+xlatch2n ckt ckc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xlatch1n
 
 * clock routes
 cw_ckt ckt vss 4f $ 20 um route, 0.2 fF/um
@@ -120,9 +149,14 @@ xm3 w3 w7 q1 q1b x3b vdd vss tx_serializer_mux
 xma x0b x2b q0 q0b ain vdd vss tx_serializer_mux
 xmb x1b x3b q0 q0b bin vdd vss tx_serializer_mux
 
+* hold the output high until the first word arrives
+* run is delayed by 2 ckt cycles, so the first free samples of ar and br are bits 0 and 1 of the first word captured after reset.
+xh1 run ckt h1 h1b vdd vss tx_serializer_dff
+xh2 h1 ckt h2 h2b vdd vss tx_serializer_dff
+
 * retime both halves on the 1 GHz clock
-xra ain ckt ar arb vdd vss tx_serializer_dff
-xrb bin ckt br brb vdd vss tx_serializer_dff
+xra ain h2b ckt ar arb vdd vss tx_serializer_dffs
+xrb bin h2b ckt br brb vdd vss tx_serializer_dffs
 xrn br ckc bn bnb vdd vss tx_serializer_dff
 
 * half-rate mux, even bit while ck1g is low
@@ -138,8 +172,8 @@ xnb2 m ckt nb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xnb1 nb bn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as the even path
 
 * drive the predriver input
-xo1p dout m vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ about 50 fF of predriver input and route
-xo1n dout m vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ half of the pfet
+xo1p dout m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 20 fF of predriver buffer and route
+xo1n dout m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ less than half of the pfet
 cw_dout dout vss 10f $ 50 um route to the predriver, 0.2 fF/um
 
 .ends tx_serializer

@@ -6,14 +6,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from prbs import prbs7
 from pwl import card, save
-from words import GEARBOX_LOAD, WORD_CHECK
+from words import GEARBOX_LOAD, WORD_CHECK, word_check
 bits = prbs7(128)
 even, odd = bits[0::2], bits[1::2]
 sent = " ".join(map(str, bits))
+
+# release times spread over the CKB period that starts at 3.52 ns, kept 62.5 ps from its edges
+releases = " ".join(f"{3.52 + 0.0625 + 0.125 * k:.4f}n" for k in range(8))
 text = f"""RX deserialiser bench
 .include $ROOT/circuits/rx/rx_deserializer.spice
 
-.param tdata=350p
+.param tdata=350p trelease=3.3n
 
 * Supplies
 vdd vdd 0 {{vdd}}
@@ -27,7 +30,7 @@ rck src_ck ck 50
 rckb src_ckb ckb 50
 
 * Reset, released while the clocks run
-vrst src_rst 0 pwl(0 0 3.3n 0 3.34n {{vdd}})
+vrst src_rst 0 pwl(0 0 {{trelease}} 0 {{trelease+40p}} {{vdd}})
 rrst src_rst rst_n 1k
 
 * PRBS7 streams, even bit k sampled at CK edge k and odd bit k half a cycle later
@@ -83,6 +86,35 @@ meas tran supply avg i(vdd) from=16n to=48n
 let energy_per_bit = -supply * v(vdd)[0] * 0.5e-9
 
 print bit_errors bits_compared latency q_settle_before_ck250 q_hold_after_ck250 energy_per_bit
+
+* Release reset at eight points of one CKB period; every point must frame the words alike
+* Each run makes a new plot, so the counts are carried in shell variables.
+echo "rx_deserializer: sweeping the reset release over one CKB period"
+set points = 0
+set same = 0
+set errors = 0
+set first = -1
+foreach release {releases}
+  alterparam trelease = $release
+  reset
+  tran 2p 28n
+  compose sent values {sent}
+{word_check(4).replace(chr(10), chr(10) + "  ").rstrip()}
+  if $first lt 0
+    let start = best_offset
+    set first = "$&start"
+  end
+  let count = $points + 1
+  let alike = $same + (best_offset eq $first)
+  let wrong = $errors + best
+  set points = "$&count"
+  set same = "$&alike"
+  set errors = "$&wrong"
+  echo "rx_deserializer: release at $release, alignment offset $&best_offset, $&best errors"
+end
+echo "release_points = $points"
+echo "same_framing_points = $same"
+echo "release_bit_errors = $errors"
 .endc
 .end
 """

@@ -49,8 +49,9 @@ text = f"""R6 phase change bench
 .include $ROOT/circuits/clock/phase_select.spice
 .include $ROOT/circuits/clock/clock_trim.spice
 .include $ROOT/circuits/rx/rx_deserializer.spice
+.include $ROOT/benches/byte_load.spice
 
-.param dll_code=139
+.param dll_code=128
 
 * Supplies
 vdd vdd 0 {{vdd}}
@@ -81,7 +82,13 @@ vcode5 code5 0 {{vdd*(floor(dll_code/32)-2*floor(dll_code/64))}}
 vcode6 code6 0 {{vdd*(floor(dll_code/64)-2*floor(dll_code/128))}}
 vcode7 code7 0 {{vdd*(floor(dll_code/128)-2*floor(dll_code/256))}}
 vcode8 code8 0 {{vdd*(floor(dll_code/256)-2*floor(dll_code/512))}}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
+vbalance0 balance0 0 0
+vbalance1 balance1 0 0
+vbalance2 balance2 0 0
+vbalance3 balance3 0 0
+vbalance4 balance4 0 {{vdd}}
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
+xbyte_bias vbn vbp vdd vss byte_trim_load
 
 * Training sequence
 * Each change gates the clocks, holds the deserialiser in reset, changes sel, then enables and releases.
@@ -112,6 +119,7 @@ cgearbox ck250_rx 0 3f
 .tran 5p {t_end:.2f}n
 
 .control
+echo "r6: running the phase changes"
 run
 echo "r6: measuring pulse widths"
 linearize v(ck) v(ckb) v(ck250_rx) v(half)

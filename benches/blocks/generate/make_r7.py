@@ -1,5 +1,6 @@
 """R7 bench generator"""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -7,6 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from prbs import prbs7
 from pwl import save, wrap
 from words import GEARBOX_LOAD, WORD_CHECK
+parser = argparse.ArgumentParser(description="Write the R7 receive path deck")
+parser.add_argument("deck", nargs="?", help="output path (default benches/blocks/r7_rx_path.sp)")
+parser.add_argument("--ideal-thresholds", action="store_true",
+                    help="drive vth_hi and vth_lo from ideal sources, a sensitivity run outside CI")
+options = parser.parse_args()
+
 bits = prbs7(130)
 sent = " ".join(map(str, bits))
 
@@ -27,8 +34,26 @@ for k in range(9):
     expr = "dll_code-2*floor(dll_code/2)" if k == 0 else f"floor(dll_code/{d})-2*floor(dll_code/{2*d})"
     code_lines.append(f"vcode{k} code{k} 0 {{vdd*({expr})}}")
 codes = "\n".join(code_lines)
+balance = "\n".join(f"vbalance{bit} balance{bit} 0 {{vdd*{(16 >> bit) & 1}}}" for bit in range(5))
 
-text = f"""R7 receive path bench
+# Vref at tap 192 of 256, sel_hi = sel_lo = 71, so h1 = 0 and the data sits 10 mV either side of 0.75 VDD
+if options.ideal_thresholds:
+    thresholds = """* Thresholds from ideal sources, h1 = 0
+* Sensitivity run only: the ladder's 51 ohm outputs make the slicers' kick common to data and threshold, which these sources do not.
+vth_hi vth_hi 0 {vref}
+vth_lo vth_lo 0 {vref}"""
+else:
+    ties = "\n".join(f"vsel_{name}{bit} sel_{name}{bit} 0 {{vdd*{(71 >> bit) & 1}}}" for name in ("hi", "lo", "ref") for bit in range(7))
+    thresholds = f"""* Thresholds from the ladder, h1 = 0
+{ties}
+xladder {" ".join(f"sel_hi{bit}" for bit in range(7))} {" ".join(f"sel_lo{bit}" for bit in range(7))}
++ {" ".join(f"sel_ref{bit}" for bit in range(7))} vth_hi vth_lo vref_ck vdd vss vref_ladder
+cw_vth_hi vth_hi vss 8f $ 40 um to the four slicers
+cw_vth_lo vth_lo vss 8f $ 40 um to the four slicers"""
+title = "R7 receive path bench, ideal thresholds" if options.ideal_thresholds else "R7 receive path bench"
+
+text = f"""{title}
+.include $ROOT/circuits/rx/vref_ladder.spice
 .include $ROOT/circuits/clock/dll_bias_dac.spice
 .include $ROOT/circuits/clock/clock_trim.spice
 .include $ROOT/circuits/rx/strongarm.spice
@@ -36,7 +61,7 @@ text = f"""R7 receive path bench
 .include $ROOT/circuits/rx/dfe_select.spice
 .include $ROOT/circuits/rx/rx_deserializer.spice
 
-.param dll_code=139 vref=1.35
+.param dll_code=139 vref={{0.75*vdd}}
 
 * Supplies
 vdd vdd 0 {{vdd}}
@@ -45,7 +70,8 @@ vhalf half 0 {{vdd/2}}
 
 * DLL bias at a fixed code
 {codes}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
+{balance}
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
 
 * Selected phase and complement, falling at 0.72 ns + k ns and half a period later
 * At trim code 0 CK rises about 260 ps after ckp falls, in the middle of each even bit.
@@ -60,9 +86,7 @@ xtrim ckp ckn vbn vbp vss vss vss vss ck ckb vdd vss clock_trim
 rdata dq_source dq 24
 cpad dq 0 200f
 
-* Thresholds with h1 = 0
-vth_hi vth_hi 0 {{vref}}
-vth_lo vth_lo 0 {{vref}}
+{thresholds}
 
 * Slicers and latches
 xeven_hi dq vth_hi ck even_hi_p even_hi_n vdd vss strongarm
@@ -95,4 +119,4 @@ print rx_bit_errors rx_bits_compared
 .endc
 .end
 """
-save(text, "make_r7.py", "r7_rx_path.sp", sys.argv)
+save(text, "make_r7.py", "r7_rx_path.sp", [sys.argv[0]] + ([options.deck] if options.deck else []))

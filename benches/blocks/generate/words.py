@@ -13,13 +13,15 @@ cq7 q7 0 2f
 cck250 ck250_rx 0 3f
 """
 
-# ngspice control text: sample twelve words on ck250_rx and align them with the vector sent
-WORD_CHECK = """* Sample each word on the ck250_rx rising edge
-let nwords = 12
+# ngspice control text: sample words on ck250_rx and align them with the vector sent
+def word_check(nwords=12, first_edge=2):
+    """Control text that reads nwords words from the ck250_rx rising edge first_edge on, and aligns them with sent."""
+    return """* Sample each word on the ck250_rx rising edge
+let nwords = {nwords}
 let received = vector(8 * nwords)
 let k = 0
 while k < nwords
-  let edge = k + 2
+  let edge = k + {first_edge}
   meas tran tword when v(ck250_rx)=v(half) rise=$&edge
   let i = 0
   while i < 8
@@ -51,4 +53,7 @@ while offset < 40
   end
   let offset = offset + 1
 end
-"""
+""".format(nwords=nwords, first_edge=first_edge)
+
+
+WORD_CHECK = word_check()

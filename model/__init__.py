@@ -1,0 +1,1 @@
+"""Statistical lane model"""

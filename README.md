@@ -1,8 +1,8 @@
 # nervelane
 
-nervelane is the DQ slice of a GDDR-style memory-controller PHY on SKY130 at 1.8 V. It writes and reads a graphics DRAM at 2 Gb/s per pin with single-ended NRZ and POD signalling (termination to VDD), clocked at half rate by 1 GHz clocks. The DRAM forwards a 1 GHz read clock beside the data, which a four-stage current-starved DLL locked to T/8 turns into eight phases 45 degrees apart. The driver and the on-die termination are segmented legs of 240 ohm with binary fingers for ZQ calibration, and the receiver is a one-tap loop-unrolled DFE of four StrongARM slicers. Energy per bit is the figure the slice is judged on.
+nervelane is the DQ slice of a GDDR-style memory-controller PHY on SKY130 at 1.8 V. It writes and reads a graphics DRAM at 2 Gb/s per pin with single-ended NRZ and POD signalling (termination to VDD), clocked at half rate by 1 GHz clocks. The DRAM forwards a 1 GHz read clock beside the data, which a four-stage current-starved DLL locked to T/8 turns into eight phases 45 degrees apart. Two duty loops hold the complement phases, one on the receiver's duty trim and one on the delay line's balance trim. The driver and the on-die termination are segmented legs of 240 ohm with binary fingers for ZQ calibration, and the receiver is a one-tap loop-unrolled DFE of four StrongARM slicers. SystemVerilog logic calibrates ZQ, locks the DLL, trains the read phase and aligns the words. Energy per bit is the figure the slice is judged on.
 
-Every block is a hand-written SPICE subcircuit of SKY130 devices under `circuits/`. The lane bench carries PRBS7 through the pads and the project's own channel model in ngspice, both ways.
+Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `circuits/`. The lane bench carries PRBS7 through the pads and the project's own channel model in ngspice, both ways, with the codes that the logic's training finds at the corner.
 
 ## Block diagram
 
@@ -11,51 +11,86 @@ WRITE  word registers 250 MHz -> tx_serializer (8:1, half-rate 2:1 mux) -> tx_pr
          -> tx_pulldown + odt_pullup (driver mode) -> pad_esd -> DQ -> channel -> DRAM model
 READ   DRAM model -> channel -> DQ pad_esd + odt_pullup (ODT mode) -> 4 x strongarm (Vref +- h1 from vref_ladder)
          -> 4 x sr_latch -> dfe_select -> rx_deserializer (1:8) -> q0..q7, ck250_rx
-CLOCK  DRAM RCK -> channel -> RCK pad_esd + one odt_pullup leg -> rck_receiver (vs vref_ck)
-         -> dll_delay_line (bias from dll_bias_dac) -> phase_select -> clock_trim -> CK, CKB
+CLOCK  DRAM RCK -> channel -> RCK pad_esd + one odt_pullup leg (rck_term_enable) -> rck_receiver (vs vref_ck, duty trim)
+         -> dll_delay_line (bias and balance from dll_bias_dac) -> phase_select -> clock_trim -> CK, CKB
+         dll_phase_detector and dll_duty_detector on the taps -> nervelane_ctrl
+ZQ     zq_replica (pull-up and pull-down replica legs, 240 ohm reference) -> nervelane_ctrl -> pu_code, pd_code
 ```
 
 ## Results
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, write and read | 0 of 254 | 27 of 254 | 19 of 254 | 0 |
+| PRBS7 bit errors, write / read | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | bits compared, write / read | 127 / 127 | 127 / 127 | 127 / 127 | at least 127 each |
-| read eye height at the slicer input, h1 applied | 413 mV | 325 mV | closed (-8 mV) | at least 180 mV at slow |
-| read eye width, open by 50 mV | 0.815 UI | 0.817 UI | 0 UI | at least 0.45 UI at slow |
-| write eye at the DRAM die, height / width | 256 mV / 0.657 UI | 137 mV / 0.593 UI | 369 mV / 0.712 UI | none |
-| energy per bit, write and read burst, DBI off | 14.9 pJ/bit | 11.7 pJ/bit | 18.3 pJ/bit | at most 30 at typical (stretch 22) |
+| read eye height at the slicer input, h1 applied | 399.7 mV | 386.5 mV | 419.4 mV | at least 180 mV at slow |
+| read eye width, open by 50 mV | 0.823 UI | 0.795 UI | 0.779 UI | at least 0.45 UI at slow |
+| write eye at the DRAM die, height / width open by 50 mV | 278.6 mV / 0.648 UI | 257.1 mV / 0.598 UI | 304.0 mV / 0.668 UI | none |
+| write window at the DRAM's 0.75 VDD threshold | 0.634 UI | 0.587 UI | 0.601 UI | none |
+| energy per bit, write and read burst, DBI off | 17.62 pJ/bit | 15.83 pJ/bit | 18.91 pJ/bit | at most 30 at typical (stretch 22) |
+| model eye against the transistor eye (lane.model_eye_error_pct) | 1.36 % | 0.64 % | 2.83 % | at most 20 % |
+| model read eye height (model.read_eye_height_mv) | 399.9 mV | 378.9 mV | 420.4 mV | at least 180 mV |
+| model timing margin at 1e-12 (model.timing_margin_ui) | 0.598 UI | 0.610 UI | 0.610 UI | at least 0.25 UI (stretch) |
+| ZQ: driver pull-down / ODT at the pad | 48.29 / 48.39 ohm | 48.53 / 48.71 ohm | 49.23 / 48.98 ohm | 44 to 52 ohm |
+| slicer offset, worst of 30 mismatch samples | 22.97 mV | 21.72 mV | 21.09 mV | at most 25 mV |
+| logic bench failures / unknown outputs after reset | 0 / 0 | no corner | no corner | 0 / 0 |
 
-Every figure comes from the lane bench (`benches/lane.py`) run by hand at each corner with the codes of `benches/codes.toml`, which were chosen at typical, on schematics. Slow and fast run the typical codes, so their misses stand in `signoff/pending` until ZQ and read training exist. The DLL is not drawn yet, so no figure is from an extracted layout, and the rows that ask for the extracted DLL are met on the schematic only.
+The lane codes at each corner were trained by the RTL (`tb/train.py`) on the model's plant for that corner:
 
-The figures come from schematics with estimated wire loads, with no layout extracted yet. Nothing here is a bit error ratio: the lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
+| Code | typical | slow | fast |
+|---|---|---|---|
+| pd_code / pu_code | 27 / 27 | 53 / 44 | 9 / 15 |
+| sel_hi / sel_lo / sel_ref | 87 / 67 / 28 | 87 / 67 / 28 | 87 / 67 / 28 |
+| dll_code / balance / rck_duty | 122 / 16 / 22 | 142 / 16 / 14 | 69 / 22 / 37 |
+| phase / trim | 6 / 8 | 4 / 5 | 7 / 4 |
+| training status | duty_fail | duty_fail | all passed |
+
+The lane rows and the model's agreement row come from the lane bench (`benches/lane.py`) run at each corner on the schematic. The model rows come from the model bench (`benches/model_bench.py`), a model built from schematic block runs at the corner. The ZQ row comes from the zq bench on the schematic, the slicer row from the slicer bench on the schematic with the kit's mismatch models at each corner, and the logic row from RTL simulation in Icarus Verilog. No layout is extracted, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
+
+At typical and slow the balance loop ends with duty_fail and leaves the balance trim at its safe code, and CKB follows CK by 505.0 ps and 483.5 ps instead of 500 ps. A later lane run at typical through `signoff sim`, on a later state of the cells, trained with every status bit passing and met every lane row on the schematic (397.9 mV, 0.829 UI, 17.67 pJ/bit). Still open are the DLL bench (no lock declared at any corner), the duty detector's residual, phase_select's skew at slow and fast, the chain's CK to CKB spacing, the pad capacitance, the serialiser's duty at fast, the ZQ mismatch row and the DLL at the crossed corners. `doc/datasheet.rst` gives every block figure and `signoff/pending` lists every open row with its reason.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It judges every row of the specification in `signoff/lane.toml`, which includes the locked limits `signoff/lane.limits.toml`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row, every block of the plan not built yet and every fault not planted yet, each with its reason.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It judges every row of the specification in `signoff/lane.toml`, which includes the locked limits of `signoff/lane.limits.toml`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row, every part not built yet and every fault not planted yet, each with its reason.
 
 ## Quick start
 
-You need ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), `signoff`, and Python 3.11 with the packages of `requirements.txt`.
+You need ngspice 45 or newer, Icarus Verilog 12 or newer, the SKY130 PDK under `$PDK_ROOT` (sky130A), `signoff`, and Python 3.11 with the packages of `requirements.txt`. Debian's ngspice package is 44.2. `.ci/run` installs the Debian packages it uses when they are missing (make, patch, python3, pip, ngspice, iverilog), so on a machine without ngspice it would install 44.2 and then stop, because the project needs ngspice 45.
 
-Run the whole transistor lane at the typical corner. It prints the bit errors, bits compared, eye and energy by supply, and writes `doc/read_eye_typical.png` and `doc/write_eye_typical.png`:
+Build the gm/ID and delay tables (`build/tables/`) and the channel netlist:
 
-    make lane
+    make all
 
-Pass the tests:
+Run the whole transistor lane at one corner. The bench characterises the blocks, trains the RTL on the model's plant, runs the write and read bursts with the trained codes, and prints the bit errors, eyes, energy by supply and the model's agreement. It also rewrites `doc/read_eye_typical.png` and `doc/write_eye_typical.png`:
 
-    make test
+    make lane CORNER=typical
 
-`make all` builds the gm/ID and delay tables (`build/tables/`) and the channel netlist, `make blocks CORNER=slow` runs the block benches at one corner, and `make signoff` runs `signoff run` on every configuration in `signoff/`.
+Targets that simulate circuits run at the corner you give as `CORNER`, typical by default:
+
+| Target | What it runs |
+|---|---|
+| `make model` | block characterisation and the statistical model, with the trained instant and the timing margin |
+| `make dll` | DLL lock on the transistor detectors through `signoff sim` |
+| `make zq` | ZQ search on the transistor replica through `signoff sim` |
+| `make logic` | the logic bench and the reset test (RTL, no corner) |
+| `make blocks` | every block deck in `benches/blocks/` |
+| `make crossed` | every block deck at slow_cold, fast_hot, slow_lowrc and fast_highrc, outside CI |
+| `make phase-scan` | the read eye at all eight phases |
+| `make test` | the pytest suite |
+| `make signoff` | `signoff run` on every configuration in `signoff/` |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one leaf block a file, grouped tx, rx, clock, pad; the lane's write and read fragments |
-| benches/ | the lane bench, block benches, the DRAM model, clock and word sources, measurement code, lane codes |
+| circuits/ | one leaf block a file, grouped tx, rx, clock, pad and zq, and the lane's write and read fragments |
+| benches/ | the lane, model, dll, zq and slicer benches, block decks, the DRAM model, clock and word sources, measurement code |
 | channel/ | RLGC channel generator, its SPICE ladder and scikit-rf network |
+| model/ | the statistical eye, the stated impairments, the plant file and the register defaults |
+| rtl/ | SystemVerilog logic: sequencer, ZQ engine, DLL loops, read training, PRBS7, gearboxes, DBI-DC, registers |
+| tb/ | cocotb logic bench, reset test, plant loader and `train.py` |
 | sizing/ | gm/ID and delay table generator |
 | signoff/ | lane.toml, the locked limits, pending |
-| tests/ | pytest for the measurement, channel, stimulus and table code |
+| tests/ | pytest for the measurement, channel, stimulus, table, model, ZQ, DLL and logic code, and the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
+| .ci/ | the CI script |
