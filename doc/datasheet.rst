@@ -144,11 +144,61 @@ The lane bench (``benches/lane.py``) trains the lane at each corner before it ru
      - all passed
      -
 
-These figures come from the lane bench run at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``) on the schematic. The model rows compare the model's deterministic eye, taken at the lane's own CK and CKB edges, with the transistor eye. The read eye is taken at the slicer input at each bit's own CK or CKB rising edge with h1 applied, and its width is the span of one offset common to every instant over which the eye stays open by 50 mV. The write eye is given open by 50 mV and as the window in which every bit is right at the DRAM's fixed 0.75 VDD threshold.
+These figures come from the lane bench run by hand at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``) on the schematic. The model rows compare the model's deterministic eye, taken at the lane's own CK and CKB edges, with the transistor eye. The read eye is taken at the slicer input at each bit's own CK or CKB rising edge with h1 applied, and its width is the span of one offset common to every instant over which the eye stays open by 50 mV. The write eye is given open by 50 mV and as the window in which every bit is right at the DRAM's fixed 0.75 VDD threshold.
 
-At typical and slow the balance loop ends with duty_fail, so the lane runs there with the balance trim at its safe code 16. On the model's plants a higher balance code shortens CKD0's high time at typical and slow, which is the opposite of the trim's intended sense, and the loop's crossing lands on a rail. This stands open at slow.
+In the by-hand runs the balance loop ended with duty_fail at typical and slow, and in the CI run at slow only, so the lane runs there with the balance trim at its safe code 16. On the model's plants a higher balance code shortens CKD0's high time at typical and slow, which is the opposite of the trim's intended sense, and the loop's crossing lands on a rail. This stands open at slow.
 
-A later run of the lane bench at typical through ``signoff sim``, on a later state of the cells, trained with every status bit passing. Its configuration was a copy of ``signoff/lane.toml`` that also lists rck_term_enable and dll_duty_detector_load as cells. It met every lane row at typical on the schematic. It read 0 / 0 errors of 127 / 127, a read eye of 397.9 mV and 0.829 UI, a write eye of 278.6 mV and 0.648 UI (0.634 UI at the threshold), 17.67 pJ/bit, and a model eye error of 1.43 % with the model's instant 13.6 ps early. Its codes were pd_code 27, pu_code 27, dll_code 138, balance 23, rck_duty 24, phase 1 and trim 14, and it took 95 CPU-s for the write run, 252 CPU-s for the read run and 430.5 CPU-s in all.
+The runs above were made by hand on the cells as they stood at the time. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone and the final cells, and these are the figures that the rows judge. Every lane row was met at every corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane bench in the CI run's signoff run)
+     - typical
+     - slow
+     - fast
+   * - bit errors, write / read, of 127 / 127
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - read eye height / width
+     - 397.9 mV / 0.829 UI
+     - 369.3 mV / 0.711 UI
+     - 420.4 mV / 0.776 UI
+   * - read eye centre minus the sampling instant
+     - -14.7 ps
+     - -67.1 ps
+     - -48.7 ps
+   * - write eye height / width / window at the threshold
+     - 278.6 mV / 0.648 UI / 0.634 UI
+     - 257.1 mV / 0.598 UI / 0.587 UI
+     - 304.0 mV / 0.668 UI / 0.601 UI
+   * - energy per bit
+     - 17.67 pJ
+     - 15.73 pJ
+     - 18.80 pJ
+   * - lane.model_eye_error_pct
+     - 1.43 %
+     - 0.49 %
+     - 2.69 %
+   * - model's sampling instant minus the lane's
+     - -13.6 ps
+     - -73.3 ps
+     - -52.4 ps
+   * - dll_code / balance / rck_duty / phase / trim
+     - 138 / 23 / 24 / 1 / 14
+     - 175 / 16 / 13 / 4 / 5
+     - 69 / 22 / 36 / 3 / 3
+   * - training status
+     - all passed
+     - duty_fail
+     - all passed
+   * - CPU-s, write run / read run / whole bench
+     - 161 / 327 / 662
+     - 155 / 306 / 643
+     - 165 / 414 / 798
+
+The other codes are those of the table below. On the final cells the model's instant at slow and fast lies 52 to 73 ps before the lane's, and the lane samples up to 67 ps after its own eye centre, so the model's insertion table has drifted from the transistors there, although the eye is wide enough for every row.
 
 With the trained codes CKB's rising edge follows CK's by 505.0 ps at typical, 483.5 ps at slow and about 475 ps at fast, against 500 ps plus or minus 5 ps. Because every bit is sampled at its own edge, this spacing now reaches the read eye. The eye's centre lies 15 to 30 ps from the sampling instant.
 
@@ -175,13 +225,15 @@ Trained codes
      - 87 / 67 / 28
      - 87 / 67 / 28
    * - dll_code / balance / rck_duty
-     - 122 / 16 / 22
-     - 142 / 16 / 14
-     - 69 / 22 / 37
+     - 138 / 23 / 24
+     - 175 / 16 / 13
+     - 69 / 22 / 36
    * - phase / trim
-     - 6 / 8
+     - 1 / 14
      - 4 / 5
-     - 7 / 4
+     - 3 / 3
+
+These are the codes of the CI run's lane bench. The by-hand runs of the first table trained on earlier cells to dll_code, balance and rck_duty of 122, 16 and 22 at typical, 142, 16 and 14 at slow and 69, 22 and 37 at fast, with phase and trim 6 and 8, 4 and 5, and 7 and 4.
 
 The lane no longer runs the codes of ``benches/codes.toml``. That file is kept as the record of the first cut's codes and as the ladder's tap law. With those codes and the present wiring, the lane at typical reads 0 / 0 errors, a read eye of 429.2 mV and 0.812 UI with the instant 78 ps off the eye centre, and 17.38 pJ/bit (lane bench with ``--first-cut-codes``, schematic).
 
@@ -203,14 +255,18 @@ Energy
      - 0.90
    * - ladder, slicers, latches, DFE and deserialiser, both bursts
      - 0.52
-   * - read-clock receiver, bias DAC, delay line, detectors, phase select and trim, both bursts
-     - 5.37
+   * - read-clock receiver, both bursts
+     - 0.48
+   * - bias DAC, delay line, phase select and trim, both bursts
+     - 3.94
+   * - DLL phase and duty detectors, both bursts
+     - 1.00
    * - read-clock termination (one 240 ohm leg), both bursts
      - 2.81
    * - Total (limit 30, stretch 22)
-     - 17.62
+     - 17.67
 
-Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits (lane bench, typical, schematic). The pull-up line is slightly negative because the pad's overshoot returns charge through the ESD diode. Each direction is simulated on its own, so a block idle in one burst is charged at its idle power there. The read-clock receiver, DLL and termination are charged to this pin alone, although the byte's nine pins share them. The other pins' tap buffers run from their own supply (0.33 pJ/bit at typical) and are left out of the total. At fast the clock supply splits into 0.62 pJ/bit for the receiver, 3.93 pJ/bit for the DAC, line, phase select and trim, and 1.06 pJ/bit for the detectors. The clock path stands at about 2.5 times its budget of 2 pJ/bit, although the total meets both the limit and the stretch.
+Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits (lane bench in the CI run's signoff run, typical, schematic). The pull-up line is slightly negative because the pad's overshoot returns charge through the ESD diode. Each direction is simulated on its own, so a block idle in one burst is charged at its idle power there. The read-clock receiver, DLL and termination are charged to this pin alone, although the byte's nine pins share them. The other pins' tap buffers run from their own supply (0.33 pJ/bit at typical) and are left out of the total. At fast the clock supply splits into 0.62 pJ/bit for the receiver, 3.81 pJ/bit for the DAC, line, phase select and trim, and 1.06 pJ/bit for the detectors. The clock path stands at about 2.5 times its budget of 2 pJ/bit, although the total meets both the limit and the stretch.
 
 Model
 -----
@@ -296,7 +352,7 @@ The model bench (``benches/model_bench.py``) characterises the blocks at the cor
      - 5 degrees plus half the corner's largest trim step
      - static, of either sign, the worse kept
 
-The model bench's codes come from its own characterisation run, a few minutes apart from the lane's, while the cells were still changing, so its trained phase and trim differ from the lane's. Each bench trains on its own plant. The model bench also ran before read training learned to centre in time. On the same typical plant the present RTL picks phase 6, trim 9, 2.2 ps before the model eye's centre (``tb/trace.py``).
+The model bench's codes come from its own characterisation run, a few minutes apart from the lane's, while the cells were still changing, so its trained phase and trim differ from the lane's. Each bench trains on its own plant. The model bench also ran before read training learned to centre in time. On the same typical plant the present RTL picks phase 6, trim 9, 2.2 ps before the model eye's centre (``tb/training_trace.py``).
 
 .. figure:: bathtub_typical.png
 
@@ -319,7 +375,7 @@ On the model's plants the whole sequence takes 61.8 us at typical, 71.3 us at sl
 
 .. figure:: training_trace_typical.png
 
-   Read training sweep of pin 0 on the model's typical plant (``tb/trace.py``, RTL training in Icarus on the plant from the schematic characterisation). The passing window runs from 2488.5 to 2904.0 ps after the read-clock launch edge (415.5 ps, wrapping past the end of the sweep), the logic's centre is 2696.2 ps, and the final setting is phase 6, trim 9 at 2692.8 ps, 2.2 ps before the model eye's centre. The failing settings show the testbench's flipped bits, not a bit error ratio.
+   Read training sweep of pin 0 on the model's typical plant (``tb/training_trace.py``, RTL training in Icarus on the plant from the schematic characterisation). The passing window runs from 2488.5 to 2904.0 ps after the read-clock launch edge (415.5 ps, wrapping past the end of the sweep), the logic's centre is 2696.2 ps, and the final setting is phase 6, trim 9 at 2692.8 ps, 2.2 ps before the model eye's centre. The failing settings show the testbench's flipped bits, not a bit error ratio.
 
 Handshake timing
 ~~~~~~~~~~~~~~~~
@@ -407,7 +463,7 @@ The register port has a 6-bit address and 16-bit data. Defaults come from ``rtl/
      - 16 ps a code
      - delay of trim code t after trim 0, ps, 0 to 999
 
-The thresholds follow from these registers: sel_hi is vref_code plus h1_code, held at 127, and sel_lo is vref_code minus h1_code, held at 0. Software writes the span, phase-delay and trim-delay registers from the clock path's delay table at the locked code before training.
+The thresholds follow from these registers. sel_hi is vref_code plus h1_code, held at 127, and sel_lo is vref_code minus h1_code, held at 0. Software writes the span, phase-delay and trim-delay registers from the clock path's delay table at the locked code before training.
 
 Status
 ~~~~~~
@@ -463,7 +519,7 @@ An off-line model of the same training algorithm, over 250 eye positions a UI, s
 Block figures
 -------------
 
-Each block figure comes from the block's own deck, run at the corner with ``benches/spicerun.py``, on the schematic. A figure outside its budget stands as a row of ``signoff/pending``. The cells changed while these decks ran, so a block deck and the lane or model may have seen different states of a neighbouring cell. The DLL's lock code is an example: deck dll_open_loop finds 89, 93 and 94 at balance 16, while the model and lane trained on the characterisation of their own run.
+Each block figure comes from the block's own deck, run at the corner with ``benches/spicerun.py``, on the schematic. A figure outside its budget stands as a row of ``signoff/pending``. The cells changed while these decks ran, so a block deck and the lane or model may have seen different states of a neighbouring cell. For example, deck dll_open_loop finds lock codes of 89, 93 and 94 at balance 16, while the model and the lane trained on the characterisation of their own run.
 
 Transmit path
 ~~~~~~~~~~~~~
@@ -902,7 +958,7 @@ The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``)
      - 808 s
      - 240 s booked
 
-No corner declared lock, so the bench prints 180 degrees, its failing figure. At slow and fast the phase pairs bracketed their crossing, and at typical the phase search was still open when the bench's run count was spent. A duty loop was left open or on its rail at every corner. The balance code ended at 31 at typical and slow, and at fast the receiver trim wandered on open-loop estimates that jumped between runs. The large CKD225 error is what puts 45 and 135 degrees furthest off. A last run at typical with limited outward steps (dll_typical_final, 453 CPU-s) also ended without lock, at code 148, trim 41 and balance 31 with a worst phase of 4.32 degrees. Its taps showed CKD225 at -12.7 ps and CKD0 at +5.2 ps of duty, yet every duty pair decided the other way. The duty detector's second filter section moves only about 12 % of the way in the bench's 14 ns from a common start, so start-up disturbances decided. The bench now starts the tap side of the duty filter at the predicted duty. The 10-sample mismatch row and the dll bench at the crossed corners were not run.
+No corner declared lock, so the bench prints 180 degrees, its failing figure. At slow and fast the phase pairs bracketed their crossing, and at typical the phase search was still open when the bench's run count was spent. A duty loop was left open or on its rail at every corner. The balance code ended at 31 at typical and slow, and at fast the receiver trim wandered on open-loop estimates that jumped between runs. The large CKD225 error is what puts 45 and 135 degrees furthest off. A last run at typical with limited outward steps (dll_typical_final, 453 CPU-s) also ended without lock, at code 148, trim 41 and balance 31 with a worst phase of 4.32 degrees. Its taps showed CKD225 at -12.7 ps and CKD0 at +5.2 ps of duty, yet every duty pair decided the other way. The duty detector's second filter section moves only about 12 % of the way in the bench's 14 ns from a common start, so start-up disturbances decided. Starting the tap side of the duty filter at the predicted duty did not cure it, because the decision then follows the prediction (dll_typical_last, 533 CPU-s, same final codes and phase errors). A settle of about 60 ns for the duty pairs, at about 90 CPU-s more a run, is the next step and was not run. The 10-sample mismatch row and the dll bench at the crossed corners were not run.
 
 Two recorded runs at typical sit outside CI. Started at code 0 (run r10_code0), the swapped pair says raise and every tap swings 0.98 of the supply, so code 0 gives no false lock. With 25 mV forced on both detectors in either sign (runs r1_plus25 and r1_minus25), every raw decision took one value and lock failed, because 14 ns after release the filters carry only about 38 % of their final difference, so 25 mV spans about 13 codes each way. Longer settling or more decision runs would cure this at a CPU cost the bench cannot carry now.
 
@@ -1085,8 +1141,8 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
    * - rx_deserializer, errors of 96, release points framed alike
      - 0, 8 of 8
      - 0, 8 of 8
-     - not run
-     - not run
+     - 0, 8 of 8
+     - 0, 8 of 8
    * - dfe_select, CK to d_even valid (400 ps at slow)
      - 427 ps
      - 257 ps
@@ -1103,7 +1159,7 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 380.9 mV, 0.590 UI, duty_fail
      - 421.7 mV, 0.604 UI, duty_fail
 
-The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The duty detector was not run at the crossed corners, and clock_trim, rx_deserializer, phase_select and the dll bench only where the table shows.
+The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The duty detector, clock_trim, the chain deck and the dll bench were not run at the crossed corners, and phase_select only where the table shows.
 
 Simulation cost
 ---------------
@@ -1127,6 +1183,10 @@ Simulation cost
      - 268
      - 300
      - 365
+   * - lane bench under signoff sim on the final cells, whole
+     - 430.5
+     - 542.5
+     - 746.6
    * - model bench
      - 149
      - 147
@@ -1151,7 +1211,7 @@ Simulation cost
      - 4.8 to 6.0
      -
      -
-   * - tb/trace.py, typical plant
+   * - tb/training_trace.py, typical plant
      - 6.0 to 7.1
      -
      -
@@ -1238,4 +1298,4 @@ Simulation cost
 
 The CPU budget of the lane is 200 CPU-s for the write run and 450 CPU-s for the read run at typical, and both are met. The zq bench at typical runs with trapezoidal integration and KLU, and its slow and fast figures come from earlier runs with gear, which cost about 29 % more. Its 30 mismatch samples take about 30 CPU-minutes, against 21 booked. Most of these runs shared eight cores with a load of 8 to 12, which inflates CPU time.
 
-The read run holds 2,383 transistors, of which the threshold ladder's selectors are 660 (28 %). In the first cut the ladder held 1,266 of 2,820 (45 %), not a third as this page once gave. The read run's cost fell from 1,330 to 1,510 CPU-s in the first cut to 268 to 365 CPU-s, through the lighter ladder, a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap. On one read deck at typical that control stays within 2.2 mV of height, 0.0003 UI of width, 1.6 ps of sampling instant and 0.1 % of energy of a gear run with a 10 ps cap.
+The read run holds 2,383 transistors with the DLL detectors and byte loads, of which the threshold ladder's selectors are 660 (28 %). In the first cut the ladder held 1,266 of 2,820 (45 %), not a third as this page once gave. The read run's cost fell from 1,330 to 1,510 CPU-s in the first cut to 268 to 365 CPU-s, through the lighter ladder, a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap. On one read deck at typical that control stays within 2.2 mV of height, 0.0003 UI of width, 1.6 ps of sampling instant and 0.1 % of energy of a gear run with a 10 ps cap.

@@ -196,13 +196,13 @@ Slicer offset
    With a 2/1 um latch the worst of 30 mismatch samples was 34.8 mV at typical, because the input pair runs at high overdrive at 0.75 VDD and the latch's own mismatch reaches the input. An 8/4 um latch gave 22.0 mV but lost the 10 mV decision at 1.35 and 1.6 V. A pair of 8/0.18 um with a 4/2 um latch gives 23.0 mV and passes deck strongarm at every common mode and corner, at the cost of about 20 % more input capacitance and 298 ps to resolve at 0.8 V at slow (slicer bench, typical).
 
 Kick-back in the slicer deck
-   A first slicer deck fed the threshold through a ladder-like tap and read -8.3 mV with no mismatch, because the kick-back stayed on the threshold's capacitor while the data's 25 ohm source absorbed it. The deck now drives both inputs through 25 ohm, so it measures the slicer's own offset.
+   A first slicer deck fed the threshold through a ladder-like tap and read -8.3 mV with no mismatch, because the kick-back stayed on the threshold's capacitor. The deck now drives both inputs through 25 ohm, so it measures the slicer's own offset.
 
 Ladder selectors
    Every tap of the three selectors lies between 0.47 and 0.97 VDD, so a single PMOS passes any of them. A 3-to-8 NAND decode and PMOS trees bring each selector from 422 to 220 transistors, with an INL of 0.017 LSB and 1.42 mV of kick-back left after 500 ps at slow_cold (deck vref_ladder). The ladder is ratiometric, so its top tap is 1.657 V at 1.71 V and the range reaches 1.7 V only from 1.76 V of supply.
 
 Ladder kick-back at the crossed corners
-   With four 1.8 pF decoupling capacitors on each threshold, 2.21 mV of kick-back was left 500 ps after a slicer edge at fast_hot and 2.25 mV at slow_lowrc, over 2 mV. The first cut's ladder gives the same figure in the same deck, so the resized slicer's larger kick sets it. A fifth capacitor on each threshold brings them to 1.82 and 1.87 mV (deck vref_ladder).
+   With four 1.8 pF decoupling capacitors on each threshold, 2.21 mV of kick-back was left 500 ps after a slicer edge at fast_hot and 2.25 mV at slow_lowrc, over 2 mV. At slow the first cut's ladder gives the same figure as the new one in the same deck, so the resized slicer's larger kick sets it, not the lighter selectors. A fifth capacitor on each threshold brings them to 1.82 and 1.87 mV (deck vref_ladder).
 
 Deserialiser reset release
    The static flop's master forced the released state during reset while its slave forced the set state, so a release with the clock high passed straight through the transparent slave. Both latches now hold the set state, the flop leaves reset only at a rising clock edge, and two such flops on CKB synchronise rx_rst_n (deck rx_deserializer, 8 of 8 release points framed alike).
@@ -253,7 +253,7 @@ Swing at the low codes
    The taps lose their swing once the stage delay passes about 160 ps at 1 GHz. A base current of 6 x 28 um lost the swing at fast, 8 x 28 um left only 12.5 % of range at slow, and 7 x 28 um is kept. The range at code 0 then misses 25 % at typical and slow (22.8 and 19.9 %, deck dll_open_loop).
 
 DAC settling
-   The slow tail came from two weak bias nodes: the cascode bias, kicked 130 mV by the 100 um cascode's gate, and the unit bias, with a 27 ns time constant into 5.5 pF of bit gates. The cascode bias now carries 45 uA and the unit bias 90 uA, a bleeder keeps the dump cascode on, and the decoupling is 0.13 pF, which leaves 0.13 to 0.29 LSB after 30 ns (deck dll_open_loop).
+   The slow tail came from two weak bias nodes, the cascode bias, kicked 130 mV by the 100 um cascode's gate, and the unit bias, with a 27 ns time constant into 5.5 pF of bit gates. The cascode bias now carries 45 uA and the unit bias 90 uA, a bleeder keeps the dump cascode on, and the decoupling is 0.13 pF, which leaves 0.13 to 0.29 LSB after 30 ns (deck dll_open_loop).
 
 DAC DNL
    The stacked low bits delivered 3 to 9 % less than the wide bits, which put 0.67 LSB at every major transition at slow. Bits 0, 1 and 2 were widened by 9, 7.5 and 3 %, and the worst step is 0.27 LSB at slow and 0.37 LSB at fast.
@@ -280,7 +280,7 @@ Open-loop estimates in the dll bench
    The bench refits a linear view of the line after every run and steers each open loop toward its estimate. With the duties moving 20 to 80 ps over the open-loop codes, the fits jumped by up to 20 trim codes between runs at fast, and the receiver trim wandered from 43 to 63 and back. Each outward step is now limited to 16 codes for the phase loop and 4 for the duty loops. Run r10_code0 then showed the phase loop crawling one code a run behind a stale estimate, so the step now doubles once past the estimate. The tests cover both changes, and no corner run has used them yet.
 
 Duty decisions in the dll bench
-   With both sides of the duty filter started at a common level, the duty pairs contradicted the taps (CKD225 at -12.7 ps read as high, CKD0 at +5.2 ps read as low, run dll_typical_final, typical). Each filter section has a time constant near 29 ns, so the two-section filter reaches only about 12 % of its final difference in the 14 ns before a pair, and start-up disturbances decide. The tap side now starts at the predicted duty, and a settle of about 60 ns would be cleaner at about 90 CPU-s more a run.
+   With both sides of the duty filter started at a common level, the duty pairs contradicted the taps (CKD225 at -12.7 ps read as high, CKD0 at +5.2 ps read as low, run dll_typical_final, typical). Each filter section has a time constant near 29 ns, so the two-section filter reaches only about 12 % of its final difference in the 14 ns before a pair, and start-up disturbances decide. Starting the tap side at the predicted duty did not cure it, because the decision then follows the prediction (run dll_typical_last). A settle of about 60 ns for the duty pairs, at about 90 CPU-s more a run, is the fix still to be run.
 
 Forced offset in the dll bench
    With 25 mV forced on both detectors, every raw decision took one value and no crossing was bracketed in five decision runs (runs r1_plus25 and r1_minus25, typical). The filters carry only about 38 % of their final difference 14 ns after release, so 25 mV spans about 13 codes each way. Longer settling or more decision runs would cure it, at a CPU cost the bench cannot carry now.

@@ -29,7 +29,7 @@ Findings of the plan review
      - The model had no clock-path insertion delay, so its sampling instant could be 0.5 to 1.3 UI off on transistors.
      - high
      - The model places its sampling instant from a transistor table of pad-to-decision delay for every phase and trim code.
-     - Lane bench with trained codes (schematic lane against the model): the model's sampling instant minus the lane's is -16.1, -41.4 and -33.5 ps at typical, slow and fast, well inside 0.5 UI.
+     - Lane bench with trained codes (schematic lane against the model): the model's sampling instant minus the lane's is -16.1, -41.4 and -33.5 ps at typical, slow and fast, well inside 0.5 UI. The runs through signoff sim on the final cells read -13.6, -73.3 and -52.4 ps, with the slow eye still 0.711 UI wide.
    * - R4
      - One ohm is 1.78 mV at the ZQ comparator, so a 25 mV offset is 14 ohm, and a 5-bit code cannot span the corners.
      - high
@@ -109,7 +109,7 @@ Findings of the plan review
      - A model eye with offset and noise removed reads 29 % below the transistors, so the agreement row fails by construction.
      - high
      - The agreement row uses the lane's deterministic eye definition, and the stated impairments go into the statistical eye and the timing margin.
-     - Lane bench with trained codes: model_eye_error_pct is 1.36, 0.64 and 2.83 % at typical, slow and fast (model at the lane's own CK and CKB instants against the schematic lane), limit 20 %. A later run at typical through signoff sim read 1.43 %.
+     - Lane bench with trained codes: model_eye_error_pct is 1.36, 0.64 and 2.83 % at typical, slow and fast (model at the lane's own CK and CKB instants against the schematic lane), limit 20 %. The runs through signoff sim on the final cells read 1.43, 0.49 and 2.69 %.
    * - R20
      - Neighbouring phases may lie 152.8 ps apart, so a 130 ps trim leaves gaps, and a slow trim step reaches the 20 ps limit.
      - medium
@@ -293,13 +293,13 @@ The first cut was read block by block, with short decks at slow and typical, and
    * - P1
      - The read run took 1,330 to 1,510 CPU-s.
      - high
-     - Lighter ladder selectors and a 26-transistor read-clock termination enable (2,383 transistors instead of about 2,820), a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap.
+     - Lighter ladder selectors and a 26-transistor read-clock termination enable (2,383 transistors with the new detectors and byte loads, against about 2,820 without them), a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap.
      - Lane bench with trained codes: read run 268, 300 and 365 CPU-s at typical, slow and fast. On one read deck at typical the chosen control took 259 CPU-s against 428 CPU-s for gear with a 10 ps cap, and height, width, sampling instant and energy agreed within 2.2 mV, 0.0003 UI, 1.6 ps and 0.1 %.
    * - A1
      - The balance loop could not move the tap it was paired with, so at slow its code ran to its rail.
      - high
      - The receiver's trim nulls CKD225, and the balance trim nulls CKD0.
-     - Logic bench case duty_opposite_signs (RTL): codes 19 and 8, 45 and 22, off the rails. In the dll bench (schematic) the balance loop still ends on its rail (31) at typical and slow, open, listed in signoff/pending (see C2).
+     - Logic bench case duty_opposite_signs (RTL): codes 19 and 8, 45 and 22, off the rails. In the dll bench (schematic) the balance loop still ends on its rail (31) at typical and slow, and at 14 ns of settling its duty decisions can contradict the measured taps, open, listed in signoff/pending (see C2).
    * - A2
      - The balance trim moved the DLL's lock point by about 50 codes at slow.
      - high

@@ -9,11 +9,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
+# Decks that need a parameter from the sweep. The DLL's balance sweep runs at code 90, near the lock code of the three corners.
+PARAMS = {"dll_characterise.sp": ["balance_code=90"]}
+
 
 def run(deck, corner):
     """Run one block deck and keep its printed figures."""
     folder = ROOT / "build/runs/blocks" / f"{deck.stem}_{corner}"
-    done = subprocess.run([sys.executable, str(ROOT / "benches/spicerun.py"), str(deck), "--corner", corner, "--dir", str(folder)],
+    params = [argument for value in PARAMS.get(deck.name, []) for argument in ("--param", value)]
+    done = subprocess.run([sys.executable, str(ROOT / "benches/spicerun.py"), str(deck), "--corner", corner, "--dir", str(folder), *params],
                           capture_output=True, text=True)
     return deck.name, done.returncode, done.stdout + done.stderr
 

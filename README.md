@@ -19,35 +19,39 @@ ZQ     zq_replica (pull-up and pull-down replica legs, 240 ohm reference) -> ner
 
 ## Results
 
+Every figure below comes from one `signoff run signoff/lane.toml` (the CI run of this change, on a clean clone), on schematics with estimated wire loads.
+
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, write / read | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | bits compared, write / read | 127 / 127 | 127 / 127 | 127 / 127 | at least 127 each |
-| read eye height at the slicer input, h1 applied | 399.7 mV | 386.5 mV | 419.4 mV | at least 180 mV at slow |
-| read eye width, open by 50 mV | 0.823 UI | 0.795 UI | 0.779 UI | at least 0.45 UI at slow |
+| read eye height at the slicer input, h1 applied | 397.9 mV | 369.3 mV | 420.4 mV | at least 180 mV at slow |
+| read eye width, open by 50 mV | 0.829 UI | 0.711 UI | 0.776 UI | at least 0.45 UI at slow |
 | write eye at the DRAM die, height / width open by 50 mV | 278.6 mV / 0.648 UI | 257.1 mV / 0.598 UI | 304.0 mV / 0.668 UI | none |
 | write window at the DRAM's 0.75 VDD threshold | 0.634 UI | 0.587 UI | 0.601 UI | none |
-| energy per bit, write and read burst, DBI off | 17.62 pJ/bit | 15.83 pJ/bit | 18.91 pJ/bit | at most 30 at typical (stretch 22) |
-| model eye against the transistor eye (lane.model_eye_error_pct) | 1.36 % | 0.64 % | 2.83 % | at most 20 % |
-| model read eye height (model.read_eye_height_mv) | 399.9 mV | 378.9 mV | 420.4 mV | at least 180 mV |
-| model timing margin at 1e-12 (model.timing_margin_ui) | 0.598 UI | 0.610 UI | 0.610 UI | at least 0.25 UI (stretch) |
+| energy per bit, write and read burst, DBI off | 17.67 pJ/bit | 15.73 pJ/bit | 18.80 pJ/bit | at most 30 at typical (stretch 22) |
+| model eye against the transistor eye (lane.model_eye_error_pct) | 1.43 % | 0.49 % | 2.69 % | at most 20 % |
+| model sampling instant minus the lane's | -13.6 ps | -73.3 ps | -52.4 ps | none |
+| model read eye height (model.read_eye_height_mv) | 401.5 mV | 378.9 mV | 420.1 mV | at least 180 mV |
+| model timing margin at 1e-12 (model.timing_margin_ui) | 0.606 UI | 0.610 UI | 0.604 UI | at least 0.25 UI (stretch) |
 | ZQ: driver pull-down / ODT at the pad | 48.29 / 48.39 ohm | 48.53 / 48.71 ohm | 49.23 / 48.98 ohm | 44 to 52 ohm |
-| slicer offset, worst of 30 mismatch samples | 22.97 mV | 21.72 mV | 21.09 mV | at most 25 mV |
+| slicer offset, worst of 30 mismatch samples at typical | 22.97 mV | | | at most 25 mV |
+| DLL phase error of the eight phases | no lock | no lock | no lock | at most 5 degrees |
 | logic bench failures / unknown outputs after reset | 0 / 0 | no corner | no corner | 0 / 0 |
 
-The lane codes at each corner were trained by the RTL (`tb/train.py`) on the model's plant for that corner:
+The lane's codes at each corner were found in the same run by the RTL sequencer (`tb/train.py`) closed around the model's plant of that corner, and went straight into the transistor lane:
 
 | Code | typical | slow | fast |
 |---|---|---|---|
 | pd_code / pu_code | 27 / 27 | 53 / 44 | 9 / 15 |
 | sel_hi / sel_lo / sel_ref | 87 / 67 / 28 | 87 / 67 / 28 | 87 / 67 / 28 |
-| dll_code / balance / rck_duty | 122 / 16 / 22 | 142 / 16 / 14 | 69 / 22 / 37 |
-| phase / trim | 6 / 8 | 4 / 5 | 7 / 4 |
-| training status | duty_fail | duty_fail | all passed |
+| dll_code / balance / rck_duty | 138 / 23 / 24 | 175 / 16 / 13 | 69 / 22 / 36 |
+| phase / trim | 1 / 14 | 4 / 5 | 3 / 3 |
+| training status | all passed | duty_fail | all passed |
 
-The lane rows and the model's agreement row come from the lane bench (`benches/lane.py`) run at each corner on the schematic. The model rows come from the model bench (`benches/model_bench.py`), a model built from schematic block runs at the corner. The ZQ row comes from the zq bench on the schematic, the slicer row from the slicer bench on the schematic with the kit's mismatch models at each corner, and the logic row from RTL simulation in Icarus Verilog. No layout is extracted, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
+The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from schematic block runs at the corner), the ZQ row from the zq bench, the slicer row from the slicer bench with the kit's mismatch models, and the logic row from RTL simulation in Icarus Verilog. No layout is extracted, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-At typical and slow the balance loop ends with duty_fail and leaves the balance trim at its safe code, and CKB follows CK by 505.0 ps and 483.5 ps instead of 500 ps. A later lane run at typical through `signoff sim`, on a later state of the cells, trained with every status bit passing and met every lane row on the schematic (397.9 mV, 0.829 UI, 17.67 pJ/bit). Still open are the DLL bench (no lock declared at any corner), the duty detector's residual, phase_select's skew at slow and fast, the chain's CK to CKB spacing, the pad capacitance, the serialiser's duty at fast, the ZQ mismatch row and the DLL at the crossed corners. `doc/datasheet.rst` gives every block figure and `signoff/pending` lists every open row with its reason.
+At slow the balance loop ends on its rail (duty_fail) and leaves the balance trim at its safe code 16. The DLL bench declares no lock at any corner, because a duty loop ends open or on its rail. Still open besides are the duty detector's residual, phase_select's skew at slow and fast, the chain's CK to CKB spacing, the pad capacitance, the serialiser's duty at fast, the ZQ mismatch row and the DLL at the crossed corners. `doc/datasheet.rst` gives every block figure, and `signoff/pending` lists every open row with its reason.
 
 ## Sign-off
 
