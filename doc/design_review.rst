@@ -254,7 +254,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - .ci/run installed only the Python packages.
      - medium
      - .ci/run installs the Debian packages it uses when they are missing (make, patch, python3, pip, ngspice, iverilog) and the Python packages of requirements.txt (cocotb added). It checks for ngspice 45 or newer, Icarus Verilog 12 or newer, the PDK and signoff, and prints the CPU time of the whole run at its end.
-     - The CI run of this change.
+     - The CI run of this change, on a clean clone with an empty HOME: 327 tests passed, signoff run ended SIGNOFF OPEN with every failing item on the pending list and the three faults caught, 32 minutes of wall time and 212.8 CPU-minutes.
    * - B6
      - The lane bench's docstring claimed a ramp from zero supplies, and its eye widths were not defined.
      - low
@@ -294,7 +294,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The read run took 1,330 to 1,510 CPU-s.
      - high
      - Lighter ladder selectors and a 26-transistor read-clock termination enable (2,383 transistors with the new detectors and byte loads, against about 2,820 without them), a start from the running operating point, a shorter lead-in and tail, and trapezoidal integration with trtol 20 and a 20 ps cap.
-     - Lane bench with trained codes: read run 268, 300 and 365 CPU-s at typical, slow and fast. On one read deck at typical the chosen control took 259 CPU-s against 428 CPU-s for gear with a 10 ps cap, and height, width, sampling instant and energy agreed within 2.2 mV, 0.0003 UI, 1.6 ps and 0.1 %.
+     - Lane bench in the CI run of this change: read run 327, 306 and 414 CPU-s and write run 161, 155 and 165 CPU-s at typical, slow and fast, within 450 and 200 CPU-s at typical. By hand, with trained codes: read run 268, 300 and 365 CPU-s. On one read deck at typical the chosen control took 259 CPU-s against 428 CPU-s for gear with a 10 ps cap, and height, width, sampling instant and energy agreed within 2.2 mV, 0.0003 UI, 1.6 ps and 0.1 %.
    * - A1
      - The balance loop could not move the tap it was paired with, so at slow its code ran to its rail.
      - high
@@ -319,4 +319,4 @@ The first cut was read block by block, with short decks at slow and typical, and
      - Stage-to-stage spread and a 5-bit receiver trim were out of reach of the trims.
      - medium
      - Spread bounded at 1.5 ps with every tap equally loaded, and a 6-bit receiver trim.
-     - Deck dll_characterise (schematic): spread 2.1, 0.9 and 3.2 ps at typical, slow and fast near the loops' operating point against 1.5 ps, open, listed in signoff/pending (dll_rise_fall).
+     - Deck dll_characterise (schematic): spread 2.1, 0.9 and 3.2 ps at typical, slow and fast near the loops' operating point against 1.5 ps, open, listed in signoff/pending (dll_stage_spread).
