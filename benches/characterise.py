@@ -5,7 +5,6 @@ import json
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -159,13 +158,7 @@ def transient(lines, step, stop, maximum, probes, options="method=gear reltol=1e
 # Run decks
 
 def start(folder, name, text):
-    run = folder / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (run / "deck.spice").write_text(text)
-    (run / "waves.txt").unlink(missing_ok=True)
-    log = open(run / "ngspice.log", "w")
-    return run, subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log
+    return (folder / name, *spicerun.start(folder / name, text))
 
 
 def simulate(folder, decks):
@@ -182,7 +175,7 @@ def simulate(folder, decks):
         process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
         text = (run / "ngspice.log").read_text(errors="replace")
-        fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|Timestep too small|simulation\(s\) aborted", text)
+        fatal = spicerun.FATAL.search(text)
         if process.returncode != 0 or fatal:
             reason = fatal[0] if fatal else f"status {process.returncode}"
             raise RuntimeError(f"ngspice failed in {run}: {reason}")

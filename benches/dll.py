@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -68,14 +67,7 @@ def corner_settings(folder=None, corner=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         folder = Path(folder or ROOT / "build/runs/dll" / corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spicerun.header(corner))
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join(path.read_text() for path in sorted(ROOT.glob("circuits/*/*.spice"))
-                                   if not path.name.startswith("lane_")))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        vdd = spicerun.CORNERS[corner]["vdd"]
+        header, cells, vdd = spicerun.by_hand(corner, folder)
     return corner, folder, header, cells, vdd
 
 
@@ -201,13 +193,7 @@ def deck(setting, codes, stop, window, strobes=(), tap_sel=((0, 0),), holds=None
 
 def start_run(setting, name, text):
     """Start one ngspice run in its own folder."""
-    run = setting["folder"] / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (run / "deck.spice").write_text(text)
-    (run / "waves.txt").unlink(missing_ok=True)
-    log = open(run / "ngspice.log", "w")
-    return run, subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=run, stdout=log, stderr=subprocess.STDOUT), log
+    return (setting["folder"] / name, *spicerun.start(setting["folder"] / name, text))
 
 
 def simulate(setting, runs):
@@ -221,7 +207,7 @@ def simulate(setting, runs):
             process.wait()
             log.close()
             text = (run / "ngspice.log").read_text(errors="replace")
-            fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|Timestep too small|simulation\(s\) aborted", text)
+            fatal = spicerun.FATAL.search(text)
             if process.returncode != 0 or fatal or not (run / "waves.txt").exists():
                 print(f"dll: ngspice failed in {run}: {fatal[0] if fatal else process.returncode}", file=sys.stderr)
                 sys.exit(2)

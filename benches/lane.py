@@ -71,13 +71,7 @@ def corner_settings(folder=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         folder = Path(folder).resolve() if folder else ROOT / "build/runs/lane" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(spicerun.header(corner))
-        cells = folder / "cells.spice"
-        cells.write_text("\n".join(path.read_text() for path in sorted(ROOT.glob("circuits/*/*.spice"))))
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        vdd = spicerun.CORNERS[corner]["vdd"]
+        header, cells, vdd = spicerun.by_hand(corner, folder)
     return corner, folder, header, cells, vdd
 
 

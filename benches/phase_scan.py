@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import lane, measure  # noqa: E402
+from benches import lane, measure, spicerun  # noqa: E402
 from channel import rlgc  # noqa: E402
 
 READ_NAMES = ["time", *lane.READ_PROBES]
@@ -31,7 +31,7 @@ def run(folder, jobs):
         channel_file = (place / "channel.spice").resolve()
         rlgc.write_netlist(channel_file)
         (place / "deck.spice").write_text(lane.read_deck(vdd, header, cells, dict(codes, phase=phase), channel_file))
-        (place / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        (place / ".spiceinit").write_text(spicerun.SPICEINIT)
         pending.append(place)
 
     # keep at most jobs runs going

@@ -23,6 +23,10 @@ CORNERS = {
 }
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+FATAL = re.compile(r"(?m)^(Error|ERROR|Fatal).*|Timestep too small|simulation\(s\) aborted")
+
+
 def section(name):
     """Cards of one section of the kit's combined library, with absolute paths."""
     text = LIBRARY.read_text()
@@ -57,8 +61,29 @@ def prepare(deck, corner, folder, params=()):
     title, _, body = text.partition("\n")
     extra = "".join(f".param {name}={value}\n" for name, value in params)
     (folder / "deck.spice").write_text(f"{title}\n.include header.spice\n{extra}{body}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     return folder / "deck.spice"
+
+
+def by_hand(corner, folder):
+    """Header, cells and supply of a run by hand at one corner, written into its folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header_file = folder / "header.spice"
+    header_file.write_text(header(corner))
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(path.read_text() for path in sorted(ROOT.glob("circuits/*/*.spice"))))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return header_file, cells, CORNERS[corner]["vdd"]
+
+
+def start(folder, text):
+    """Start ngspice on one deck in its own folder; return the process and its open log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(text)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    log = open(folder / "ngspice.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "deck.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def run(deck, corner="typical", folder=None, params=()):
@@ -69,7 +94,7 @@ def run(deck, corner="typical", folder=None, params=()):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|Timestep too small|simulation\(s\) aborted", log)
+    fatal = FATAL.search(log)
     if done.returncode != 0 or fatal:
         raise RuntimeError(f"ngspice failed on {deck} at {corner}: {fatal[0] if fatal else done.returncode}; see {folder}/run.log")
     return log

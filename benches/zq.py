@@ -46,13 +46,8 @@ def corner_settings(corner_name=None, folder=None):
                 "vdd": float(os.environ["SIGNOFF_VDD"])}
     corner = corner_name or os.environ.get("SIGNOFF_CORNER", "typical")
     folder = Path(folder or ROOT / "build/runs/zq" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(spicerun.header(corner))
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join(path.read_text() for path in sorted(ROOT.glob("circuits/*/*.spice"))))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    return {"corner": corner, "folder": folder, "header": header, "cells": cells, "vdd": spicerun.CORNERS[corner]["vdd"]}
+    header, cells, vdd = spicerun.by_hand(corner, folder)
+    return {"corner": corner, "folder": folder, "header": header, "cells": cells, "vdd": vdd}
 
 
 def force_offset(cells, folder, offset_mv):
@@ -75,7 +70,7 @@ def run_spice(folder, name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"(?m)^(Error|ERROR|Fatal).*|Timestep too small|simulation\(s\) aborted", log)
+    fatal = spicerun.FATAL.search(log)
     if done.returncode != 0 or fatal:
         raise BenchError(f"ngspice failed on {name}: {fatal[0] if fatal else done.returncode}; see {folder / name}.log")
     return log
