@@ -1164,7 +1164,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 32 minutes of wall time and 212.8 CPU-minutes in all, against the plan's 150. The dll bench's 13 runs at 9 to 16 CPU-minutes each and the zq bench's 30 mismatch samples take most of the excess, so on a 2-core machine the run would take at least 106 minutes of its 120. The table gives each bench's own figures from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 32 minutes of wall time and 202.2 CPU-minutes in all, against the plan's 150. The dll bench's 13 runs at 9 to 16 CPU-minutes each and the zq bench's 30 mismatch samples take most of the excess, so on a 2-core machine the run would take at least 101 minutes of its 120. The table gives each bench's own figures from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -254,7 +254,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - .ci/run installed only the Python packages.
      - medium
      - .ci/run installs the Debian packages it uses when they are missing (make, patch, python3, pip, ngspice, iverilog) and the Python packages of requirements.txt (cocotb added). It checks for ngspice 45 or newer, Icarus Verilog 12 or newer, the PDK and signoff, and prints the CPU time of the whole run at its end.
-     - The CI run of this change, on a clean clone with an empty HOME: 327 tests passed, signoff run ended SIGNOFF OPEN with every failing item on the pending list and the three faults caught, 32 minutes of wall time and 212.8 CPU-minutes.
+     - The CI run of this change, on a clean clone with an empty HOME: 327 tests passed, signoff run ended SIGNOFF OPEN with every failing item on the pending list and the three faults caught, 32 minutes of wall time and 202.2 CPU-minutes.
    * - B6
      - The lane bench's docstring claimed a ramp from zero supplies, and its eye widths were not defined.
      - low
