@@ -339,24 +339,21 @@ def dll_deck(settings, netlist, code, balance=16):
     lines = preamble(f"DLL open loop at code {code}", settings, channel=False)
     bus, nets = tie("code", code, 9)
     lines += bus
-    if "balance0" in netlist.ports["dll_bias_dac"]:
-        bus, named = tie("balance", balance, 5)
-        lines += bus
-        nets.update(named)
     lines.append(netlist.place("dac", "dll_bias_dac", {**nets, "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}))
     lines += [f"vclock clock_source 0 pwl({stimulus.clock_pwl(PERIOD, 50e-12, 0, settings['vdd'], 0.1e-9, DLL_STOP)})",
               "rclock clock_source ck_in 50"]
-    lines += tap_loads(netlist)
+    lines += tap_loads(netlist, balance)
     probes = ["v(ck_in)", "v(ckd0)", "v(ckd225)", "v(ckd90)", "v(ckd315)"]
     return transient(lines, 2e-12, DLL_STOP, 10e-12, probes)
 
 
-def tap_loads(netlist):
-    """Delay line with the loads its taps carry in the lane."""
-    lines = [netlist.place("dll", "dll_delay_line", {"ck_in": "ck_in", "vbn": "vbn", "vbp": "vbp", "ckd0": "ckd0",
-                                                     "ckd225": "ckd225", "ckd90": "ckd90", "ckd315": "ckd315",
-                                                     "ckd180": "ckd180", "vdd": "vdd", "vss": "vss"}),
-             "cw_vbn vbn vss 30f $ 150 um bias route across the byte", "cw_vbp vbp vss 30f $ 150 um bias route across the byte"]
+def tap_loads(netlist, balance=16):
+    """Delay line at a balance code with the loads its taps carry in the lane."""
+    lines, nets = tie("balance", balance, 5)
+    lines += [netlist.place("dll", "dll_delay_line", {**nets, "ck_in": "ck_in", "vbn": "vbn", "vbp": "vbp", "ckd0": "ckd0",
+                                                      "ckd225": "ckd225", "ckd90": "ckd90", "ckd315": "ckd315",
+                                                      "ckd180": "ckd180", "vdd": "vdd", "vss": "vss"}),
+              "cw_vbn vbn vss 30f $ 150 um bias route across the byte", "cw_vbp vbp vss 30f $ 150 um bias route across the byte"]
     for tap in ("ckd0", "ckd90", "ckd225", "ckd315"):
         lines.append(f"cbyte_{tap} {tap} vss 50f $ eight pins and 150 um")
 
@@ -498,7 +495,9 @@ def rck_front(settings, netlist, codes, duty_code, vref_ck, stop, title):
 def rck_deck(settings, netlist, codes, duty_code, vref_ck):
     """Receiver alone, long enough for its coupling node to settle, loaded by an unbiased delay line."""
     lines = rck_front(settings, netlist, codes, duty_code, vref_ck, RCK_STOP, f"Read clock receiver at duty code {duty_code}")
-    lines.append(netlist.place("dll", "dll_delay_line", {"ck_in": "ck_in", "vbn": "vss", "vbp": "vdd", "ckd0": "ckd0",
+    bus, nets = tie("balance", 16, 5)
+    lines += bus
+    lines.append(netlist.place("dll", "dll_delay_line", {**nets, "ck_in": "ck_in", "vbn": "vss", "vbp": "vdd", "ckd0": "ckd0",
                                                          "ckd225": "ckd225", "ckd90": "ckd90", "ckd315": "ckd315",
                                                          "ckd180": "ckd180", "vdd": "vdd", "vss": "vss"}))
     return transient(lines, 2e-12, RCK_STOP, 10e-12, ["v(ck_in)"])
@@ -509,10 +508,6 @@ def chain_deck(settings, netlist, codes, lock, vref_ck):
     lines = rck_front(settings, netlist, codes, 32, vref_ck, CHAIN_STOP, "Read clock chain")
     bus, nets = tie("code", lock, 9)
     lines += bus
-    if "balance0" in netlist.ports["dll_bias_dac"]:
-        more, named = tie("balance", 16, 5)
-        lines += more
-        nets.update(named)
     lines.append(netlist.place("dac", "dll_bias_dac", {**nets, "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}))
     lines += tap_loads(netlist)
     lines += sampling_clocks(netlist, phase=0, trim=0)
@@ -620,10 +615,6 @@ def source_taps(settings, netlist, lock, stop, title):
     lines = preamble(title, settings, channel=False)
     bus, nets = tie("code", lock, 9)
     lines += bus
-    if "balance0" in netlist.ports["dll_bias_dac"]:
-        more, named = tie("balance", 16, 5)
-        lines += more
-        nets.update(named)
     lines.append(netlist.place("dac", "dll_bias_dac", {**nets, "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}))
     lines += ["cw_vbn vbn vss 30f $ 150 um bias route across the byte", "cw_vbp vbp vss 30f $ 150 um bias route across the byte"]
 
@@ -718,7 +709,7 @@ def characterise(settings):
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # legs at dc and the open-loop DLL
-    has_balance = "balance0" in netlist.ports.get("dll_bias_dac", [])
+    has_balance = "balance0" in netlist.ports.get("dll_delay_line", [])
     decks = {"legs": leg_deck(settings, netlist)}
     decks.update({f"dll_code{code}": dll_deck(settings, netlist, code) for code in DLL_CODES})
     runs = simulate(folder, decks)

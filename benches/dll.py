@@ -146,8 +146,8 @@ def deck(setting, codes, stop, window, strobes=(), tap_sel=((0, 0),), holds=None
     code = " ".join(f"code{bit}" for bit in range(9))
     balance = " ".join(f"balance{bit}" for bit in range(5))
     lines += [f"xrck rck_core vref_ck rck_en {duty} ck_in vdd_clk vss rck_receiver", "vrck_en rck_en 0 {vdd}",
-              f"xdac {code} {balance} vbn vbp vdd_clk vss dll_bias_dac",
-              "xdll ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_clk vss dll_delay_line",
+              f"xdac {code} vbn vbp vdd_clk vss dll_bias_dac",
+              f"xdll ck_in vbn vbp {balance} ckd0 ckd225 ckd90 ckd315 ckd180 vdd_clk vss dll_delay_line",
               "cw_vbn vbn vss 30f $ 150 um bias route across the byte", "cw_vbp vbp vss 30f $ 150 um bias route across the byte"]
     lines += bus("duty", codes["trim"], 6) + bus("code", codes["code"], 9) + bus("balance", codes["balance"], 5)
 

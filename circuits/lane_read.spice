@@ -56,9 +56,8 @@ xrck_pu rck_core
 
 * read-clock receiver and DLL
 xrck rck_core vref_ck rck_en rck_duty0 rck_duty1 rck_duty2 rck_duty3 rck_duty4 rck_duty5 ck_in vdd_rck vss rck_receiver
-xdac dll_code0 dll_code1 dll_code2 dll_code3 dll_code4 dll_code5 dll_code6 dll_code7 dll_code8 balance0 balance1 balance2
-+ balance3 balance4 vbn vbp vdd_clk vss dll_bias_dac
-xdll ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_clk vss dll_delay_line
+xdac dll_code0 dll_code1 dll_code2 dll_code3 dll_code4 dll_code5 dll_code6 dll_code7 dll_code8 vbn vbp vdd_clk vss dll_bias_dac
+xdll ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd_clk vss dll_delay_line
 
 * DLL detectors on the taps, strobes parked during a burst
 xphase_detector ckd0 ckd90 ckd225 ckd315 detector_swap detector_strobe phase_up vdd_det vss dll_phase_detector

@@ -30,8 +30,8 @@ vbalance2 balance2 0 0
 vbalance3 balance3 0 0
 vbalance4 balance4 0 {vdd}
 
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd_dac 0 dll_bias_dac
-xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_line 0 dll_delay_line
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd_dac 0 dll_bias_dac
+xline ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd_line 0 dll_delay_line
 
 * Byte loads
 * The other eight pins' phase_select inputs sit on every tap and their clock_trims on vbn and vbp.

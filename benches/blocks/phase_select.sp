@@ -27,8 +27,8 @@ vbalance1 balance1 0 0
 vbalance2 balance2 0 0
 vbalance3 balance3 0 0
 vbalance4 balance4 0 {vdd}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
-xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd vss dll_delay_line
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
+xline ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd vss dll_delay_line
 
 * Byte loads, eight more selectors on every tap and eight more trims on the bias
 xbyte0 ckd0 vdd vss byte_tap_load

@@ -49,8 +49,8 @@ vbalance1 balance1 0 0
 vbalance2 balance2 0 0
 vbalance3 balance3 0 0
 vbalance4 balance4 0 {vdd}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd_rest 0 dll_bias_dac
-xline ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd_rest 0 dll_delay_line
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd_rest 0 dll_bias_dac
+xline ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd_rest 0 dll_delay_line
 
 * Tap loads, nine phase_select inputs and 150 um of route
 cload0 ckd0 0 57f

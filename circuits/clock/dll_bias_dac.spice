@@ -1,6 +1,6 @@
 * DLL bias DAC
 
-.subckt dll_bias_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss
+.subckt dll_bias_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss
 
 * Beta multiplier reference
 * The strong-inversion loop gives about 9 uA that moves only 4 % over the process corners, where a resistor into a diode moves 25 %.
@@ -123,11 +123,11 @@ xbpf1 vbp vbp bp1 vdd sky130_fd_pr__pfet_01v8 w=1.775 l=1 ad=0.515 as=0.515 pd=4
 xbpf2 vbp vbp bp2 vdd sky130_fd_pr__pfet_01v8 w=1.775 l=1 ad=0.515 as=0.515 pd=4.13 ps=4.13 m=4
 xbpf3 vbp vbp bp3 vdd sky130_fd_pr__pfet_01v8 w=1.775 l=1 ad=0.515 as=0.515 pd=4.13 ps=4.13 m=8
 xbpf4 vbp vbp bp4 vdd sky130_fd_pr__pfet_01v8 w=1.775 l=1 ad=0.515 as=0.515 pd=4.13 ps=4.13 m=16
-xbps0 bp0 balance0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=1 $ a set bit drops its finger, so the pmos current grows
-xbps1 bp1 balance1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=2
-xbps2 bp2 balance2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=4
-xbps3 bp3 balance3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=8
-xbps4 bp4 balance4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=16
+xbps0 bp0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=1 $ a set bit drops its finger, so the pmos current grows
+xbps1 bp1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=2
+xbps2 bp2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=4
+xbps3 bp3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=8
+xbps4 bp4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=16
 
 * Balance fingers on the nmos diode
 * The copy into vbn follows the pmos diode, so these fingers both undo that and weaken the nmos.
@@ -136,11 +136,11 @@ xbnf1 vbn vbn bn1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=1.9 ad=0.305 as=0.305 pd=
 xbnf2 vbn vbn bn2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=1.9 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=4
 xbnf3 vbn vbn bn3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=1.9 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=8
 xbnf4 vbn vbn bn4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=1.9 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=16
-xbns0 bn0 balance0 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=1 $ a set bit adds its finger, so the nmos current falls
-xbns1 bn1 balance1 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=2
-xbns2 bn2 balance2 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=4
-xbns3 bn3 balance3 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=8
-xbns4 bn4 balance4 vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=16
+xbns0 bn0 vss vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=1 $ a set bit adds its finger, so the nmos current falls
+xbns1 bn1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=2
+xbns2 bn2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=4
+xbns3 bn3 vss vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=8
+xbns4 bn4 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68 m=16
 
 * Code bus from the logic
 cw_code0 code0 vss 20f $ 100 um, 0.2 fF/um
@@ -152,9 +152,4 @@ cw_code5 code5 vss 20f
 cw_code6 code6 vss 20f
 cw_code7 code7 vss 20f
 cw_code8 code8 vss 20f
-cw_balance0 balance0 vss 20f
-cw_balance1 balance1 vss 20f
-cw_balance2 balance2 vss 20f
-cw_balance3 balance3 vss 20f
-cw_balance4 balance4 vss 20f
 .ends dll_bias_dac

@@ -8,7 +8,7 @@ xmni out in n vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.47 as=2.47 pd=17.58 
 xmns n vbn vss vss sky130_fd_pr__nfet_01v8 w=31 l=0.3 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ WL 9.3 um2, sigma Vt 1.3 mV with the kit length factor
 .ends dll_delay_line_stage
 
-.subckt dll_delay_line ck_in vbn vbp ckd0 ckd225 ckd90 ckd315 ckd180 vdd vss
+.subckt dll_delay_line ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd vss
 
 * Edge-shaping stages
 * Three starved stages lead to CKD0 so that stage 1 already sees the line's own slope; with one, stage 1's rise minus fall sat 3.7 ps off stages 2 and 3 at slow.

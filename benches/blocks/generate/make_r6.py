@@ -87,7 +87,7 @@ vbalance1 balance1 0 0
 vbalance2 balance2 0 0
 vbalance3 balance3 0 0
 vbalance4 balance4 0 {{vdd}}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
 xbyte_bias vbn vbp vdd vss byte_trim_load
 
 * Training sequence

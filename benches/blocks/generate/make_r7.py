@@ -71,7 +71,7 @@ vhalf half 0 {{vdd/2}}
 * DLL bias at a fixed code
 {codes}
 {balance}
-xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 balance0 balance1 balance2 balance3 balance4 vbn vbp vdd vss dll_bias_dac
+xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd vss dll_bias_dac
 
 * Selected phase and complement, falling at 0.72 ns + k ns and half a period later
 * At trim code 0 CK rises about 260 ps after ckp falls, in the middle of each even bit.
