@@ -33,6 +33,12 @@ DECIDED = SLOT - 2e-9
 LIMIT_LOW = 44.0
 LIMIT_HIGH = 52.0
 
+# Simulate only the codes whose node lies within BAND of the reference, which covers the
+# strongarm's 25 mV offset limit, and the codes that the search tries on its way there.
+BAND = 0.030
+PASSES = 2
+PROBES = ("zq_core", "zq_pad", "xzq.inner", "xzq.ref")
+
 
 class BenchError(Exception):
     """A broken simulation or input, as opposed to a design that misses its figures."""
@@ -82,11 +88,16 @@ def logic_source(name, node, levels, vdd):
     return [f"v{name} {name}_source 0 pwl({points})", f"r{name} {name}_source {node} {LOGIC_SOURCE_OHM}"]
 
 
+def replica_lines(settings, cells, title):
+    """Title, includes and supplies of a replica deck."""
+    return [title, f".include {settings['header']}", f".include {cells}", f".include {KIT_CELLS}",
+            f".param vdd={settings['vdd']}", "", "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
+
+
 def table_deck(settings, cells, step, pu_codes, pd_codes, swaps, output):
     """Transient of the replica stepping through one slot per comparison."""
     vdd, slots = settings["vdd"], len(swaps)
-    lines = [f"zq decision table, step {step}", f".include {settings['header']}", f".include {cells}", f".include {KIT_CELLS}",
-             f".param vdd={vdd}", "", "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
+    lines = replica_lines(settings, cells, f"zq decision table, step {step}")
 
     # Drive the engine outputs
     for bit in range(6):
@@ -130,23 +141,113 @@ def read_table(path, vdd, slots):
     return [int(value > vdd / 2) for value in decision], sample
 
 
-def tabulate(settings, cells, step, pu_code=0):
-    """Raw decisions of 64 codes in both swap positions, code by code, and the compared node at each code."""
-    codes = [code for code in range(CODES) for _ in (0, 1)]
-    swaps = [swap for _ in range(CODES) for swap in (0, 1)]
-    pu_codes = codes if step == 0 else [pu_code] * len(codes)
-    pd_codes = [32] * len(codes) if step == 0 else codes
-    name = f"table_step{step}"
+def sweep_deck(settings, cells, step, pu_code):
+    """Operating point of the replica at every code of one step, strobe low."""
+    vdd = settings["vdd"]
+    lines = replica_lines(settings, cells, f"zq node sweep, step {step}")
+
+    # Hold the engine outputs through their source resistance
+    for name in [f"pu{bit}" for bit in range(6)] + [f"pd{bit}" for bit in range(6)]:
+        lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name[:2]}_code{name[2]} {LOGIC_SOURCE_OHM}"]
+    for name in ("step", "swap", "strobe"):
+        lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_OHM}"]
+    lines += ["", "xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
+              " step swap strobe decision vdd vss zq_replica",
+              "xpad zq_pad zq_core vdd vss pad_esd",
+              f"rreference zq_pad vss {REFERENCE_OHM:g}",
+              "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+
+    # Step through the codes
+    lines += [".options reltol=1e-4 klu", ".control", f"alter vstep dc = {vdd if step else 0}"]
+    fixed, swept = ("pd", "pu") if step == 0 else ("pu", "pd")
+    held = 32 if step == 0 else pu_code
+    lines += [f"alter v{fixed}{bit} dc = {vdd if (held >> bit) & 1 else 0}" for bit in range(6)]
+    for code in range(CODES):
+        lines += [f"alter v{swept}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+        lines += ["op", f'echo "sweep {code} ' + " ".join(f"$&v({probe})" for probe in PROBES) + '"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(log):
+    """Node voltages at each code from the sweep's log."""
+    found = re.findall(r"(?m)^sweep (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", log)
+    codes = [int(entry[0]) for entry in found]
+    if codes != list(range(CODES)):
+        raise BenchError(f"the node sweep printed codes {codes[:3]}... ({len(codes)} lines), not 0 to {CODES - 1}")
+    try:
+        values = [[float(value) for value in entry[1:]] for entry in found]
+    except ValueError as error:
+        raise BenchError(f"the node sweep printed a value that is not a number: {error}") from error
+    return {probe: [row[column] for row in values] for column, probe in enumerate(PROBES)}
+
+
+def sweep(settings, cells, step, pu_code=32):
+    """Compared node and reference at every code, from operating points."""
+    name = f"sweep_step{step}"
+    return read_sweep(run_spice(settings["folder"], name, sweep_deck(settings, cells, step, pu_code)))
+
+
+def predicted(nodes, step):
+    """Offset-free corrected decision of each code: the compared node above the reference."""
+    node = nodes["zq_core"] if step == 0 else nodes["xzq.inner"]
+    return [int(volts > reference) for volts, reference in zip(node, nodes["xzq.ref"])]
+
+
+def table_codes(nodes, step):
+    """Codes to simulate in both swap positions for one step."""
+    node = nodes["zq_core"] if step == 0 else nodes["xzq.inner"]
+    return zq_measure.search_codes(zq_measure.window(node, nodes["xzq.ref"], BAND))
+
+
+def tabulate(settings, cells, step, codes, pu_code=0, part=0):
+    """Raw decisions of the given codes in both swap positions, code by code, and the settled nodes at each code."""
+    codes = sorted(codes)
+    slot_codes = [code for code in codes for _ in (0, 1)]
+    swaps = [swap for _ in codes for swap in (0, 1)]
+    pu_codes = slot_codes if step == 0 else [pu_code] * len(slot_codes)
+    pd_codes = [32] * len(slot_codes) if step == 0 else slot_codes
+    name = f"table_step{step}" + (f"_part{part}" if part else "")
     run_spice(settings["folder"], name, table_deck(settings, cells, step, pu_codes, pd_codes, swaps, f"{name}.txt"))
     decisions, sample = read_table(settings["folder"] / f"{name}.txt", settings["vdd"], len(swaps))
 
     # Index the table as the harness does, swap * 64 + code
-    table = [0] * (2 * CODES)
-    for slot, (code, swap) in enumerate(zip(codes, swaps)):
-        table[swap * CODES + code] = decisions[slot]
-    node = sample["zq_core"] if step == 0 else sample["xzq.inner"]
-    per_code = {name: [float(np.mean(values[2 * code:2 * code + 2])) for code in range(CODES)] for name, values in sample.items()}
-    return zq_measure.decision_table(table), per_code, [float(value) for value in node]
+    entries = {}
+    for slot, (code, swap) in enumerate(zip(slot_codes, swaps)):
+        entries[swap * CODES + code] = decisions[slot]
+    settled = {probe: {code: float(np.mean(values[2 * index:2 * index + 2])) for index, code in enumerate(codes)}
+               for probe, values in sample.items()}
+    return entries, settled
+
+
+def search_step(settings, cells, step, nodes, pullup_table=None, pu_code=0):
+    """Tabulate one step around its crossing, then close the engine on it, adding codes it asks for."""
+    folder = settings["folder"]
+    codes = table_codes(nodes, step)
+    print(f"zq: step {step} tabulates {len(codes)} codes in both swap positions ({2 * len(codes)} slots)", flush=True)
+    table = [None] * (2 * CODES)
+    per_code = {probe: list(values) for probe, values in nodes.items()}
+    done = set()
+    for part in range(PASSES):
+        entries, settled = tabulate(settings, cells, step, codes, pu_code, part)
+        for index, value in entries.items():
+            table[index] = value
+        for probe, values in settled.items():
+            for code, volts in values.items():
+                per_code[probe][code] = volts
+        done |= set(codes)
+        log = run_engine(folder, table, None) if step == 0 else run_engine(folder, pullup_table, table)
+        try:
+            missing = zq_measure.missing_entries(log)
+        except ValueError as error:
+            raise BenchError(str(error)) from error
+        if not missing:
+            return table, per_code, log, len(done)
+
+        # Simulate the rest of the range when the search leaves the window, since its crossing then lies beyond the band
+        print(f"zq: the search asked for code {missing[0][2]} outside the table, so the rest of step {step} is simulated", flush=True)
+        codes = [code for code in range(CODES) if code not in done]
+    raise BenchError(f"step {step}: the engine still asks for codes after {PASSES} tables")
 
 
 def run_engine(folder, pullup_table, pulldown_table=None):
@@ -161,7 +262,7 @@ def run_engine(folder, pullup_table, pulldown_table=None):
     arguments = ["vvp", "-n", str(simulation)]
     for name, table in (("pullup", pullup_table), ("pulldown", pulldown_table)):
         if table is not None:
-            (folder / f"{name}_table.txt").write_text("".join(f"{value}\n" for value in table))
+            (folder / f"{name}_table.txt").write_text("".join("x\n" if value is None else f"{value}\n" for value in table))
             arguments.append(f"+{name}={folder / f'{name}_table.txt'}")
     done = subprocess.run(arguments, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -172,33 +273,38 @@ def run_engine(folder, pullup_table, pulldown_table=None):
 
 
 def impedance_deck(settings, cells, pu_code, pd_code):
-    """Lane predriver, legs and pad, once in driver mode and once in ODT mode, pads held at VDD/2."""
+    """Lane predriver, legs and pad with the pad held at VDD/2, in driver mode and then in ODT mode."""
     vdd = settings["vdd"]
+    pd = " ".join("high" if (pd_code >> bit) & 1 else "vss" for bit in range(6))
+    pu = " ".join("high" if (pu_code >> bit) & 1 else "vss" for bit in range(6))
+    pdg = " ".join(f"pdg{leg}_{finger}" for leg in range(5) for finger in range(7))
+    pug = " ".join(f"pug{leg}_{finger}" for leg in range(5) for finger in range(7))
     lines = ["zq pad impedance", f".include {settings['header']}", f".include {cells}", f".param vdd={vdd}", "",
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", "vhigh high 0 {vdd}", ""]
-    for mode, drive, odt in (("drv", "high", "vss"), ("odt", "vss", "high")):
-        pd = " ".join("high" if (pd_code >> bit) & 1 else "vss" for bit in range(6))
-        pu = " ".join("high" if (pu_code >> bit) & 1 else "vss" for bit in range(6))
-        pdg = " ".join(f"{mode}_pdg{leg}_{finger}" for leg in range(5) for finger in range(7))
-        pug = " ".join(f"{mode}_pug{leg}_{finger}" for leg in range(5) for finger in range(7))
-        lines += [f"* {mode} mode",
-                  f"xpre_{mode} vss {drive} {odt} {pd} {pu} high high high high high {odt} {odt} {odt} {odt} {odt} {pdg} {pug} vdd vss tx_predriver",
-                  f"xdown_{mode} {mode}_core {pdg} vdd vss tx_pulldown",
-                  f"xup_{mode} {mode}_core {pug} vdd vss odt_pullup",
-                  f"xpad_{mode} {mode}_pad {mode}_core vdd vss pad_esd",
-                  f"vpad_{mode} {mode}_pad 0 {{vdd/2}}", ""]
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", "vhigh high 0 {vdd}", f"vdrive drive 0 dc {vdd}", "vodt odt 0 dc 0", "",
+             f"xpre vss drive odt {pd} {pu} high high high high high odt odt odt odt odt {pdg} {pug} vdd vss tx_predriver",
+             f"xdown core {pdg} vdd vss tx_pulldown",
+             f"xup core {pug} vdd vss odt_pullup",
+             "xpad pad core vdd vss pad_esd",
+             "vpad pad 0 {vdd/2}", ""]
+
+    # Measure both modes on one netlist, because ngspice's expansion time grows faster than the netlist
     lines += [".control", "op",
-              "let pulldown_amps = -i(vpad_drv)", "let odt_amps = i(vpad_odt)",
-              "let pad_drv = v(drv_pad)", "let pad_odt = v(odt_pad)", "let supply = v(vdd)",
-              'echo "pulldown_amps $&pulldown_amps"', 'echo "odt_amps $&odt_amps"',
-              'echo "pad_drv $&pad_drv"', 'echo "pad_odt $&pad_odt"', 'echo "supply $&supply"', "quit", ".endc", ".end"]
+              "let pulldown_amps = -i(vpad)", "let pad_drv = v(pad)", "let supply = v(vdd)",
+              'echo "pulldown_amps $&pulldown_amps"', 'echo "pad_drv $&pad_drv"', 'echo "supply $&supply"',
+              "alter vdrive dc = 0", f"alter vodt dc = {vdd}", "op",
+              "let odt_amps = i(vpad)", "let pad_odt = v(pad)",
+              'echo "odt_amps $&odt_amps"', 'echo "pad_odt $&pad_odt"', "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pad_impedance(settings, cells, pu_code, pd_code, name="impedance"):
     """Driver pull-down and ODT as large-signal V/I at VDD/2."""
     log = run_spice(settings["folder"], name, impedance_deck(settings, cells, pu_code, pd_code))
-    found = dict(re.findall(r"(?m)^(pulldown_amps|odt_amps|pad_drv|pad_odt|supply) (\S+)\s*$", log))
+    found = re.findall(r"(?m)^(pulldown_amps|odt_amps|pad_drv|pad_odt|supply) (\S+)\s*$", log)
+    names = [key for key, _ in found]
+    if sorted(names) != sorted(set(names)):
+        raise BenchError(f"{name}: a value was printed twice")
+    found = dict(found)
     try:
         values = {key: float(found[key]) for key in ("pulldown_amps", "odt_amps", "pad_drv", "pad_odt", "supply")}
     except (KeyError, ValueError) as error:
@@ -239,17 +345,23 @@ def leg_figures(vdd, per_code, pullup_table, pulldown_table, pu_code, pd_code):
 
 
 def calibrate(settings, cells):
-    """Tabulate, search and return the engine's result with the replica's figures."""
+    """Tabulate around each crossing, search and return the engine's result with the replica's figures."""
     vdd = settings["vdd"]
-    pullup_table, per_code, _ = tabulate(settings, cells, 0)
-    log = run_engine(settings["folder"], pullup_table)
+
+    # Pull-up against the reference
+    nodes = sweep(settings, cells, 0)
+    pullup_partial, per_code, log, pullup_codes = search_step(settings, cells, 0, nodes)
+    pullup_table = zq_measure.filled_table(pullup_partial, predicted(nodes, 0))
     carried = zq_measure.pullup_code(log)
-    pulldown_table = None
+    pulldown_table, pulldown_codes = None, 0
+
+    # Pull-down against the copy at the pull-up code found
     if carried is not None:
         print(f"zq: pull-up search ended on code {carried}", flush=True)
-        pulldown_table, inner_per_code, _ = tabulate(settings, cells, 1, carried)
+        nodes = sweep(settings, cells, 1, carried)
+        pulldown_partial, inner_per_code, log, pulldown_codes = search_step(settings, cells, 1, nodes, pullup_partial, carried)
+        pulldown_table = zq_measure.filled_table(pulldown_partial, predicted(nodes, 1))
         per_code["xzq.inner"] = inner_per_code["xzq.inner"]
-        log = run_engine(settings["folder"], pullup_table, pulldown_table)
     else:
         print("zq: the engine stopped before the pull-down step", flush=True)
     try:
@@ -257,6 +369,7 @@ def calibrate(settings, cells):
     except ValueError as error:
         raise BenchError(str(error)) from error
     figures, _ = leg_figures(vdd, per_code, pullup_table, pulldown_table, result["pu_code"], result["pd_code"])
+    figures["table_slots"] = 2 * (pullup_codes + pulldown_codes)
     return result, figures
 
 

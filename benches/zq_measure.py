@@ -104,3 +104,78 @@ def pullup_code(text):
     if len(found) > 1:
         raise ValueError("more than one pullup_done line from zq_search")
     return int(found[0]) if found else None
+
+
+def search_path(result):
+    """Trial codes that the successive approximation tries on its way to a result, top bit first."""
+    if isinstance(result, bool) or not isinstance(result, numbers.Integral) or not 0 <= result < CODES:
+        raise ValueError(f"a search result is a code from 0 to {CODES - 1}, not {result!r}")
+    return [(result >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in range(5, -1, -1)]
+
+
+def window(node, reference, band):
+    """Codes whose compared node lies within band of the reference, and the codes on both sides of each crossing.
+
+    A node that never comes within the band gives the two codes nearest the reference, so the
+    window is never empty and always holds the codes where the decision can change.
+    """
+    node = [_real("node voltage", value) for value in node]
+    reference = [_real("reference voltage", value) for value in reference]
+    band = _real("band", band)
+    if len(node) != CODES or len(reference) != CODES:
+        raise ValueError(f"need {CODES} node and reference voltages, not {len(node)} and {len(reference)}")
+    if band <= 0:
+        raise ValueError(f"band must be positive, not {band}")
+    difference = [volts - ref for volts, ref in zip(node, reference)]
+    codes = {code for code in range(CODES) if abs(difference[code]) <= band}
+    for code in range(CODES - 1):
+        if (difference[code] > 0) != (difference[code + 1] > 0):
+            codes |= {code, code + 1}
+    if not codes:
+        nearest = min(range(CODES), key=lambda code: abs(difference[code]))
+        codes = {nearest, min(nearest + 1, CODES - 1), max(nearest - 1, 0)}
+    return sorted(codes)
+
+
+def search_codes(codes):
+    """The window's codes and every code that the search can try on its way to a result in or next to the window."""
+    codes = sorted(set(codes))
+    if not codes or any(isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code < CODES for code in codes):
+        raise ValueError(f"window codes must be codes from 0 to {CODES - 1}, not {codes!r}")
+    results = range(max(codes[0] - 1, 0), min(codes[-1] + 1, CODES - 1) + 1)
+    visited = set(codes)
+    for result in results:
+        visited |= set(search_path(result))
+    return sorted(visited)
+
+
+def filled_table(partial, predicted):
+    """Whole raw table from a partial one, each missing entry taken from the predicted corrected decision.
+
+    partial holds 0, 1 or None at index swap * 64 + code; predicted holds the offset-free corrected
+    decision of each code. The fill is used only for the figures' boundaries, away from the crossing.
+    """
+    partial = list(partial)
+    predicted = list(predicted)
+    if len(partial) != ENTRIES or len(predicted) != CODES:
+        raise ValueError(f"need {ENTRIES} table entries and {CODES} predictions, not {len(partial)} and {len(predicted)}")
+    table = []
+    for index, value in enumerate(partial):
+        swap, code = divmod(index, CODES)
+        if value is None:
+            guess = predicted[code]
+            if isinstance(guess, bool) or guess not in (0, 1):
+                raise ValueError(f"prediction {code} is {guess!r}, not 0 or 1")
+            value = guess ^ swap
+        table.append(value)
+    return decision_table(table)
+
+
+def missing_entries(text):
+    """Table entries that the harness asked for and did not find, as (step, swap, code)."""
+    found = re.findall(r"(?m)^zq_search: missing step=(\d) swap=(\d) code=(\d+)\s*$", text)
+    entries = [tuple(map(int, entry)) for entry in found]
+    for step, swap, code in entries:
+        if step > 1 or swap > 1 or code >= CODES:
+            raise ValueError(f"missing entry out of range: step {step} swap {swap} code {code}")
+    return entries

@@ -51,8 +51,11 @@ module zq_search;
             $finish;
         end
         answer = step ? pulldown_table[index] : pullup_table[index];
+
+        // Stop on an entry the bench has not simulated, so that it can add the code and run again
         if (answer !== 1'b0 && answer !== 1'b1) begin
-            $fatal(1, "zq_search: table entry %0d of step %0d is %b", index, step, answer);
+            $display("zq_search: missing step=%0d swap=%0d code=%0d", step, swap, step ? pd_code : pu_code);
+            $finish;
         end
 
         // The comparator's latch settles well before the engine samples.

@@ -1148,6 +1148,16 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 257 ps
      - 369 ps
      - 210 ps
+   * - tx_serializer_reset, release points framed alike, first-word latency error
+     - 8 of 8, 16.2 ps
+     - 8 of 8, 2.6 ps
+     - 8 of 8, 3.6 ps
+     - 8 of 8, 7.3 ps
+   * - strongarm, resolve 10 mV at 0.8 / 1.35 V common mode (200 ps)
+     - 491 ps, fails, q not set within 1 ns / 67 ps
+     - 210 ps, fails / 60 ps
+     - 297 ps, fails / 81 ps
+     - 242 ps, fails / 36 ps
    * - sr_latch, clk to q
      - 204 ps
      - 134 ps

@@ -52,8 +52,10 @@ module zq_cal (
     assign corrected = decision ^ swap;
     assign keep = step ? corrected : ~corrected;
 
-    // Round the mean of the two crossings to the nearest code
-    assign code_sum = {1'b0, result_normal} + {1'b0, result_swapped} + 7'd1;
+    // Take the mean of the two crossings. A tie between two codes is not resolved by any decision,
+    // so the pull-up takes the weaker code and the pull-down, which inherits the pull-up's error
+    // through the copy, the stronger.
+    assign code_sum = {1'b0, result_normal} + {1'b0, result_swapped} + 7'd1 + {6'd0, step};
     assign code_mean = code_sum[6:1];
     // Fail when either search ends on a rail, where its crossing may lie outside the range
     assign on_rail = (result_normal == 6'd0) || (result_normal == 6'd63)

@@ -131,6 +131,155 @@ def test_interpolate_garbled_fails():
         zq_measure.interpolate([1.0] * 63 + [math.nan], 3)
 
 
+# codes to simulate
+
+def test_search_path_known_answer():
+    assert zq_measure.search_path(27) == [32, 16, 24, 28, 26, 27]
+    assert zq_measure.search_path(40) == [32, 48, 40, 44, 42, 41]
+    assert zq_measure.search_path(0) == [32, 16, 8, 4, 2, 1]
+
+
+@pytest.mark.parametrize("result", [-1, 64, True, 2.5, "27", None])
+def test_search_path_garbled_fails(result):
+    with pytest.raises(ValueError):
+        zq_measure.search_path(result)
+
+
+def linear_node(start, slope):
+    return [start + slope * code for code in range(CODES)]
+
+
+def test_window_rising_node():
+    node = linear_node(0.648, 0.008)
+    assert zq_measure.window(node, [0.9] * CODES, 0.03) == list(range(28, 36))
+
+
+def test_window_falling_node_and_wider_band():
+    node = linear_node(1.152, -0.008)
+    assert zq_measure.window(node, [0.9] * CODES, 0.03) == list(range(28, 36))
+    assert zq_measure.window(node, [0.9] * CODES, 0.06) == list(range(24, 39))
+
+
+def test_window_keeps_both_codes_of_a_wide_step():
+    node = [0.8] * 20 + [1.0] * 44
+    assert zq_measure.window(node, [0.9] * CODES, 0.03) == [19, 20]
+
+
+def test_window_without_crossing_takes_the_nearest_codes():
+    assert zq_measure.window(linear_node(0.2, 0.001), [0.9] * CODES, 0.03) == [62, 63]
+    assert zq_measure.window(linear_node(1.5, 0.001), [0.9] * CODES, 0.03) == [0, 1]
+
+
+@pytest.mark.parametrize("node, reference, band", [([0.9] * 63, [0.9] * CODES, 0.03), ([0.9] * 63 + [math.nan], [0.9] * CODES, 0.03),
+                                                   ([0.9] * CODES, [0.9] * CODES, 0.0), ([0.9] * CODES, [0.9] * CODES, -0.03)])
+def test_window_garbled_fails(node, reference, band):
+    with pytest.raises(ValueError):
+        zq_measure.window(node, reference, band)
+
+
+def test_search_codes_cover_every_path():
+    codes = zq_measure.search_codes([26, 27, 28])
+    for result in range(25, 30):
+        assert set(zq_measure.search_path(result)) <= set(codes)
+    assert {26, 27, 28} <= set(codes)
+    assert codes == sorted(codes)
+    assert 40 not in codes and 0 not in codes and 8 not in codes
+
+
+def test_search_codes_at_the_rail():
+    codes = zq_measure.search_codes([62, 63])
+    assert 63 in codes and 61 in codes and 64 not in codes
+
+
+@pytest.mark.parametrize("codes", [[], [64], [-1], [True]])
+def test_search_codes_garbled_fails(codes):
+    with pytest.raises(ValueError):
+        zq_measure.search_codes(codes)
+
+
+def test_filled_table_known_answer():
+    whole = table_from(30, 27)
+    partial = [value if index % CODES in range(25, 33) else None for index, value in enumerate(whole)]
+    predicted = [int(code >= 29) for code in range(CODES)]
+    assert zq_measure.filled_table(partial, predicted) == whole
+    assert zq_measure.boundary(zq_measure.filled_table(partial, predicted), 1, rising=True) == 26.5
+
+
+def test_filled_table_keeps_simulated_entries():
+    partial = [None] * (2 * CODES)
+    partial[5] = 1
+    partial[CODES + 5] = 1
+    table = zq_measure.filled_table(partial, [0] * CODES)
+    assert table[5] == 1 and table[CODES + 5] == 1
+    assert table[6] == 0 and table[CODES + 6] == 1
+
+
+@pytest.mark.parametrize("partial, predicted", [([None] * 127, [0] * CODES), ([None] * 128, [0] * 63),
+                                                ([None] * 128, [2] * CODES), ([None] * 127 + [3], [0] * CODES)])
+def test_filled_table_garbled_fails(partial, predicted):
+    with pytest.raises(ValueError):
+        zq_measure.filled_table(partial, predicted)
+
+
+def test_missing_entries():
+    text = "zq_search: comparison 1 step=0\nzq_search: missing step=1 swap=0 code=41\n"
+    assert zq_measure.missing_entries(text) == [(1, 0, 41)]
+    assert zq_measure.missing_entries("zq_search: result done=1\n") == []
+    with pytest.raises(ValueError):
+        zq_measure.missing_entries("zq_search: missing step=1 swap=0 code=64\n")
+
+
+# node sweep and pad impedance logs
+
+def sweep_log(codes=range(CODES)):
+    return "".join(f"sweep {code} {0.65 + 0.007 * code:.6g} {0.649 + 0.007 * code:.6g} 1.79 0.9\n" for code in codes)
+
+
+def test_read_sweep_known_answer():
+    nodes = zq.read_sweep("Circuit: zq\n" + sweep_log())
+    assert nodes["zq_core"][10] == pytest.approx(0.72)
+    assert nodes["zq_pad"][10] == pytest.approx(0.719)
+    assert nodes["xzq.ref"] == [0.9] * CODES
+    assert zq.predicted(nodes, 0)[:37] == [0] * 36 + [1]
+    assert zq.predicted({"xzq.inner": nodes["zq_core"][::-1], "xzq.ref": nodes["xzq.ref"]}, 1)[27:29] == [1, 0]
+
+
+@pytest.mark.parametrize("log", [sweep_log(range(63)), sweep_log() + sweep_log(range(1)), sweep_log().replace("sweep 5 0.685", "sweep 5 nan0")])
+def test_read_sweep_missing_or_garbled_fails(log):
+    with pytest.raises(zq.BenchError):
+        zq.read_sweep(log)
+
+
+def impedance_log(drv=0.9, pulldown=0.01875, odt=0.9, odt_amps=0.9 / 50, supply=1.8, extra=""):
+    return (f"pulldown_amps {pulldown:g}\npad_drv {drv:g}\nsupply {supply:g}\n"
+            f"odt_amps {odt_amps:g}\npad_odt {odt:g}\n{extra}")
+
+
+def test_pad_impedance_known_answer(tmp_path, monkeypatch):
+    settings = {"folder": tmp_path, "vdd": 1.8, "header": "h", "cells": "c"}
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: impedance_log())
+    assert zq.pad_impedance(settings, "c", 27, 27) == pytest.approx((48.0, 50.0))
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: impedance_log(odt=1.0, odt_amps=0.8 / 40))
+    assert zq.pad_impedance(settings, "c", 27, 27) == pytest.approx((48.0, 40.0))
+
+
+@pytest.mark.parametrize("log", [impedance_log().replace("odt_amps", "odt_ampere"), impedance_log(extra="pad_drv 0.8\n"),
+                                 impedance_log(pulldown=-0.01875), impedance_log().replace("supply 1.8", "supply x")])
+def test_pad_impedance_missing_or_garbled_fails(tmp_path, monkeypatch, log):
+    settings = {"folder": tmp_path, "vdd": 1.8, "header": "h", "cells": "c"}
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: log)
+    with pytest.raises(zq.BenchError):
+        zq.pad_impedance(settings, "c", 27, 27)
+
+
+def test_impedance_deck_switches_modes():
+    deck = zq.impedance_deck({"vdd": 1.8, "header": "h", "cells": "c"}, "c", 27, 8)
+    control = deck[deck.index(".control"):]
+    assert control.count("\nop\n") == 2
+    assert control.index("pulldown_amps") < control.index("alter vdrive dc = 0") < control.index("odt_amps")
+    assert "xpre vss drive odt vss vss vss high vss vss high high vss high high vss high" in deck
+
+
 # engine log
 
 def test_engine_result_known_answer():
@@ -212,9 +361,66 @@ def test_search_offset_of_either_sign(tmp_path):
     assert first["pd_code"] == second["pd_code"] == 38
 
 
+def test_search_tie_weak_pullup_strong_pulldown(tmp_path):
+    result = zq_measure.engine_result(run_search(tmp_path, table_from(28, 28), table_from(38, 38, rising=False)))
+    assert (result["pu_code"], result["pd_code"], result["fail"]) == (27, 38, 0)
+    result = zq_measure.engine_result(run_search(tmp_path, table_from(30, 26), table_from(40, 36, rising=False)))
+    assert (result["pu_code"], result["pd_code"]) == (27, 38)
+
+
 def test_search_on_a_rail_fails(tmp_path):
     result = zq_measure.engine_result(run_search(tmp_path, table_from(64, 64), table_from(40, 40, rising=False)))
     assert result["fail"] == 1
+
+
+def test_search_on_a_partial_table(tmp_path):
+    codes = set(zq_measure.search_codes(range(26, 31)))
+    pullup = [value if index % CODES in codes else None for index, value in enumerate(table_from(30, 27))]
+    log = run_search(tmp_path, pullup)
+    assert zq_measure.missing_entries(log) == []
+    assert zq_measure.pullup_code(log) == 28
+
+
+def test_search_reports_a_missing_entry(tmp_path):
+    pullup = [None if index % CODES == 16 else value for index, value in enumerate(table_from(30, 27))]
+    assert zq_measure.missing_entries(run_search(tmp_path, pullup)) == [(0, 0, 16)]
+
+
+def fake_tabulate(whole, calls):
+    def tabulate(settings, cells, step, codes, pu_code=0, part=0):
+        calls.append(sorted(codes))
+        entries = {swap * CODES + code: whole[swap * CODES + code] for code in codes for swap in (0, 1)}
+        settled = {"zq_core": {code: 0.9 for code in codes}}
+        return entries, settled
+    return tabulate
+
+
+def sweep_nodes(crossing):
+    return {"zq_core": [0.9 + 0.007 * (code - crossing) for code in range(CODES)], "zq_pad": [0.9] * CODES,
+            "xzq.inner": [0.9] * CODES, "xzq.ref": [0.9] * CODES}
+
+
+def test_search_step_one_pass_when_the_window_holds_the_crossing(tmp_path, monkeypatch):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is needed for the ZQ search")
+    calls = []
+    monkeypatch.setattr(zq, "tabulate", fake_tabulate(table_from(30, 27), calls))
+    table, _, log, count = zq.search_step({"folder": tmp_path}, "cells", 0, sweep_nodes(28.6))
+    assert len(calls) == 1 and count == len(calls[0]) < 24
+    assert zq_measure.pullup_code(log) == 28
+    assert table[10] is None and table[30] == 1
+
+
+def test_search_step_widens_when_the_crossing_is_outside(tmp_path, monkeypatch):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is needed for the ZQ search")
+    calls = []
+    monkeypatch.setattr(zq, "tabulate", fake_tabulate(table_from(30, 27), calls))
+    table, _, log, count = zq.search_step({"folder": tmp_path}, "cells", 0, sweep_nodes(50.4))
+    assert len(calls) == 2 and count == CODES
+    assert not set(calls[0]) & set(calls[1])
+    assert zq_measure.pullup_code(log) == 28
+    assert None not in table
 
 
 def test_search_without_table_fails(tmp_path):
