@@ -30,6 +30,13 @@ STROBE_WIDTH = 4 * CLOCK_PERIOD
 SETTLED = STROBE_RISE - 2e-9
 DECIDED = SLOT - 2e-9
 
+# enable to first strobe: busy rises with slot 0, whose strobe comes 8 cycles in
+ENABLE_LEAD = STROBE_RISE
+ENABLE_AT = 20e-9
+ENABLE_RECORD = 400e-9
+ENABLE_TOLERANCE = 0.25e-3
+ENABLE_PROBES = ("v(xzq.comp_p)", "v(xzq.comp_n)", "i(vsupply)")
+
 LIMIT_LOW = 44.0
 LIMIT_HIGH = 52.0
 
@@ -104,13 +111,14 @@ def table_deck(settings, cells, step, pu_codes, pd_codes, swaps, output):
         lines += logic_source(f"pu{bit}", f"pu_code{bit}", [(code >> bit) & 1 for code in pu_codes], vdd)
         lines += logic_source(f"pd{bit}", f"pd_code{bit}", [(code >> bit) & 1 for code in pd_codes], vdd)
     lines += logic_source("step", "step", [step] * slots, vdd)
+    lines += logic_source("en", "en", [1] * slots, vdd)
     lines += logic_source("swap", "swap", list(swaps), vdd)
     lines += [f"vstrobe strobe_source 0 pulse(0 {vdd} {STROBE_RISE:g} {LOGIC_EDGE:g} {LOGIC_EDGE:g} {STROBE_WIDTH - LOGIC_EDGE:g} {SLOT:g})",
               f"rstrobe strobe_source strobe {LOGIC_SOURCE_OHM}", ""]
 
     # Place the replica, the ZQ pad with its reference, and the sequencer's input
     lines += ["xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
-              " step swap strobe decision vdd vss zq_replica",
+              " step swap strobe en decision vdd vss zq_replica",
               "xpad zq_pad zq_core vdd vss pad_esd",
               f"rreference zq_pad vss {REFERENCE_OHM:g}",
               "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
@@ -151,8 +159,9 @@ def sweep_deck(settings, cells, step, pu_code):
         lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name[:2]}_code{name[2]} {LOGIC_SOURCE_OHM}"]
     for name in ("step", "swap", "strobe"):
         lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_OHM}"]
+    lines += [f"ven en_source 0 dc {vdd}", f"ren en_source en {LOGIC_SOURCE_OHM}"]
     lines += ["", "xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
-              " step swap strobe decision vdd vss zq_replica",
+              " step swap strobe en decision vdd vss zq_replica",
               "xpad zq_pad zq_core vdd vss pad_esd",
               f"rreference zq_pad vss {REFERENCE_OHM:g}",
               "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
@@ -270,6 +279,59 @@ def run_engine(folder, pullup_table, pulldown_table=None):
     if done.returncode != 0 or "FATAL" in log:
         raise BenchError(f"zq_search failed: {log.strip().splitlines()[-1] if log.strip() else done.returncode}")
     return log
+
+
+def enable_deck(settings, cells, output):
+    """Replica at the engine's first trial code while en rises, strobe held low."""
+    vdd = settings["vdd"]
+    lines = replica_lines(settings, cells, "zq replica enable")
+
+    # Hold the first comparison's inputs, then raise en with a real edge
+    for bit in range(6):
+        level = vdd if (32 >> bit) & 1 else 0
+        lines += [f"vpu{bit} pu{bit}_source 0 dc {level}", f"rpu{bit} pu{bit}_source pu_code{bit} {LOGIC_SOURCE_OHM}",
+                  f"vpd{bit} pd{bit}_source 0 dc {level}", f"rpd{bit} pd{bit}_source pd_code{bit} {LOGIC_SOURCE_OHM}"]
+    for name in ("step", "swap", "strobe"):
+        lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_OHM}"]
+    lines += [f"ven en_source 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + LOGIC_EDGE:g} {vdd})",
+              f"ren en_source en {LOGIC_SOURCE_OHM}", ""]
+    lines += ["xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
+              " step swap strobe en decision vdd vss zq_replica",
+              "xpad zq_pad zq_core vdd vss pad_esd",
+              f"rreference zq_pad vss {REFERENCE_OHM:g}",
+              "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+
+    # Start the decision latch in a held state, since an operating point can leave it balanced and drawing crossbar current
+    lines += [f".ic v(xzq.held)=0 v(xzq.held_b)={vdd}", ""]
+    lines += [".options reltol=1e-4 klu", f".tran 0.1n {ENABLE_AT + ENABLE_RECORD:g} 0 0.5n", ".save " + " ".join(ENABLE_PROBES),
+              ".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {output} " + " ".join(ENABLE_PROBES),
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def enable_figures(settings, cells, name="enable"):
+    """Supply current with en low and high, and the comparator inputs' settling after en rises."""
+    run_spice(settings["folder"], name, enable_deck(settings, cells, f"{name}.txt"))
+    try:
+        columns = measure.read_columns(settings["folder"] / f"{name}.txt", ("time",) + ENABLE_PROBES)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    time = columns["time"]
+    if time[-1] < (ENABLE_AT + ENABLE_RECORD) * 0.999:
+        raise BenchError(f"the enable run stopped at {time[-1]:g} s")
+    supply = -columns["i(vsupply)"]
+    difference = columns["v(xzq.comp_p)"] - columns["v(xzq.comp_n)"]
+    try:
+        settle = zq_measure.settling_time(time, difference, ENABLE_AT, ENABLE_TOLERANCE)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from error
+    if settle is None:
+        print(f"zq: the comparator inputs do not settle within {ENABLE_RECORD * 1e9:g} ns of en rising", flush=True)
+        settle = ENABLE_RECORD
+    return {"replica_off_ua": 1e6 * float(np.interp(ENABLE_AT / 2, time, supply)),
+            "replica_on_ma": 1e3 * float(supply[-1]),
+            "enable_settle_ns": 1e9 * settle,
+            "enable_margin_ns": 1e9 * (ENABLE_LEAD - settle)}
 
 
 def impedance_deck(settings, cells, pu_code, pd_code):
@@ -400,6 +462,9 @@ def bench(arguments):
 
     # Measure the pad at the codes the engine left
     pulldown_ohm, odt_ohm = pad_impedance(settings, cells, result["pu_code"], result["pd_code"])
+
+    # Check the replica's enable
+    figures |= enable_figures(settings, cells)
     out = {"pu_code": result["pu_code"], "pd_code": result["pd_code"], "done": result["done"], "fail": result["fail"],
            "pulldown_ohm": pulldown_ohm, "odt_ohm": odt_ohm}
     if "pulldown_residual_pct" in figures:

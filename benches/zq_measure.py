@@ -179,3 +179,31 @@ def missing_entries(text):
         if step > 1 or swap > 1 or code >= CODES:
             raise ValueError(f"missing entry out of range: step {step} swap {swap} code {code}")
     return entries
+
+
+def settling_time(times, values, start, tolerance, tail=0.2):
+    """Time from start until values stay within tolerance of their last value, or None if the run ends unsettled.
+
+    A record whose last tail share (after start) still moves by more than the tolerance has no
+    settled value to measure against, so it gives None.
+    """
+    times = [_real("time", value) for value in times]
+    values = [_real("value", value) for value in values]
+    start, tolerance, tail = _real("start", start), _real("tolerance", tolerance), _real("tail", tail)
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError(f"need as many values as times, at least two, not {len(values)} and {len(times)}")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times must rise")
+    if tolerance <= 0 or not 0 < tail < 1:
+        raise ValueError(f"tolerance must be positive and tail between 0 and 1, not {tolerance} and {tail}")
+    if not times[0] <= start < times[-1]:
+        raise ValueError(f"start {start} lies outside the record {times[0]} to {times[-1]}")
+    final = values[-1]
+    steady = start + (1 - tail) * (times[-1] - start)
+    if any(abs(value - final) > tolerance for time, value in zip(times, values) if time >= steady):
+        return None
+    settled = start
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time > start and abs(value - final) > tolerance:
+            settled = times[min(index + 1, len(times) - 1)]
+    return settled - start

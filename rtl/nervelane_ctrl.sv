@@ -25,6 +25,7 @@ module nervelane_ctrl (
     output logic            zq_step,
     output logic            zq_swap,
     output logic            zq_strobe,
+    output logic            zq_en,
     output logic [5:0]      zq_pu_code,
     output logic [5:0]      zq_pd_code,
 
@@ -139,6 +140,7 @@ module nervelane_ctrl (
         .zq_step(zq_step),
         .zq_swap(zq_swap),
         .zq_strobe(zq_strobe),
+        .zq_en(zq_en),
         .zq_pu_code(zq_pu_code),
         .zq_pd_code(zq_pd_code),
         .pu_code(pu_code),

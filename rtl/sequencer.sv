@@ -15,6 +15,7 @@ module sequencer #(
     output logic                 zq_step,
     output logic                 zq_swap,
     output logic                 zq_strobe,
+    output logic                 zq_en,
     output logic [5:0]           zq_pu_code,
     output logic [5:0]           zq_pd_code,
     output logic [5:0]           pu_code,
@@ -141,6 +142,10 @@ module sequencer #(
     );
 
     assign training = train_busy;
+
+    // Power the replica only while a calibration runs. busy rises 8 cycles ahead of the first strobe,
+    // which leaves the pin and VDD/2 128 ns to reach the comparator.
+    assign zq_en = zq_busy;
 
     // Order the steps and return to them when the read clock comes back
     always_ff @(posedge clk or negedge rst_n) begin

@@ -16,6 +16,7 @@ KNOWN_WORD = 0x4D2E87F1
 SEQUENCE_LIMIT_US = 300
 CODE_TOLERANCE = {"pu_code": 1, "pd_code": 1, "dll_code": 2, "rck_duty": 1, "balance": 1}
 ALL_PINS = (1 << plant_model.PINS) - 1
+ZQ_SETTLE_NS = 80
 
 
 def corner_plant(corner):
@@ -45,6 +46,17 @@ async def bring_up(dut, data, skews=None, limit_us=SEQUENCE_LIMIT_US, before_res
 async def restart(dut):
     """Hold the byte in reset again between the parts of one case."""
     await harness.reset(dut)
+
+
+def check_zq_enable(checks, dut, plant):
+    """Replica on at every comparison, far enough ahead of the first one, and off once ZQ is idle."""
+    checks.check("zq_enabled_at_every_strobe", plant.strobes["zq"] > 0 and plant.zq_disabled_strobes == 0,
+                 f"{plant.zq_disabled_strobes} of {plant.strobes['zq']} comparisons with zq_en low")
+    lead = plant.zq_enable_lead_ns
+    checks.check("zq_enable_lead", lead is not None and lead >= ZQ_SETTLE_NS,
+                 f"first strobe {lead} ns after zq_en rises, {ZQ_SETTLE_NS} ns needed")
+    checks.check("zq_disabled_when_idle", bit(dut.zq_en) == 0 and bit(dut.dut.control.zq_busy) == 0,
+                 f"zq_en {bit(dut.zq_en)}")
 
 
 def check_status(checks, dut, **expected):
@@ -183,6 +195,7 @@ async def bringup(dut):
                      f"{monitor.dbi_in_training} training cycles with DBI-DC on")
         checks.check("dbi_on_by_default", bit(dut.dbi_active) == 1, f"dbi_active {bit(dut.dbi_active)}")
         checks.check("no_code_wraps", not monitor.wraps, f"{monitor.wraps[:3]}")
+        check_zq_enable(checks, dut, plant)
         if corner == "typical":
             await check_dbi_encoder(checks, dut)
         monitor.running = False
@@ -206,6 +219,7 @@ async def zq_cannot_converge(dut):
     checks.check("reference_open_safe_codes", int(dut.pu_code.value) == 32 and int(dut.pd_code.value) == 32,
                  f"pu {int(dut.pu_code.value)} pd {int(dut.pd_code.value)}")
     checks.check("comparisons_bounded", plant.strobes["zq"] <= 24, f"{plant.strobes['zq']} comparisons")
+    check_zq_enable(checks, dut, plant)
     taken = await harness.wait_for(dut, lambda: bit(dut.lock) == 1, 80)
     checks.check("lock_after_zq_fail", taken is not None, f"{taken} us")
     monitor.running = False
@@ -573,6 +587,7 @@ async def periodic_zq(dut):
     dut.burst_active.value = 1
     await harness.wait_for(dut, lambda: bit(dut.dut.control.zq_busy) == 0, 20)
     await Timer(2, "us")
+    check_zq_enable(checks, dut, plant)
     checks.check("codes_held_until_idle", (int(dut.pu_code.value), int(dut.pd_code.value)) == before,
                  f"{(int(dut.pu_code.value), int(dut.pd_code.value))} against {before}")
     dut.burst_active.value = 0

@@ -5,6 +5,7 @@ import math
 
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 UI_PS = 500.0
 PERIOD_PS = 1000.0
@@ -144,10 +145,13 @@ class Plant:
         self.zq_open = False
         self.rck_duty_to_ckd0 = float(data["dll"].get("ckd0_per_rck_code", 0.0))
         self.strobes = {"zq": 0, "phase": 0, "duty": 0}
+        self.zq_disabled_strobes = 0
+        self.zq_enable_lead_ns = None
+        self.zq_enabled_at_ns = None
         self.good_override = None
 
     # ZQ comparator, raw decision
-    def zq_raw(self, step, swap, pu_code, pd_code):
+    def zq_raw(self, step, swap, pu_code, pd_code, enabled=True):
         zq = self.data["zq"]
         vdd = float(self.data["vdd"])
         pullup = zq["pullup_ohm"][pu_code]
@@ -156,6 +160,10 @@ class Plant:
         else:
             lower = zq["pulldown_ohm"][pd_code]
         node = vdd * lower / (lower + pullup)
+
+        # A disabled replica leaves the compared node at VSS and the divider at VDD
+        if not enabled:
+            node = 0.0
         signal_mv = (node - vdd / 2) * 1000.0
         if swap:
             signal_mv = -signal_mv
@@ -216,10 +224,21 @@ class Plant:
         while True:
             await RisingEdge(dut.zq_strobe)
             self.strobes["zq"] += 1
+            enabled = dut.zq_en.value.is_resolvable and int(dut.zq_en.value) == 1
+            if not enabled:
+                self.zq_disabled_strobes += 1
+            elif self.zq_enabled_at_ns is not None:
+                lead = get_sim_time("ns") - self.zq_enabled_at_ns
+                self.zq_enable_lead_ns = lead if self.zq_enable_lead_ns is None else min(lead, self.zq_enable_lead_ns)
             raw = self.zq_raw(int(dut.zq_step.value), int(dut.zq_swap.value),
-                              int(dut.zq_pu_code.value), int(dut.zq_pd_code.value))
+                              int(dut.zq_pu_code.value), int(dut.zq_pd_code.value), enabled)
             await Timer(DECISION_DELAY_NS, "ns")
             dut.zq_decision.value = raw
+
+    async def watch_zq_enable(self):
+        while True:
+            await RisingEdge(self.dut.zq_en)
+            self.zq_enabled_at_ns = get_sim_time("ns")
 
     async def serve_phase(self):
         dut = self.dut
@@ -253,7 +272,7 @@ class Plant:
         self.dut.ck_div_half_ps.value = int(half_period_ps)
 
     def start(self):
-        for routine in (self.serve_zq, self.serve_phase, self.serve_duty, self.serve_read):
+        for routine in (self.serve_zq, self.watch_zq_enable, self.serve_phase, self.serve_duty, self.serve_read):
             cocotb.start_soon(routine())
 
 

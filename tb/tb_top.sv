@@ -63,7 +63,7 @@ module tb_top;
     logic             rx_valid;
     logic [8:0][7:0]  tx_byte;
     logic [5:0]       pu_code, pd_code, zq_pu_code, zq_pd_code;
-    logic             zq_step, zq_swap, zq_strobe;
+    logic             zq_step, zq_swap, zq_strobe, zq_en;
     logic             pd_swap, pd_strobe, dd_swap, dd_strobe, dd_tap_sel;
     logic [8:0]       dll_code;
     logic [5:0]       rck_duty;

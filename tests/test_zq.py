@@ -429,3 +429,100 @@ def test_search_without_table_fails(tmp_path):
     zq.run_engine(tmp_path, table_from(30, 30))
     done = subprocess.run(["vvp", "-n", str(tmp_path / "zq_search.vvp")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+# replica enable
+
+def exponential(tau, start=20.0, step=0.9, end=420.0, points=2101):
+    times = [end * index / (points - 1) for index in range(points)]
+    return times, [(-step if time < start else -step * math.exp(-(time - start) / tau)) for time in times]
+
+
+def test_settling_time_known_answer():
+    times, values = exponential(5.0)
+    settle = zq_measure.settling_time(times, values, 20.0, 0.25e-3)
+    assert settle == pytest.approx(5.0 * math.log(0.9 / 0.25e-3), abs=0.3)
+    times, values = exponential(10.0)
+    assert zq_measure.settling_time(times, values, 20.0, 0.25e-3) == pytest.approx(10.0 * math.log(3600), abs=0.3)
+
+
+def test_settling_time_either_sign_and_a_ring():
+    times, values = exponential(5.0)
+    rising = zq_measure.settling_time(times, [-value for value in values], 20.0, 0.25e-3)
+    assert rising == pytest.approx(zq_measure.settling_time(times, values, 20.0, 0.25e-3))
+
+    # A late excursion sets the figure, not the first entry into the band
+    ringing = [value + (0.01 if 100.0 <= time < 120.0 else 0.0) for time, value in zip(times, values)]
+    assert zq_measure.settling_time(times, ringing, 20.0, 0.25e-3) == pytest.approx(100.2, abs=0.3)
+
+
+def test_settling_time_unsettled_gives_none():
+    times, values = exponential(200.0)
+    assert zq_measure.settling_time(times, values, 20.0, 0.25e-3) is None
+
+
+@pytest.mark.parametrize("times, values, start, tolerance", [
+    ([0, 1, 2], [0, 1], 0.5, 0.1), ([0, 2, 1], [0, 1, 1], 0.5, 0.1), ([0, 1, 2], [0, float("nan"), 1], 0.5, 0.1),
+    ([0, 1, 2], [0, 1, 1], 3.0, 0.1), ([0, 1, 2], [0, 1, 1], 0.5, 0.0), ([0, 1, 2], [0, "x", 1], 0.5, 0.1)])
+def test_settling_time_garbled_fails(times, values, start, tolerance):
+    with pytest.raises(ValueError):
+        zq_measure.settling_time(times, values, start, tolerance)
+
+
+def write_enable(path, tau_ns=5.0, on_amps=3.8e-3, off_amps=2e-9, end=None):
+    end = zq.ENABLE_AT + zq.ENABLE_RECORD if end is None else end
+    lines = ["time " + " ".join(zq.ENABLE_PROBES)]
+    for index in range(2001):
+        time = end * index / 2000
+        if time < zq.ENABLE_AT:
+            comp_p, comp_n, amps = 0.0, 1.8, off_amps
+        else:
+            fade = math.exp(-(time - zq.ENABLE_AT) / (tau_ns * 1e-9))
+            comp_p, comp_n, amps = 0.9 - 0.9 * fade, 0.9 + 0.9 * fade, on_amps
+        lines.append(f"{time:.12g} {comp_p:.9g} {comp_n:.9g} {-amps:.9g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_enable_figures_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: write_enable(folder / f"{name}.txt"))
+    figures = zq.enable_figures({"folder": tmp_path, "vdd": 1.8, "header": "h", "cells": "c"}, "c")
+    assert figures["replica_on_ma"] == pytest.approx(3.8)
+    assert figures["replica_off_ua"] == pytest.approx(0.002)
+    assert figures["enable_settle_ns"] == pytest.approx(5.0 * math.log(1.8 / 0.25e-3), abs=0.4)
+    assert figures["enable_margin_ns"] == pytest.approx(128.0 - figures["enable_settle_ns"])
+
+
+def test_enable_figures_slow_settling_is_a_figure(tmp_path, monkeypatch):
+    settings = {"folder": tmp_path, "vdd": 1.8, "header": "h", "cells": "c"}
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: write_enable(folder / f"{name}.txt", tau_ns=20.0))
+    figures = zq.enable_figures(settings, "c")
+    assert figures["enable_settle_ns"] == pytest.approx(20.0 * math.log(1.8 / 0.25e-3), abs=1.0)
+    assert -55 < figures["enable_margin_ns"] < -45
+
+    # Never settled within the run: the whole record is the figure, past the first strobe
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: write_enable(folder / f"{name}.txt", tau_ns=60.0))
+    figures = zq.enable_figures(settings, "c")
+    assert figures["enable_settle_ns"] == pytest.approx(1e9 * zq.ENABLE_RECORD)
+    assert figures["enable_margin_ns"] < 0
+
+
+def test_enable_figures_short_or_missing_run_fails(tmp_path, monkeypatch):
+    settings = {"folder": tmp_path, "vdd": 1.8, "header": "h", "cells": "c"}
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: write_enable(folder / f"{name}.txt", end=200e-9))
+    with pytest.raises(zq.BenchError):
+        zq.enable_figures(settings, "c")
+    monkeypatch.setattr(zq, "run_spice", lambda folder, name, text: None)
+    with pytest.raises(zq.BenchError):
+        zq.enable_figures(settings, "c", name="absent")
+
+
+def test_decks_tie_en_after_strobe():
+    settings = {"vdd": 1.8, "header": "h", "cells": "c"}
+    for deck in (zq.sweep_deck(settings, "c", 0, 32), zq.table_deck(settings, "c", 0, [27, 27], [32, 32], [0, 1], "t.txt"),
+                 zq.enable_deck(settings, "c", "e.txt")):
+        assert " step swap strobe en decision vdd vss zq_replica" in deck
+    assert "ven en_source 0 dc 1.8" in zq.sweep_deck(settings, "c", 0, 32)
+    enable = zq.enable_deck(settings, "c", "e.txt")
+    assert f"ven en_source 0 pwl(0 0 {zq.ENABLE_AT:g} 0 " in enable and "vstep step_source 0 dc 0" in enable
+    assert "vpu5 pu5_source 0 dc 1.8" in enable and "vpu4 pu4_source 0 dc 0" in enable
+    assert ".ic v(xzq.held)=0 v(xzq.held_b)=1.8" in enable

@@ -4,6 +4,7 @@
 
 * Every finger carries its own poly segment, so each code adds a fixed share of conductance at every corner.
 * The segments share one width and scale in length only, so their ratios hold over process and temperature.
+* Bits 5 and 6 take parallel copies of the bit-4 segment, because shorter poly mismatches too much for the ZQ residual.
 * Junctions count shared diffusion, with int((nf+1)/2) drain and int((nf+2)/2) source strips of 0.29 um.
 
 * Always-on branch
@@ -20,12 +21,16 @@ xr3 d3 pad sky130_fd_pr__res_generic_po w=0.4 l=18.1 $ length scaled by 1/4
 xm4 d4 g4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.24 l=0.15 nf=8 ad=0.9048 as=1.131 pd=8.56 ps=10.7 $ 8 units
 xr4 d4 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ length scaled by 1/8
 xm5 d5 g5 vdd vdd sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 nf=16 ad=1.81 as=2.036 pd=17.12 ps=19.26 $ 16 units
-xr5 d5 pad sky130_fd_pr__res_generic_po w=0.4 l=4.525 $ length scaled by 1/16
+xr5a d5 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ two bit-4 segments, so the top steps match under mismatch
+xr5b d5 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ second copy
 xm6 d6 g6 vdd vdd sky130_fd_pr__pfet_01v8 w=24.96 l=0.15 nf=32 ad=3.619 as=3.845 pd=34.24 ps=36.38 $ 32 units
-xr6 d6 pad sky130_fd_pr__res_generic_po w=0.4 l=2.263 $ length scaled by 1/32
+xr6a d6 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ four bit-4 segments, a 0.9 um2 segment spread the 31 to 32 step by 14 % over 30 samples
+xr6b d6 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ second copy
+xr6c d6 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ third copy
+xr6d d6 pad sky130_fd_pr__res_generic_po w=0.4 l=9.05 $ fourth copy
 
 * Poly segments over field oxide
-cw_poly pad vss 6.7f $ 64 um2 of poly with end caps, 0.106 fF/um2
+cw_poly pad vss 9.2f $ 87 um2 of poly in 11 segments with end caps, 0.106 fF/um2
 
 * Gate routes
 cw_g0 g0 vss 3f $ 30 um from the predriver, 0.1 fF/um
