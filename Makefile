@@ -28,7 +28,7 @@ dll: channel
 
 # DLL with each detector's offset forced to plus and minus 25 mV, outside CI
 dll-offset:
-	for offset in 25 -25; do $(PYTHON) benches/dll.py --corner $(CORNER) --offset-mv $$offset --dir build/runs/dll_offset_$$offset || exit 1; done
+	for offset in 25 -25; do $(PYTHON) benches/dll.py --corner $(CORNER) --offset-mv $$offset --runs 20 --dir build/runs/dll_offset_$$offset || exit 1; done
 
 # DLL deciding first at bias code 0, as from reset, outside CI
 dll-code0:

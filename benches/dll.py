@@ -20,9 +20,6 @@ PERIOD = 1e-9
 TARGET_DELAY = PERIOD / 8
 EDGE = 80e-12
 
-# CKD0 duty per balance step until two runs differ in balance, from the trim's span of 16 ps each way
-BALANCE_PRIOR = 1e-12
-
 # code ranges
 CODES = 512
 TRIMS = 64
@@ -30,31 +27,54 @@ BALANCES = 32
 TRIM_MID = 32
 BALANCE_MID = 16
 
-# open-loop runs: codes either side of the expected lock, and their measuring window
-OPEN_LOOP_CODES = (48, 176)
-OPEN_LOOP_TRIMS = (24, 40)
-OPEN_LOOP_BALANCES = (16, 16)
-OPEN_LOOP_STOP = 14e-9
-OPEN_LOOP_WINDOW = 6e-9
+# Duty slopes until the runs resolve them, in mV of the duty detector's filters a code (1.8 mV a ps), as read at
+# typical (dll bench): the receiver trim moves CKD225 and, three inversions on, CKD0 the other way, and the balance
+# trim moves CKD0 and about half as much CKD225.
+TRIM_PRIOR = {"ckd225": 3.5, "ckd0": -3.0}
+BALANCE_PRIOR = {"ckd225": 1.5, "ckd0": 3.0}
 
-# Decision runs: the filters are held at their expected common level through start-up, then settle before each swapped pair.
-# The duty detector first decides CKD225, then is switched to CKD0 and held again for 2 ns.
-FILTER_RELEASE = 6e-9
-FIRST_PAIR = 20e-9
-TAP_SWITCH = 26e-9
-SECOND_RELEASE = 28e-9
-SECOND_PAIR = 42e-9
-PAIR_SPACING = 8e-9
-READ_DELAY = 1.6e-9
-EXTRA_RUNS = 3
-DUTY_SPAN = 3
+# open-loop runs at one trim and balance, two codes
+OPEN_LOOP_CODES = (112, 192)
+OPEN_LOOP_STOP = 11.2e-9
+OPEN_LOOP_WINDOW = 2.2e-9
 
-# final measurement
-FINAL_STOP = 16e-9
-FINAL_WINDOW = 8e-9
+# Decision runs. The filters are held at the average of the detector's own gate outputs over two whole periods, taken in
+# the same run once the taps have settled, then run free for a fixed number of periods before each swapped pair.
+AVERAGE_START = 9e-9
+AVERAGE_SPAN = 2e-9
+HOLD_MARGIN = 0.2e-9
+SETTLE = 2e-9
+STROBE_WIDTH = 1e-9
+PAIR_SPACING = 2e-9
+READ_DELAY = 0.9e-9
+SWAP_LEAD = 0.8e-9
+TAP_SWITCH_GAP = 0.3e-9
+DECISION_RUNS = 10
+
+# Detector view slopes until the runs resolve them, in mV a code of the bias DAC, receiver trim and balance
+VIEW_PRIORS = {"phase": (-5.0, 0.0, 0.0), "ckd225": (0.0, TRIM_PRIOR["ckd225"], BALANCE_PRIOR["ckd225"]),
+               "ckd0": (0.0, TRIM_PRIOR["ckd0"], BALANCE_PRIOR["ckd0"])}
+KNOBS = ("code", "trim", "balance")
+
+# weight of a prior slope in the fits, in runs of unit weight one code apart
+PRIOR_WEIGHT = 8.0
+
+# furthest move of the home point after one run
+HOME_REACH = {"code": 8, "trim": 4, "balance": 4}
 
 TAPS = ["ckd0", "ckd225", "ckd90", "ckd315"]
 SUPPLIES = ["vdd_clk", "vdd_rckterm"]
+PHASE_BRANCHES = {"ref": ["xref_ab", "xref_ab_crossed", "xref_ba", "xref_ba_crossed"],
+                  "late": ["xlate_ab", "xlate_ab_crossed", "xlate_ba", "xlate_ba_crossed"]}
+
+# Detector filter nodes that rest at half the supply in an open-loop run, since a first section still far from its
+# tap's average draws a few uA from the tap and moved the stage delay by about 3 ps (dll bench, typical).
+FILTER_NODES = ["xphase.filter_ref", "xphase.filter_late", "xduty.middle0", "xduty.middle225", "xduty.filter_high"]
+
+# cells that the bench places beside signoff's listed ones, and their files
+BENCH_CELLS = {"dll_duty_detector_load": "circuits/clock/dll_duty_detector.spice",
+               "rck_term_enable": "circuits/tx/rck_term_enable.spice",
+               "tx_pulldown": "circuits/tx/tx_pulldown.spice"}
 
 
 def corner_settings(folder=None, corner=None):
@@ -71,22 +91,31 @@ def corner_settings(folder=None, corner=None):
     return corner, folder, header, cells, vdd
 
 
-def with_duty_load(text):
-    """Netlist text with the duty detector's matching load, which signoff's netlist leaves out because no listed cell uses it."""
-    if re.search(r"(?m)^\.subckt dll_duty_detector_load ", text):
-        return text
-    source = (ROOT / "circuits/clock/dll_duty_detector.spice").read_text()
-    body = re.search(r"(?ms)^\.subckt dll_duty_detector_load .*?^\.ends", source)
-    if not body:
-        raise ValueError("circuits/clock/dll_duty_detector.spice holds no dll_duty_detector_load")
-    return text + "\n" + body[0] + "\n"
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines."""
+    return set(re.findall(r"(?mi)^\.subckt\s+(\S+)", text))
+
+
+def with_cells(text, wanted=BENCH_CELLS):
+    """Netlist text with every wanted cell, each missing one added with its file's other missing subcircuits."""
+    added = []
+    for cell, path in wanted.items():
+        if cell in subcircuits(text):
+            continue
+        source = (ROOT / path).read_text()
+        if cell not in subcircuits(source):
+            raise ValueError(f"{path} holds no {cell}")
+        have = subcircuits(text)
+        bodies = [(match[1], match[0]) for match in re.finditer(r"(?msi)^\.subckt\s+(\S+).*?^\.ends[^\n]*", source)]
+        text = text + "\n" + "\n".join(body for name, body in bodies if name not in have) + "\n"
+        added.append(cell)
+    return text, added
 
 
 def forced_offset(text, millivolts):
     """Netlist text with a source in series with each detector strongarm's positive input."""
     if millivolts == 0:
         return text
-    count = 0
     for cell in ("dll_phase_detector", "dll_duty_detector"):
         body = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)
         if not body:
@@ -96,7 +125,6 @@ def forced_offset(text, millivolts):
             raise ValueError(f"{cell} has no strongarm on sense_p")
         changed = changed.replace("\n.ends", f"\nvforced_offset sense_forced sense_p dc {millivolts * 1e-3:g}\n.ends", 1)
         text = text.replace(body[0], changed)
-        count += found
     return text
 
 
@@ -105,16 +133,33 @@ def bus(name, value, width):
     return [f"v{name}{bit} {name}{bit} 0 {{vdd*{(value >> bit) & 1}}}" for bit in range(width)]
 
 
-def pulses(name, times, width, vdd):
-    """A PWL source of pulses behind 200 ohm with 50 ps edges."""
+def pulses(name, spans, vdd):
+    """A PWL source of pulses (start, end) behind 200 ohm with 50 ps edges."""
     points = ["0 0"]
-    for time in times:
-        points += [f"{time:.6g} 0", f"{time + 50e-12:.6g} {vdd}", f"{time + width:.6g} {vdd}", f"{time + width + 50e-12:.6g} 0"]
+    for start, end in spans:
+        points += [f"{start:.6g} 0", f"{start + 50e-12:.6g} {vdd}", f"{end:.6g} {vdd}", f"{end + 50e-12:.6g} 0"]
     return [f"v{name} {name}_source 0 pwl({' '.join(points)})", f"r{name} {name}_source {name} 200"]
 
 
-def deck(setting, codes, stop, window, strobes=(), tap_sel=((0, 0),), holds=None, probes=()):
-    """One transient of the read-clock path, the DLL, its loads and both detectors."""
+def read_clock(stop, vdd):
+    """PWL of the DRAM's read clock, parked at mid-level until the first edge so the channel and receiver start centred."""
+    start = 0.5e-9
+    points = ["0 {:.4g}".format(vdd / 2), f"{start:.6g} {vdd / 2:.4g}"]
+    time = start
+    while time < stop:
+        points += [f"{time + EDGE:.6g} {vdd:.4g}", f"{time + PERIOD / 2:.6g} {vdd:.4g}",
+                   f"{time + PERIOD / 2 + EDGE:.6g} 0", f"{time + PERIOD:.6g} 0"]
+        time += PERIOD
+    return f"vrck_drive rck_drive 0 pwl({' '.join(points)})"
+
+
+def deck(setting, codes, stop, save_from, strobes=(), tap_sel=((0, 1),), averages=(), holds=(), probes=()):
+    """One transient of the read-clock path, the DLL, its loads and both detectors.
+
+    averages: (name, nodes, start, end), the mean of the nodes' voltages over the window into node avg_NAME.
+    holds: (nodes, level, start, known, end), the nodes tied through bench switches to half the supply from start and to a
+    level expression from known to end.
+    """
     vdd = setting["vdd"]
     lines = ["nervelane DLL bench", f".include {setting['header']}", f".include {setting['cells']}",
              f".include {ROOT}/benches/byte_load.spice", f".include {ROOT}/benches/dram_model.spice",
@@ -124,17 +169,16 @@ def deck(setting, codes, stop, window, strobes=(), tap_sel=((0, 0),), holds=None
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
     # forwarded read clock through the DRAM driver and the channel
-    lines += [f"vrck_drive rck_drive 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-              "xdram_rck rck_pad rck_drive dram_model", "xch_rck rck rck_pad channel",
+    lines += [read_clock(stop, vdd), "xdram_rck rck_pad rck_drive dram_model", "xch_rck rck rck_pad channel",
               "xpad_rck rck rck_core vdd_rckterm vss pad_esd"]
 
-    # one termination leg on, the predriver in ODT mode
+    # the pin's legs, one pull-up leg on through its enable cell, as in the lane
     pu = " ".join(f"pu_code{bit}" for bit in range(6))
-    pug = " ".join(f"rck_pug{leg}_{bit}" for leg in range(5) for bit in range(7))
-    pdg = " ".join(f"rck_pdg{leg}_{bit}" for leg in range(5) for bit in range(7))
-    lines += [f"xrck_pre vss vss vdd_rckterm {pu} {pu} vss vss vss vss vss {' '.join(f'rck_leg_en{bit}' for bit in range(5))} {pdg} {pug} vdd_rckterm vss tx_predriver",
-              f"xrck_pu rck_core {pug} vdd_rckterm vss odt_pullup"]
-    lines += bus("pu_code", setting["pu_code"], 6) + bus("rck_leg_en", 1, 5)
+    gates = " ".join(f"rck_pug{bit}" for bit in range(7))
+    lines += [f"xrck_term rck_en {pu} {gates} vdd_rckterm vss rck_term_enable",
+              f"xrck_pd rck_core {' '.join(['vss'] * 35)} vdd_rckterm vss tx_pulldown",
+              f"xrck_pu rck_core {gates} {' '.join(['vdd_rckterm'] * 28)} vdd_rckterm vss odt_pullup"]
+    lines += bus("pu_code", setting["pu_code"], 6)
 
     # clock reference from a kit-resistor divider, the ladder's ref tap ratio
     lines += ["xref_top vdd_clk vref_ck vss sky130_fd_pr__res_high_po_0p35 l=50 $ 5 units of 10 um",
@@ -165,28 +209,37 @@ def deck(setting, codes, stop, window, strobes=(), tap_sel=((0, 0),), holds=None
               "xduty_load90 ckd90 vdd_clk vss dll_duty_detector_load", "xduty_load315 ckd315 vdd_clk vss dll_duty_detector_load"]
     select = " ".join(f"{time:.6g} {vdd * level}" for time, level in tap_sel)
     lines += [f"vtap_sel tap_sel_source 0 pwl({select})", "rtap_sel tap_sel_source tap_sel 200"]
-    lines += pulses("strobe", [time for time, _ in strobes], 1.5e-9, vdd)
-    lines += pulses("swap", [time - PAIR_SPACING / 4 for time, crossed in strobes if crossed], PAIR_SPACING / 2, vdd)
+    lines += pulses("strobe", [(time, time + STROBE_WIDTH) for time, _ in strobes], vdd)
+    lines += pulses("swap", [(time - SWAP_LEAD, time + STROBE_WIDTH + 0.2e-9) for time, crossed in strobes if crossed], vdd)
 
-    # Hold each filter at its expected level through start-up, because the taps stand still at the operating point
-    # and the receiver's coupling settles for a few ns, which would push the filters by tens of mV.
+    # Average gate outputs over whole periods with an ideal integrator, a bench instrument outside the circuit.
+    for name, nodes, start, end in averages:
+        total = " + ".join(f"v({node})" for node in nodes)
+        lines += [f"vwindow_{name} window_{name} 0 pwl(0 0 {start:.6g} 0 {start + 1e-12:.6g} 1 {end:.6g} 1 {end + 1e-12:.6g} 0)",
+                  f"bintegrate_{name} 0 integral_{name} i=v(window_{name})*({total})*{1e-3 / len(nodes):.6g}",
+                  f"cintegrate_{name} integral_{name} 0 1p", f"rintegrate_{name} integral_{name} 0 1e12",
+                  f"baverage_{name} avg_{name} 0 v=v(integral_{name})/{(end - start) * 1e9:.6g}"]
+
+    # Hold filter nodes through bench switches until release, since the taps stand still at the operating point.
+    # A node rests at half the supply until its level is known, then follows the level until release.
     if holds:
-        lines += [".model filter_hold sw vt={vdd/2} vh=0.1 ron=100 roff=1e12"]
-        lines.append(".ic " + " ".join(f"v({node})={windows[0][2]:.6g}" for node, windows in holds.items()))
-        for index, (node, windows) in enumerate(holds.items()):
-            control, level = ["0 {vdd}"], [f"0 {windows[0][2]:.6g}"]
-            for number, (begin, end, value) in enumerate(windows):
-                if number:
-                    control += [f"{begin:.6g} 0", f"{begin + 50e-12:.6g} {{vdd}}"]
-                    level += [f"{begin - 100e-12:.6g} {windows[number - 1][2]:.6g}", f"{begin - 50e-12:.6g} {value:.6g}"]
-                control += [f"{end:.6g} {{vdd}}", f"{end + 50e-12:.6g} 0"]
-            lines += [f"vhold_control{index} hold_control{index} 0 pwl({' '.join(control)})",
-                      f"vhold{index} hold{index} 0 pwl({' '.join(level)})",
-                      f"shold{index} {node} hold{index} hold_control{index} 0 filter_hold"]
+        lines += [".model filter_hold sw vt={vdd/2} vh=0.1 ron=10 roff=1e12", "vhold_rest hold_rest 0 {vdd/2}"]
+    for index, (nodes, level, start, known, end) in enumerate(holds):
+        if known > start:
+            rest = "0 {vdd}" if start <= 0 else f"0 0 {start:.6g} 0 {start + 50e-12:.6g} {{vdd}}"
+            lines.append(f"vrest_control{index} rest_control{index} 0 pwl({rest} {known:.6g} {{vdd}} {known + 50e-12:.6g} 0)")
+            lines += [f"srest{index}_{number} {node} hold_rest rest_control{index} 0 filter_hold" for number, node in enumerate(nodes)]
+        control = "0 {vdd}" if known <= 0 else f"0 0 {known:.6g} 0 {known + 50e-12:.6g} {{vdd}}"
+        lines += [f"vhold_control{index} hold_control{index} 0 pwl({control} {end:.6g} {{vdd}} {end + 50e-12:.6g} 0)",
+                  f"bhold{index} hold{index} 0 v={level}"]
+        lines += [f"shold{index}_{number} {node} hold{index} hold_control{index} 0 filter_hold" for number, node in enumerate(nodes)]
 
     # transient and text dump
     saved = ["v(ck_in)", *(f"v({tap})" for tap in TAPS), *probes]
-    lines += ["", ".options method=gear reltol=1e-3 klu", f".tran 5p {stop:.6g} {stop - window:.6g} 10p", ".save " + " ".join(saved),
+    # Trapezoidal steps with a loose truncation tolerance halve the run against gear at a 10 ps cap and move the taps by
+    # at most 0.7 ps of duty, 0.1 ps of stage delay and 0.3 degrees (decision run at typical, code 150).
+    # The bias DAC's open fingers float at the operating point, which failed at fast until every node got 1 Tohm to ground.
+    lines += ["", ".options method=trap trtol=20 reltol=1e-3 rshunt=1e12 klu", f".tran 5p {stop:.6g} {save_from:.6g} 20p", ".save " + " ".join(saved),
               ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt " + " ".join(saved), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", saved
 
@@ -218,94 +271,110 @@ def simulate(setting, runs):
     return results
 
 
-def open_loop_figures(waves, vdd, start):
-    """Stage delay, tap-to-tap intervals and duties of one run, from its edges after start."""
+def tap_figures(waves, vdd, start):
+    """Stage delay, duties, swing and the phase detector's mixer high times of one run, from its edges after start."""
     edges = dll_measure.tap_edges(waves, vdd / 2, start, TAPS + ["ck_in"])
     figures = {"stage": dll_measure.stage_delay(edges)}
     for tap in TAPS + ["ck_in"]:
         figures[f"duty_{tap}"] = dll_measure.duty_error(edges[tap, "rise"], edges[tap, "fall"])
-    figures["swing"] = min(float(np.max(waves[tap]) - np.min(waves[tap])) / vdd for tap in TAPS)
-
-    # mixer high times that set the phase detector's filters
-    def span(first, second, direction, opposite):
-        starts = edges[first, direction]
-        ends = edges[second, opposite]
-        return float(np.mean([ends[ends > time][0] - time for time in starts if np.any(ends > time)]))
-
-    figures["ref_high"] = span("ckd0", "ckd90", "rise", "rise") + span("ckd0", "ckd90", "fall", "fall")
-    figures["late_high"] = span("ckd225", "ckd315", "fall", "fall") + span("ckd225", "ckd315", "rise", "rise")
+    window = waves["time"] >= start
+    figures["swing"] = min(float(np.ptp(waves[tap][window])) / vdd for tap in TAPS)
+    figures["effective"] = dll_measure.effective_stage(edges)
     return figures
 
 
-class Plant:
-    """Linear view of the line from the runs so far, refitted after every run.
+def window_averages():
+    """The decision runs' averaging windows of both detectors, before any pair."""
+    begin, end = AVERAGE_START, AVERAGE_START + AVERAGE_SPAN
+    return [(side, phase_nodes(side), begin, end) for side in ("ref", "late")] + [(tap, [tap], begin, end) for tap in ("ckd0", "ckd225")]
 
-    Stage current is fitted against code and balance, CKD225 duty against trim and code, and CKD0 duty against
-    balance, trim and code. A term that the runs cannot yet resolve keeps its prior.
+
+def open_loop_run(setting, codes):
+    """Deck of the line at fixed codes with both detectors' filters resting at half the supply."""
+    averages = window_averages()
+    probes = ["v(xduty.filter_low)", *(f"v(avg_{name})" for name, *_ in averages)]
+    return deck(setting, codes, OPEN_LOOP_STOP, OPEN_LOOP_STOP - OPEN_LOOP_WINDOW, averages=averages,
+                holds=[(FILTER_NODES, "{vdd/2}", 0, OPEN_LOOP_STOP, OPEN_LOOP_STOP)], probes=probes)
+
+
+def detector_views(waves):
+    """What each detector's filters settle to, in mV, from its gate output averages: the phase detector's reference
+    side less its late side (positive asks for a higher code), and each duty tap's average less the half-supply
+    reference before the first strobe kicks it (positive asks for a lower trim)."""
+    for name in ("avg_ref", "avg_late", "avg_ckd0", "avg_ckd225", "xduty.filter_low"):
+        if name not in waves:
+            raise ValueError(f"waveform of {name} is missing")
+    reference = float(waves["xduty.filter_low"][0])
+    return {"view_phase": (waves["avg_ref"][-1] - waves["avg_late"][-1]) * 1e3,
+            "view_ckd225": (waves["avg_ckd225"][-1] - reference) * 1e3,
+            "view_ckd0": (waves["avg_ckd0"][-1] - reference) * 1e3}
+
+
+class Plant:
+    """Linear view of the line and its detectors near a point, refitted after every run.
+
+    Each detector view is fitted against the bias DAC code, the receiver trim and the balance, the phase view also
+    against the taps' stage delay, and the inverse stage delay against the code. Runs near the point's code weigh more,
+    because the views bend with the code, and each slope leans on its prior until the runs resolve it.
     """
 
-    def __init__(self, observations):
+    def __init__(self, observations=()):
         self.observations = list(observations)
 
     def add(self, codes, figures):
         self.observations.append((codes, figures))
 
     @staticmethod
-    def effective(figures):
-        """Stage delay that the phase detector sees, from the two mixers' high times."""
-        return (figures["ref_high"] + figures["late_high"]) / 8
+    def _knob(codes, figures, knob):
+        return figures["effective"] * 1e12 if knob == "delay" else codes[knob]
 
-    def _fit(self, target, knobs, priors):
-        """Least-squares offset and slopes of target against knobs; knobs the runs do not vary keep their prior."""
-        rows = np.array([[codes[knob] for knob in knobs] for codes, _ in self.observations], dtype=float)
+    def _fit(self, target, knobs, priors, point=None, strength=None):
+        """Weighted least-squares offset and slopes of target against knobs."""
+        rows = np.array([[self._knob(codes, figures, knob) for knob in knobs] for codes, figures in self.observations], dtype=float)
         values = np.array([target(figures) for _, figures in self.observations], dtype=float)
-        slopes = np.array(priors, dtype=float)
-        varied = [index for index in range(len(knobs)) if np.ptp(rows[:, index]) > 0]
-
-        # Drop the last knobs while the runs cannot tell them apart, as when both open-loop runs move code and trim.
-        while True:
-            fixed = [index for index in range(len(knobs)) if index not in varied]
-            residual = values - rows[:, fixed] @ slopes[fixed]
-            matrix = np.column_stack([np.ones(len(values)), rows[:, varied]])
-            solution, _, rank, _ = np.linalg.lstsq(matrix, residual, rcond=None)
-            if rank == matrix.shape[1]:
-                break
-            varied = varied[:-1]
-        slopes[varied] = solution[1:]
+        weights = np.ones(len(values))
+        if point is not None:
+            codes = np.array([codes["code"] for codes, _ in self.observations], dtype=float)
+            weights = 1 / (1 + ((codes - point["code"]) / 8) ** 2)
+        # Pull each slope toward its prior, so that knobs the runs barely moved, or moved together, keep a sensible slope.
+        priors = np.array(priors, dtype=float)
+        scale = np.sqrt(weights)
+        matrix = np.column_stack([np.ones(len(values)), rows]) * scale[:, None]
+        target = values * scale
+        strength = np.sqrt(np.full(len(knobs), PRIOR_WEIGHT) if strength is None else np.array(strength, dtype=float))
+        ridge = strength[:, None] * np.eye(len(knobs) + 1)[1:]
+        solution = np.linalg.lstsq(np.vstack([matrix, ridge]), np.concatenate([target, strength * priors]), rcond=None)[0]
+        slopes = solution[1:]
         return solution[0], dict(zip(knobs, slopes))
 
-    def _predict(self, target, knobs, priors, point):
-        offset, slopes = self._fit(target, knobs, priors)
-        return offset + sum(slopes[knob] * point[knob] for knob in knobs), slopes
+    def crossing(self, name, knob, codes):
+        """The value of knob where a detector view crosses zero with the other knobs at codes."""
+        offset, slopes = self._fit(lambda f: f[f"view_{name}"], list(KNOBS), VIEW_PRIORS[name], codes)
+        value = offset + sum(slopes[other] * codes[other] for other in KNOBS)
+        return codes[knob] - value / slopes[knob] if slopes[knob] * VIEW_PRIORS[name][KNOBS.index(knob)] > 0 else float(codes[knob])
 
-    def current(self, code, balance):
-        """Inverse effective stage delay at a code and balance."""
-        value, _ = self._predict(lambda f: 1 / self.effective(f), ("code", "balance"), (0.0, 0.0), {"code": code, "balance": balance})
-        return value
+    def start(self, codes):
+        """Code, trim and balance where the fitted views cross zero, found by a few fixed-point passes.
 
-    def duty(self, tap, trim, balance, code):
-        point = {"code": code, "trim": trim, "balance": balance}
-        if tap == "ckd225":
-            return self._predict(lambda f: f["duty_ckd225"], ("trim", "code", "balance"), (0.0, 0.0, 0.0), point)[0]
-        return self._predict(lambda f: f["duty_ckd0"], ("balance", "trim", "code"), (BALANCE_PRIOR, 0.0, 0.0), point)[0]
-
-    def mixer(self, code, balance):
-        """Expected high times of the two inverted mixer outputs, scaled from the nearest run."""
-        near_codes, near = min(self.observations, key=lambda item: abs(item[0]["code"] - code) + abs(item[0]["balance"] - balance))
-        scale = self.current(near_codes["code"], near_codes["balance"]) / self.current(code, balance)
-        return near["ref_high"] * scale, PERIOD - near["late_high"] * scale
-
-    def start(self, code, trim, balance):
-        """Code, trim and balance where the fits put the three crossings, found by a few fixed-point passes."""
+        The phase view is fitted against the taps' stage delay, and the code that gives the delay where it crosses zero
+        comes from the inverse delay, which the bias DAC's current makes nearly linear in the code.
+        """
+        point = {knob: float(codes[knob]) for knob in ("code", "trim", "balance")}
         for _ in range(4):
-            _, stage = self._fit(lambda f: 1 / self.effective(f), ("code", "balance"), (0.0, 0.0))
-            code = code + (1 / TARGET_DELAY - self.current(code, balance)) / stage["code"]
-            _, first = self._fit(lambda f: f["duty_ckd225"], ("trim", "code", "balance"), (0.0, 0.0, 0.0))
-            trim = trim - self.duty("ckd225", trim, balance, code) / first["trim"] if first["trim"] else TRIM_MID
-            _, second = self._fit(lambda f: f["duty_ckd0"], ("balance", "trim", "code"), (BALANCE_PRIOR, 0.0, 0.0))
-            balance = balance - self.duty("ckd0", trim, balance, code) / second["balance"] if second["balance"] else BALANCE_MID
-            code, trim, balance = min(max(code, 0), CODES - 1), min(max(trim, 0), TRIMS - 1), min(max(balance, 0), BALANCES - 1)
-        return code, trim, balance
+            offset, slopes = self._fit(lambda f: f["view_phase"], ["delay", "trim", "balance"], (12.5, 0.0, 0.0), point, (0.0, PRIOR_WEIGHT, PRIOR_WEIGHT))
+            if slopes["delay"] > 0:
+                delay = -(offset + slopes["trim"] * point["trim"] + slopes["balance"] * point["balance"]) / slopes["delay"]
+                offset, slopes = self._fit(lambda f: 1e-12 / f["effective"], ["code", "balance"], (0.0, 0.0), point, (0.0, PRIOR_WEIGHT))
+                if slopes["code"] > 0 and delay > 0:
+                    code = (1 / delay - offset - slopes["balance"] * point["balance"]) / slopes["code"]
+                    point["code"] = min(max(code, 0), CODES - 1)
+            for name, knob, limit in (("ckd225", "trim", TRIMS), ("ckd0", "balance", BALANCES)):
+                knobs = ["code", "trim", "balance"]
+                offset, slopes = self._fit(lambda f: f[f"view_{name}"], knobs, (0.0, TRIM_PRIOR[name], BALANCE_PRIOR[name]), point)
+                value = offset + sum(slopes[other] * point[other] for other in knobs)
+                if slopes[knob] > 0:
+                    point[knob] = min(max(point[knob] - value / slopes[knob], 0), limit - 1)
+        return point
 
 
 class Loop:
@@ -314,20 +383,24 @@ class Loop:
     def __init__(self, name, knob, limit, sign, start, reach):
         self.name, self.knob, self.limit, self.sign, self.reach = name, knob, limit, sign, reach
         self.start = min(max(start, 0), limit - 1)
+        self.kind_starts = None
         self.decisions = {}
-        self.codes = {}
+        self.contexts = {}
 
-    def decide(self, value, straight_raw, crossed_raw, code=None):
+    def decide(self, value, straight_raw, crossed_raw, context=None):
         """Directions (+1 raise, -1 lower) of the straight and the swap-corrected crossed decision."""
         straight = self.sign * (1 if straight_raw else -1)
         crossed = self.sign * (-1 if crossed_raw else 1)
         self.decisions[value] = (straight, crossed)
-        self.codes[value] = code
+        self.contexts[value] = dict(context or {})
 
-    def forget(self, code, span):
-        """Drop decisions taken more than span codes from code, since the taps' duty moves with the code."""
-        for value in [value for value, taken in self.codes.items() if taken is not None and abs(taken - code) > span]:
-            del self.decisions[value], self.codes[value]
+    def forget(self, context, span=1):
+        """Drop decisions taken where another knob lay more than span codes from its present value, as the other loops
+        dither by a code in tracking."""
+        for value in list(self.decisions):
+            taken = self.contexts[value]
+            if any(abs(taken[knob] - context[knob]) > span for knob in taken if knob != self.knob):
+                del self.decisions[value], self.contexts[value]
 
     def _need(self, kind):
         """The crossing of one kind, or the value still to try for it."""
@@ -336,19 +409,20 @@ class Loop:
         for low, high, down, up in zip(values, values[1:], directions, directions[1:]):
             if down > 0 and up < 0:
                 return (low + 0.5, None) if high - low == 1 else (None, (low + high) // 2)
-        # Step to the estimate, or double the step once past it, but no further than reach, since an estimate from few runs can jump.
+        # Step to the estimate, or double the step with each decision on the same side, but no further than reach,
+        # since an estimate from few runs can jump and a forced offset puts a crossing well past the view's.
+        start = self.kind_starts[kind] if self.kind_starts else self.start
+        step = 2 ** (len(values) - 1)
         if all(direction > 0 for direction in directions):
-            beyond = sum(value >= int(np.floor(self.start)) for value in values)
-            target = min(max(values[-1] + 2 ** max(beyond - 1, 0), int(np.floor(self.start))), values[-1] + self.reach)
+            target = min(max(values[-1] + step, int(np.floor(start))), values[-1] + self.reach)
         else:
-            beyond = sum(value <= int(np.floor(self.start)) + 1 for value in values)
-            target = max(min(values[0] - 2 ** max(beyond - 1, 0), int(np.floor(self.start)) + 1), values[0] - self.reach)
+            target = max(min(values[0] - step, int(np.floor(start)) + 1), values[0] - self.reach)
         return None, min(max(target, 0), self.limit - 1)
 
     def next_value(self):
         """Value for the next decision, or None once both crossings are bracketed by neighbours."""
         if not self.decisions:
-            return int(self.start)
+            return min(max(int(np.floor(self.start + 0.5)), 0), self.limit - 1)
         for kind in (0, 1):
             crossing, target = self._need(kind)
             if crossing is None:
@@ -359,44 +433,114 @@ class Loop:
         return bool(self.decisions) and all(self._need(kind)[0] is not None for kind in (0, 1))
 
     def crossings(self):
+        if not self.decisions:
+            return [None, None]
         return [self._need(kind)[0] for kind in (0, 1)]
 
     def value(self):
-        """The mean of the two crossings once bracketed, else the best guess so far."""
+        """The mean of the two crossings once bracketed, else the nearest code to the estimate."""
         if self.resolved():
             return min(max(int(np.floor(np.mean(self.crossings()) + 0.5)), 0), self.limit - 1)
-        return min(max(int(round(self.start)), 0), self.limit - 1)
+        return min(max(int(np.floor(self.start + 0.5)), 0), self.limit - 1)
 
 
-def decision_run(setting, plant, codes):
-    """Deck of two swapped pairs: phase and CKD225 duty, then CKD0 duty after the tap switch."""
-    # Both phase filters start at the same level, so the sign of each phase decision comes from the detector's own filters.
-    # The duty detector's second filter section barely moves in 14 ns from a common start, so its tap side starts at the
-    # duty that the runs so far predict and the reference side at half the supply.
-    vdd = setting["vdd"]
-    ref_high, late_high = plant.mixer(codes["code"], codes["balance"])
-    common = vdd * (ref_high + late_high) / (2 * PERIOD)
-    holds = {"xphase.filter_ref": [(0, FILTER_RELEASE, common)], "xphase.filter_late": [(0, FILTER_RELEASE, common)]}
-    first = plant.duty("ckd225", codes["trim"], codes["balance"], codes["code"])
-    second = plant.duty("ckd0", codes["trim"], codes["balance"], codes["code"])
-    tap_side = [(0, FILTER_RELEASE, vdd * (0.5 + first / PERIOD)), (TAP_SWITCH, SECOND_RELEASE, vdd * (0.5 + second / PERIOD))]
-    reference_side = [(0, FILTER_RELEASE, vdd / 2), (TAP_SWITCH, SECOND_RELEASE, vdd / 2)]
-    for node in ("xduty.filter_high", "xduty.tap_middle"):
-        holds[node] = tap_side
-    for node in ("xduty.filter_low", "xduty.reference_middle"):
-        holds[node] = reference_side
-    strobes = [(FIRST_PAIR, False), (FIRST_PAIR + PAIR_SPACING / 2, True), (SECOND_PAIR, False), (SECOND_PAIR + PAIR_SPACING / 2, True)]
-    stop = SECOND_PAIR + PAIR_SPACING
-    text, saved = deck(setting, codes, stop, stop - FILTER_RELEASE, strobes, tap_sel=((0, 1), (TAP_SWITCH, 1), (TAP_SWITCH + 50e-12, 0)),
-                       holds=holds, probes=["v(up)", "v(high)"])
-    return text, saved, [time + READ_DELAY for time, _ in strobes]
+def offset_band(decisions):
+    """Bounds on a detector's offset, in mV of its view, from (demand, straight raise, crossed raise) of each run.
+
+    The demand is the view signed so that positive asks to raise the knob. A straight decision raises when demand plus
+    offset is positive and a crossed one when demand less offset is positive, so each decision bounds the offset.
+    """
+    low, high = -np.inf, np.inf
+    for demand, straight, crossed in decisions:
+        if straight:
+            low = max(low, -demand)
+        else:
+            high = min(high, -demand)
+        if crossed:
+            high = min(high, demand)
+        else:
+            low = max(low, demand)
+    return low, high
 
 
-def read_decisions(waves, vdd, instants):
-    """Raw phase and duty decisions at each read instant."""
+def kind_crossings(low, high, demand, slope, value):
+    """Knob values where the straight and the crossed decisions flip, from the offset band, the demand at value and
+    the demand's slope against the knob (negative)."""
+    if np.isfinite(low) and np.isfinite(high):
+        offset = (low + high) / 2
+    elif np.isfinite(low):
+        offset = low + 1.0
+    elif np.isfinite(high):
+        offset = high - 1.0
+    else:
+        offset = 0.0
+    return value + (-offset - demand) / slope, value + (offset - demand) / slope
+
+
+def next_codes(home, wanted, loops):
+    """Codes of the next run: home with one loop's knob at its wanted value, the receiver trim first and the bias DAC
+    code last, since every view moves with the trims and the phase view with both of them."""
+    for name in ("ckd225", "ckd0", "phase"):
+        if wanted[name] is not None:
+            return {**home, loops[name].knob: wanted[name]}
+    return dict(home)
+
+
+def knob_key(codes):
+    return tuple(int(codes[knob]) for knob in ("code", "trim", "balance"))
+
+
+def phase_nodes(side):
+    return [f"xphase.{branch}.drive" for branch in PHASE_BRANCHES[side]]
+
+
+def decision_run(setting, codes, settle=SETTLE, common=False, taps=("ckd225", "ckd0")):
+    """Deck of a swapped pair on each selected tap, the phase detector deciding with every pair.
+
+    Each filter is held at the average of its own gate outputs over two periods, taken once the taps have settled, and
+    released a fixed settle before its pair. After a change of tap the second duty section is held at the new tap's
+    average for a moment, since its first section has run all along. With common set, both sides of each filter are
+    held at one level instead, so the detector must build the whole difference itself during the settle.
+    """
+    end = AVERAGE_START + AVERAGE_SPAN
+    release = end + HOLD_MARGIN
+    averages = window_averages()
+    level = "(v(avg_ref) + v(avg_late)) / 2" if common else None
+    holds = [([f"xphase.filter_{side}"], level or f"v(avg_{side})", 0, end, release) for side in ("ref", "late")]
+    for tap in ("ckd0", "ckd225"):
+        nodes = [f"xduty.middle{tap[3:]}"] + (["xduty.filter_high"] if tap == taps[0] else [])
+        target = "v(xduty.filter_low)" if common and tap == taps[0] else f"v(avg_{tap})"
+        holds.append((nodes, target, 0, end, release))
+    selection = [(0, 1 if taps[0] == "ckd225" else 0)]
+    strobes, pairs = [], []
+    pair = release + settle
+    for index, tap in enumerate(taps):
+        if index:
+            switch = pair
+            window = (switch - AVERAGE_SPAN, switch)
+            averages.append((f"{tap}_late", [tap], *window))
+            selection += [(switch, selection[-1][1]), (switch + 50e-12, 1 if tap == "ckd225" else 0)]
+            holds.append((["xduty.filter_high"], f"v(avg_{tap}_late)", switch, switch, switch + HOLD_MARGIN))
+            pair = switch + HOLD_MARGIN + settle
+        strobes += [(pair, False), (pair + PAIR_SPACING, True)]
+        pairs.append((tap, pair))
+        pair += PAIR_SPACING + STROBE_WIDTH + TAP_SWITCH_GAP
+    stop = pairs[-1][1] + PAIR_SPACING + READ_DELAY + 0.1e-9
+    probes = ["v(up)", "v(high)", "v(xphase.filter_ref)", "v(xphase.filter_late)", "v(xduty.filter_high)", "v(xduty.filter_low)",
+              *(f"v(avg_{name})" for name, *_ in averages)]
+    text, saved = deck(setting, codes, stop, release, strobes, tap_sel=selection, averages=averages, holds=holds, probes=probes)
+    return text, saved, pairs, release
+
+
+def read_pair(waves, vdd, pair):
+    """Raw decisions of both detectors for the straight and the crossed strobe of one pair, and the filters just before."""
+    instants = [pair + READ_DELAY, pair + PAIR_SPACING + READ_DELAY]
     up = measure.sample(waves["time"], waves["up"], instants) > vdd / 2
     high = measure.sample(waves["time"], waves["high"], instants) > vdd / 2
-    return [bool(value) for value in up], [bool(value) for value in high]
+    before = [pair - 0.05e-9]
+    phase_mv = float(measure.sample(waves["time"], waves["xphase.filter_ref"] - waves["xphase.filter_late"], before)[0]) * 1e3
+    duty_mv = float(measure.sample(waves["time"], waves["xduty.filter_high"] - waves["xduty.filter_low"], before)[0]) * 1e3
+    return [bool(value) for value in up], [bool(value) for value in high], phase_mv, duty_mv
 
 
 def cpu_seconds():
@@ -408,108 +552,205 @@ def main():
     parser = argparse.ArgumentParser(description="DLL lock and phase error on the transistor read-clock path")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="force each detector strongarm's offset (mV)")
     parser.add_argument("--start-code", type=int, help="decide first at this bias DAC code, as from reset")
+    parser.add_argument("--check-settle", type=float, help="also decide at the final codes from a common start after this settle (ns)")
     parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner of a run by hand")
     parser.add_argument("--dir", help="run folder of a run by hand")
     parser.add_argument("--parallel", type=int, choices=(1, 2), default=1, help="ngspice runs at once")
-    parser.add_argument("--runs", type=int, default=2 + EXTRA_RUNS, help="decision runs at most")
+    parser.add_argument("--runs", type=int, default=DECISION_RUNS, help="decision runs at most, besides the one at the final codes")
     arguments = parser.parse_args()
 
     corner, folder, header, cells, vdd = corner_settings(arguments.dir, arguments.corner)
     print(f"dll: corner {corner}, runs in {folder}", flush=True)
     channel = rlgc.write_netlist(folder / "channel.spice")
+    text, added = with_cells(Path(cells).read_text())
+    for cell in added:
+        print(f"dll: {cell} is not in the netlist, taken from {BENCH_CELLS[cell]}", flush=True)
     bench_cells = folder / "cells_bench.spice"
-    bench_cells.write_text(forced_offset(with_duty_load(Path(cells).read_text()), arguments.offset_mv))
-    cells = bench_cells
+    bench_cells.write_text(forced_offset(text, arguments.offset_mv))
     if arguments.offset_mv:
         print(f"dll: detector strongarm offset forced to {arguments.offset_mv:g} mV", flush=True)
-    setting = {"vdd": vdd, "header": header, "cells": cells, "channel": channel, "folder": folder,
+    setting = {"vdd": vdd, "header": header, "cells": bench_cells, "channel": channel, "folder": folder,
                "pu_code": 20, "phase": 3, "clock_trim": 6, "parallel": arguments.parallel}
     figures = {}
 
     # Open-loop runs at two codes
     print("dll: open-loop runs", flush=True)
-    runs = {}
-    points = []
-    for index in range(2):
-        codes = {"code": OPEN_LOOP_CODES[index], "trim": OPEN_LOOP_TRIMS[index], "balance": OPEN_LOOP_BALANCES[index]}
-        runs[f"open_loop{index}"] = deck(setting, codes, OPEN_LOOP_STOP, OPEN_LOOP_WINDOW)
-        points.append(codes)
+    points = [{"code": code, "trim": TRIM_MID, "balance": BALANCE_MID} for code in OPEN_LOOP_CODES]
+    runs = {f"open_loop{index}": open_loop_run(setting, codes) for index, codes in enumerate(points)}
     waves = simulate(setting, runs)
-    first = open_loop_figures(waves["open_loop0"], vdd, OPEN_LOOP_STOP - OPEN_LOOP_WINDOW)
-    second = open_loop_figures(waves["open_loop1"], vdd, OPEN_LOOP_STOP - OPEN_LOOP_WINDOW)
-    plant = Plant([(points[0], first), (points[1], second)])
-    start_code, start_trim, start_balance = plant.start(np.mean(OPEN_LOOP_CODES), TRIM_MID, BALANCE_MID)
-    for index, values in enumerate((first, second)):
+    plant = Plant()
+    for index, codes in enumerate(points):
+        values = tap_figures(waves[f"open_loop{index}"], vdd, OPEN_LOOP_STOP - OPEN_LOOP_WINDOW)
+        values.update(detector_views(waves[f"open_loop{index}"]))
+        plant.add(codes, values)
         figures[f"open_loop{index}_stage_ps"] = values["stage"] * 1e12
         figures[f"open_loop{index}_ckd225_duty_ps"] = values["duty_ckd225"] * 1e12
         figures[f"open_loop{index}_ckd0_duty_ps"] = values["duty_ckd0"] * 1e12
-    figures.update(start_code=start_code, start_trim=start_trim, start_balance=start_balance)
-    print(f"dll: start code {start_code:.1f}, receiver trim {start_trim:.1f}, balance {start_balance:.1f}", flush=True)
+    estimate = plant.start({"code": float(np.mean(OPEN_LOOP_CODES)), "trim": TRIM_MID, "balance": BALANCE_MID})
+    figures.update(start_code=estimate["code"], start_trim=estimate["trim"], start_balance=estimate["balance"])
+    print(f"dll: start code {estimate['code']:.1f}, receiver trim {estimate['trim']:.1f}, balance {estimate['balance']:.1f}", flush=True)
 
-    loops = {"phase": Loop("phase", "code", CODES, 1, start_code, 16),
-             "ckd225": Loop("ckd225", "trim", TRIMS, -1, start_trim, 4),
-             "ckd0": Loop("ckd0", "balance", BALANCES, -1, start_balance, 4)}
+    loops = {"phase": Loop("phase", "code", CODES, 1, estimate["code"], 16),
+             "ckd225": Loop("ckd225", "trim", TRIMS, -1, estimate["trim"], 8),
+             "ckd0": Loop("ckd0", "balance", BALANCES, -1, estimate["balance"], 8)}
 
     # Decision from a given code, as from reset
     if arguments.start_code is not None:
         codes = {"code": arguments.start_code, "trim": loops["ckd225"].value(), "balance": loops["ckd0"].value()}
-        text, saved, instants = decision_run(setting, plant, codes)
+        text, saved, pairs, release = decision_run(setting, codes, taps=("ckd225",))
         waves = simulate(setting, {"from_code": (text, saved)})["from_code"]
-        up, _ = read_decisions(waves, vdd, instants)
-        swing = open_loop_figures(waves, vdd, FILTER_RELEASE + 2e-9)["swing"]
+        up, _, phase_mv, _ = read_pair(waves, vdd, pairs[0][1])
+        swing = tap_figures(waves, vdd, release)["swing"]
         figures["from_code_raise"] = int(up[0] and not up[1])
         figures["from_code_swing_fraction"] = swing
-        print(f"dll: at code {arguments.start_code} the pair says {'raise' if figures['from_code_raise'] else 'not raise'}, "
-              f"tap swing {swing:.3f} of the supply", flush=True)
+        print(f"dll: at code {arguments.start_code} the pair says {'raise' if figures['from_code_raise'] else 'not raise'} "
+              f"({phase_mv:+.1f} mV on the filters), tap swing {swing:.3f} of the supply", flush=True)
 
-    # Swapped pairs at the codes either side of each crossing
-    for count in range(arguments.runs):
-        for name in ("ckd225", "ckd0"):
-            loops[name].forget(loops["phase"].value(), DUTY_SPAN)
-        wanted = {name: loop.next_value() for name, loop in loops.items()}
-        if all(value is None for value in wanted.values()):
+    # Swapped pairs at the estimate, then at each loop's neighbour across its crossing, the last run at the final codes
+    done = {}
+
+    def decide(codes, record=True, context=None):
+        """One decision run at codes, or the one already run there; each loop records its pair unless told not to."""
+        key = knob_key(codes)
+        if key not in done:
+            name = f"decide{len(done)}"
+            text, saved, pairs, release = decision_run(setting, codes)
+            waves = simulate(setting, {name: (text, saved)})[name]
+            done[key] = {"waves": waves, "pairs": [read_pair(waves, vdd, pair) for _, pair in pairs],
+                         "figures": {**tap_figures(waves, vdd, release), **detector_views(waves)}}
+            plant.add(codes, done[key]["figures"])
+            run = done[key]
+            (up, high, phase_mv, duty225_mv), (up_late, high0, _, duty0_mv) = run["pairs"]
+            print(f"dll: pairs {len(done) - 1} at code {codes['code']}, trim {codes['trim']}, balance {codes['balance']}: "
+                  f"phase {int(up[0])}{int(up[1])} ({phase_mv:+.2f} mV, later pair {int(up_late[0])}{int(up_late[1])}), "
+                  f"CKD225 duty {int(high[0])}{int(high[1])} ({duty225_mv:+.2f} mV), CKD0 duty {int(high0[0])}{int(high0[1])} ({duty0_mv:+.2f} mV), "
+                  f"taps {run['figures']['effective'] * 1e12:.2f} ps, CKD225 {run['figures']['duty_ckd225'] * 1e12:+.2f} ps, "
+                  f"CKD0 {run['figures']['duty_ckd0'] * 1e12:+.2f} ps, views {run['figures']['view_phase']:+.2f}, "
+                  f"{run['figures']['view_ckd225']:+.2f}, {run['figures']['view_ckd0']:+.2f} mV", flush=True)
+        (up, high, _, _), (_, high0, _, _) = done[key]["pairs"]
+        # A loop takes the run's decision only where the other knobs sit at home.
+        for name, straight, crossed in (("phase", up[0], up[1]), ("ckd225", high[0], high[1]), ("ckd0", high0[0], high0[1])):
+            knob = loops[name].knob
+            if record and all(codes[other] == (context or codes)[other] for other in KNOBS if other != knob):
+                loops[name].decide(codes[knob], straight, crossed, codes)
+        estimate = plant.start(codes)
+        for name, loop in loops.items():
+            loop.start = min(max(plant.crossing(name, loop.knob, context or codes), 0), loop.limit - 1)
+        here = context or codes
+        for name, loop in loops.items():
+            direction = 1 if name == "phase" else -1
+            history = []
+            for run in done.values():
+                pair = run["pairs"][1 if name == "ckd0" else 0]
+                raw = pair[0] if name == "phase" else pair[1]
+                straight, crossed = (loop.sign * (1 if raw[0] else -1) > 0), (loop.sign * (-1 if raw[1] else 1) > 0)
+                history.append((direction * run["figures"][f"view_{name}"], straight, crossed))
+            low, high = offset_band(history)
+            offset, slopes = plant._fit(lambda f: f[f"view_{name}"], list(KNOBS), VIEW_PRIORS[name], here)
+            demand = direction * (offset + sum(slopes[knob] * here[knob] for knob in KNOBS))
+            slope = direction * slopes[loop.knob]
+            if slope < 0:
+                loop.kind_starts = [min(max(value, 0), loop.limit - 1) for value in kind_crossings(low, high, demand, slope, here[loop.knob])]
+        print(f"dll: estimate code {estimate['code']:.1f}, trim {estimate['trim']:.1f}, balance {estimate['balance']:.1f}; "
+              f"with the others held {', '.join(f'{loop.start:.1f}' for loop in loops.values())}", flush=True)
+        return estimate
+
+    # Home is the code just above each estimated crossing, which is where the offset band rule lands when the crossing
+    # lies between home and the code below. Each loop then brackets with the others at home, one knob a run, because
+    # at slow one trim or balance code moves the phase view by up to two DAC codes. A loop whose crossing lies elsewhere
+    # moves home, and the others bracket again.
+    def above(estimate, near=None):
+        """The code just above each estimated crossing, no further from near than a loop's reach."""
+        codes = {knob: min(max(int(np.floor(estimate[knob])) + 1, 0), limit - 1) for knob, limit in zip(KNOBS, (CODES, TRIMS, BALANCES))}
+        if near is not None:
+            for knob in KNOBS:
+                codes[knob] = min(max(codes[knob], near[knob] - HOME_REACH[knob]), near[knob] + HOME_REACH[knob])
+        return codes
+
+    home = above(estimate)
+    moves = 0
+    for _ in range(4 * arguments.runs):
+        if len(done) >= arguments.runs:
             break
-        codes = {loop.knob: (loop.value() if wanted[name] is None else wanted[name]) for name, loop in loops.items()}
-        name = f"decide{count}"
-        text, saved, instants = decision_run(setting, plant, codes)
-        waves = simulate(setting, {name: (text, saved)})[name]
-        up, high = read_decisions(waves, vdd, instants)
-        loops["phase"].decide(codes["code"], up[0], up[1])
-        loops["ckd225"].decide(codes["trim"], high[0], high[1], codes["code"])
-        loops["ckd0"].decide(codes["balance"], high[2], high[3], codes["code"])
-        print(f"dll: pairs {count} at code {codes['code']}, trim {codes['trim']}, balance {codes['balance']}: "
-              f"phase {int(up[0])}{int(up[1])}, CKD225 duty {int(high[0])}{int(high[1])}, CKD0 duty {int(high[2])}{int(high[3])}", flush=True)
+        if knob_key(home) not in done:
+            decide(home)
+            # Move home while the estimates with the others at home put a crossing elsewhere, at most twice. The
+            # estimate of each crossing is where the decisions, not the view, are expected to flip.
+            target = above({loop.knob: float(np.mean(loop.kind_starts)) if loop.kind_starts else loop.start for loop in loops.values()}, home)
+            if moves < 2 and target != home:
+                home, moves = target, moves + 1
+            continue
+        # Decisions hold while the other knobs stay within a code of home, or of a settled loop's final value.
+        settled = {loop.knob: loop.value() for loop in loops.values() if loop.resolved()}
+        for loop in loops.values():
+            loop.forget({**home, **settled})
+        if all(loop.resolved() for loop in loops.values()):
+            break
 
-        # Refine the start estimates with this run's taps
-        plant.add(codes, open_loop_figures(waves, vdd, FILTER_RELEASE + 2e-9))
-        estimate = plant.start(codes["code"], codes["trim"], codes["balance"])
-        for loop, value in zip(loops.values(), estimate):
-            loop.start = min(max(value, 0), loop.limit - 1)
+        # A loop that settled more than a code from home moves home, and the others bracket again there.
+        settled = {loop.knob: loop.value() for loop in loops.values() if loop.resolved()}
+        if any(abs(value - home[knob]) > 1 for knob, value in settled.items()):
+            home = {**home, **settled}
+            continue
+        # Codes already run give their decisions again without a run, in the present home's context.
+        wanted = {name: loop.next_value() for name, loop in loops.items()}
+        decide(next_codes(home, wanted, loops), context=home)
+
+    # the final codes, one run beyond the count if the search ended there
+    final = {loop.knob: loop.value() for loop in loops.values()}
+    if all(loop.resolved() for loop in loops.values()) and knob_key(final) not in done:
+        decide(final, record=False)
 
     # Final codes by the offset band rule
-    lock = all(loop.resolved() for loop in loops.values())
     final = {loop.knob: loop.value() for loop in loops.values()}
+    for loop in loops.values():
+        loop.forget(final)
+    lock = all(loop.resolved() for loop in loops.values()) and final == {loop.knob: loop.value() for loop in loops.values()}
+    lock = lock and knob_key(final) in done
     lock = lock and 0 < final["code"] < CODES - 1 and 0 < final["trim"] < TRIMS - 1 and 0 < final["balance"] < BALANCES - 1
+    if not lock:
+        final = dict(home) if knob_key(home) in done else dict(zip(KNOBS, list(done)[-1]))
+    final_run = done[knob_key(final)]
+    final_waves = final_run["waves"]
     print(f"dll: lock {int(lock)}, code {final['code']}, trim {final['trim']}, balance {final['balance']}", flush=True)
 
-    # Eight phases at the final codes
-    waves = simulate(setting, {"final": deck(setting, final, FINAL_STOP, FINAL_WINDOW)})["final"]
-    edges = dll_measure.tap_edges(waves, vdd / 2, FINAL_STOP - FINAL_WINDOW)
+    # Eight phases at the final codes, from the final decision run
+    start = AVERAGE_START + AVERAGE_SPAN + HOLD_MARGIN
+    edges = dll_measure.tap_edges(final_waves, vdd / 2, start)
     errors = dll_measure.phase_errors(edges)
     worst_phase, worst_error = dll_measure.worst(errors)
     for phase, error in errors.items():
         figures[f"phase_error_{phase:03d}_deg"] = error
-    final_figures = open_loop_figures(waves, vdd, FINAL_STOP - FINAL_WINDOW)
+    final_figures = tap_figures(final_waves, vdd, start)
     figures.update(stage_delay_ps=final_figures["stage"] * 1e12, ckd0_duty_ps=final_figures["duty_ckd0"] * 1e12,
                    ckd225_duty_ps=final_figures["duty_ckd225"] * 1e12, ck_in_duty_ps=final_figures["duty_ck_in"] * 1e12,
                    tap_swing_fraction=final_figures["swing"], worst_phase_deg=worst_phase)
     figures.update(dll_code=final["code"], rck_duty_code=final["trim"], balance_code=final["balance"],
-                   decisions=sum(len(loop.decisions) for loop in loops.values()), lock=int(lock))
+                   decision_runs=len(done), lock=int(lock))
     for name, loop in loops.items():
-        straight, crossed = loop.crossings()
+        straight, crossed = loop.crossings() if loop.decisions else (None, None)
         figures[f"{name}_decisions"] = len(loop.decisions)
         if straight is not None and crossed is not None:
             figures[f"{name}_offset_band_codes"] = abs(straight - crossed)
+
+    # Long-settle check at the final codes, both sides of every filter started at one level
+    if arguments.check_settle:
+        settle = arguments.check_settle * 1e-9
+        runs = {}
+        for tap in ("ckd225", "ckd0"):
+            text, saved, pairs, _ = decision_run(setting, final, settle=settle, common=True, taps=(tap,))
+            runs[f"check_{tap}"] = (text, saved, pairs)
+        waves = simulate(setting, {name: value[:2] for name, value in runs.items()})
+        short = final_run["pairs"]
+        agree = total = 0
+        for tap, ours in (("ckd225", short[0][1]), ("ckd0", short[1][1])):
+            up, high, phase_mv, duty_mv = read_pair(waves[f"check_{tap}"], vdd, runs[f"check_{tap}"][2][0][1])
+            pairs_equal = [up == short[0][0], high == ours]
+            agree += sum(pairs_equal)
+            total += 2
+            print(f"dll: long settle on {tap}: phase {int(up[0])}{int(up[1])} ({phase_mv:+.2f} mV), duty {int(high[0])}{int(high[1])} "
+                  f"({duty_mv:+.2f} mV), short-settle phase {int(short[0][0][0])}{int(short[0][0][1])}, duty {int(ours[0])}{int(ours[1])}", flush=True)
+        figures["check_agreement"] = agree / total
     figures["cpu_s"] = cpu_seconds()
 
     # A failed lock reads as the largest phase error.

@@ -142,3 +142,29 @@ def duty_error(rising, falling, period=PERIOD):
     if not highs:
         raise ValueError("no whole high pulse")
     return float(np.mean(highs)) - period / 2
+
+
+def _mean_span(starts, ends, period):
+    """Mean time from each start to the first end after it, within a period."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    spans = [ends[(ends > start) & (ends < start + period)][0] - start for start in starts
+             if np.any((ends > start) & (ends < start + period))]
+    if not spans:
+        raise ValueError("no span between the edges")
+    return float(np.mean(spans))
+
+
+def effective_stage(edges, period=PERIOD):
+    """Stage delay that the phase detector balances, (tau1 + 2 tau2 + tau3) / 4, from both edges of the four taps.
+
+    The reference mixer is high while CKD0 and CKD90 differ and the late mixer while CKD225 and CKD315 differ, and the
+    two high times add up to a period at lock.
+    """
+    for key in (("ckd0", "rise"), ("ckd0", "fall"), ("ckd90", "rise"), ("ckd90", "fall"),
+                ("ckd225", "rise"), ("ckd225", "fall"), ("ckd315", "rise"), ("ckd315", "fall")):
+        if key not in edges:
+            raise ValueError(f"edges of {key[0]} ({key[1]}) are missing")
+    reference = _mean_span(edges["ckd0", "rise"], edges["ckd90", "rise"], period) + _mean_span(edges["ckd0", "fall"], edges["ckd90", "fall"], period)
+    late = _mean_span(edges["ckd225", "rise"], edges["ckd315", "rise"], period) + _mean_span(edges["ckd225", "fall"], edges["ckd315", "fall"], period)
+    return (reference + late) / 8

@@ -1,5 +1,6 @@
 """DLL measurement tests"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -197,14 +198,156 @@ def test_forced_offset_edits_both_detectors():
         dll.forced_offset("* no detectors\n", 25)
 
 
-def test_duty_load_is_added_once():
-    print("a netlist without the duty detector's load gets it once")
+def test_bench_cells_are_added_once():
+    print("a netlist without the duty load, the termination enable and the pull-down gets each once, with its parts")
     text = (ROOT / "circuits/clock/dll_duty_detector.spice").read_text()
     start = text.index(".subckt dll_duty_detector_load")
     without = text[:start] + text[text.index(".ends", start) + len(".ends"):]
-    added = dll.with_duty_load(without)
-    assert added.count(".subckt dll_duty_detector_load ") == 1
-    assert dll.with_duty_load(added) == added
+    added, names = dll.with_cells(without)
+    assert sorted(names) == ["dll_duty_detector_load", "rck_term_enable", "tx_pulldown"]
+    for cell in ("dll_duty_detector_load", "dll_duty_detector_section", "rck_term_enable", "tx_pulldown", "tx_pulldown_leg"):
+        assert len(re.findall(rf"(?m)^\.subckt {cell} ", added)) == 1
+    again, names = dll.with_cells(added)
+    assert again == added and names == []
+    with pytest.raises(ValueError):
+        dll.with_cells("* nothing\n", {"dll_duty_detector_load": "circuits/clock/dll_phase_detector.spice"})
+
+
+def test_effective_stage_weighs_the_middle_stage_twice():
+    print("stages of 120, 125 and 130 ps: the detector balances (120 + 2 x 125 + 130) / 4 = 125 ps")
+    waves = taps(shifts={"ckd225": -5e-12, "ckd90": -5e-12})
+    edges = dll_measure.tap_edges(waves, VDD / 2, 2e-9)
+    assert dll_measure.effective_stage(edges) == pytest.approx(125e-12, abs=0.05e-12)
+    print("stages of 130, 120 and 125 ps: the short middle stage counts twice, 123.75 ps")
+    waves = taps(shifts={"ckd225": 5e-12})
+    edges = dll_measure.tap_edges(waves, VDD / 2, 2e-9)
+    assert dll_measure.effective_stage(edges) == pytest.approx(123.75e-12, abs=0.05e-12)
+    waves = taps(stage=131e-12)
+    edges = dll_measure.tap_edges(waves, VDD / 2, 2e-9)
+    assert dll_measure.effective_stage(edges) == pytest.approx(131e-12, abs=0.05e-12)
+    del edges["ckd315", "fall"]
+    with pytest.raises(ValueError):
+        dll_measure.effective_stage(edges)
+
+
+def test_effective_stage_sees_a_short_first_stage():
+    print("CKD0 5 ps late makes stage 1 5 ps short: the balanced delay drops by 1.25 ps")
+    waves = taps(shifts={"ckd0": 5e-12})
+    edges = dll_measure.tap_edges(waves, VDD / 2, 2e-9)
+    assert dll_measure.effective_stage(edges) == pytest.approx(123.75e-12, abs=0.05e-12)
+
+
+def views_waves(reference=0.9, kicked=0.88, **levels):
+    """Averager outputs held at levels, and a duty reference that a strobe later kicks."""
+    time = np.linspace(0, 10e-9, 11)
+    waves = {"time": time, "xduty.filter_low": np.where(time < 5e-9, reference, kicked)}
+    for name in ("ref", "late", "ckd0", "ckd225"):
+        waves[f"avg_{name}"] = np.full_like(time, levels.get(name, 0.9))
+    return waves
+
+
+def test_detector_views_known_values_and_signs():
+    print("ref 20 mV over late reads +20 mV, CKD225 3 mV over the reference +3 mV, CKD0 2 mV under it -2 mV")
+    views = dll.detector_views(views_waves(ref=0.92, late=0.90, ckd225=0.903, ckd0=0.898))
+    assert views["view_phase"] == pytest.approx(20.0, abs=1e-6)
+    assert views["view_ckd225"] == pytest.approx(3.0, abs=1e-6)
+    assert views["view_ckd0"] == pytest.approx(-2.0, abs=1e-6)
+    views = dll.detector_views(views_waves(ref=0.90, late=0.92))
+    assert views["view_phase"] == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_detector_views_take_the_reference_before_the_strobes():
+    print("a strobe kicks the reference down 20 mV later in the run; the view still uses the level before it")
+    views = dll.detector_views(views_waves(reference=0.9, kicked=0.88, ckd0=0.9))
+    assert views["view_ckd0"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_detector_views_reject_missing_input():
+    print("a run without an averager output must fail")
+    waves = views_waves()
+    del waves["avg_late"]
+    with pytest.raises(ValueError):
+        dll.detector_views(waves)
+
+
+def test_forget_drops_decisions_taken_more_than_a_code_away():
+    print("a CKD0 decision taken two trim codes away is dropped, one taken a code away in trim and code is kept")
+    loop = dll.Loop("ckd0", "balance", 32, -1, 20.0, 8)
+    loop.decide(20, True, False, {"code": 150, "trim": 31, "balance": 20})
+    loop.decide(21, True, False, {"code": 151, "trim": 32, "balance": 21})
+    loop.decide(19, False, True, {"code": 150, "trim": 28, "balance": 19})
+    loop.forget({"code": 150, "trim": 30, "balance": 20})
+    assert sorted(loop.decisions) == [20]
+    loop.forget({"code": 152, "trim": 30, "balance": 20})
+    assert loop.decisions == {}
+
+
+def test_next_codes_change_one_knob_trim_first():
+    print("with every loop wanting a move, the next run changes the receiver trim alone, then the balance, then the code")
+    loops = {"phase": dll.Loop("phase", "code", 512, 1, 200.0, 16), "ckd225": dll.Loop("ckd225", "trim", 64, -1, 29.0, 8),
+             "ckd0": dll.Loop("ckd0", "balance", 32, -1, 19.0, 8)}
+    home = {"code": 200, "trim": 29, "balance": 19}
+    assert dll.next_codes(home, {"phase": 201, "ckd225": 28, "ckd0": 18}, loops) == {"code": 200, "trim": 28, "balance": 19}
+    assert dll.next_codes(home, {"phase": 201, "ckd225": None, "ckd0": 18}, loops) == {"code": 200, "trim": 29, "balance": 18}
+    assert dll.next_codes(home, {"phase": 199, "ckd225": None, "ckd0": None}, loops) == {"code": 199, "trim": 29, "balance": 19}
+    assert dll.next_codes(home, {"phase": None, "ckd225": None, "ckd0": None}, loops) == home
+
+
+@pytest.mark.parametrize("offset", [10.0, -10.0])
+def test_offset_band_brackets_a_forced_offset(offset):
+    print(f"decisions of a detector {offset:+.0f} mV off bound its offset to the band between the demands that flipped")
+    decisions = [(demand, demand + offset > 0, demand - offset > 0) for demand in (20.0, 5.0, -15.0, -3.0)]
+    low, high = dll.offset_band(decisions)
+    assert low < offset < high
+    assert high - low <= 10.0 + 1e-9
+    straight, crossed = dll.kind_crossings(offset - 1, offset + 1, 20.0, -5.0, 100)
+    assert straight == pytest.approx(100 + (20.0 + offset) / 5.0)
+    assert crossed == pytest.approx(100 + (20.0 - offset) / 5.0)
+
+
+def test_kind_crossings_without_a_band_fall_on_the_view():
+    print("with no decision yet both crossings sit where the view crosses zero")
+    assert dll.kind_crossings(-np.inf, np.inf, 10.0, -5.0, 50) == (52.0, 52.0)
+
+
+def test_plant_finds_known_crossings():
+    print("a linear line whose views cross at stage 125 ps, trim 30 and balance 18 is found from four runs")
+
+    def figures(code, trim, balance):
+        delay = 1e-9 / (4.0 + code * 0.02)
+        return {"effective": delay, "view_phase": 12.5 * (delay * 1e12 - 125) + 2.0 * (balance - 18),
+                "view_ckd225": 3.5 * (trim - 30) + 1.5 * (balance - 18), "view_ckd0": -3.0 * (trim - 30) + 3.0 * (balance - 18)}
+
+    plant = dll.Plant()
+    for codes in ({"code": 112, "trim": 32, "balance": 16}, {"code": 192, "trim": 32, "balance": 16},
+                  {"code": 200, "trim": 29, "balance": 20}, {"code": 195, "trim": 31, "balance": 19}):
+        plant.add(codes, figures(**codes))
+    estimate = plant.start({"code": 150, "trim": 32, "balance": 16})
+    assert estimate["code"] == pytest.approx(200.0, abs=0.5)
+    assert estimate["trim"] == pytest.approx(30.0, abs=0.1)
+    assert estimate["balance"] == pytest.approx(18.0, abs=0.1)
+
+
+def test_decision_deck_swaps_only_the_crossed_strobe():
+    print("in the decision deck the swap is low at each straight strobe and high at each crossed one, after every hold")
+    setting = {"vdd": 1.8, "header": "header.spice", "cells": "cells.spice", "channel": "channel.spice", "pu_code": 20, "phase": 3, "clock_trim": 6}
+    text, saved, pairs, release = dll.decision_run(setting, {"code": 150, "trim": 32, "balance": 16})
+
+    def pwl(name):
+        values = [float(value) for value in re.search(rf"(?m)^v{name} \S+ 0 pwl\(([^)]*)\)", text)[1].split()]
+        return np.array(values[0::2]), np.array(values[1::2])
+
+    swap_time, swap_level = pwl("swap")
+    strobe_time, strobe_level = pwl("strobe")
+    assert [tap for tap, _ in pairs] == ["ckd225", "ckd0"]
+    for _, pair in pairs:
+        assert pair >= release + dll.SETTLE - 1e-15
+        assert np.interp(pair + 0.1e-9, strobe_time, strobe_level) == pytest.approx(1.8)
+        assert np.interp(pair + 0.1e-9, swap_time, swap_level) == pytest.approx(0.0)
+        assert np.interp(pair + dll.PAIR_SPACING + 0.1e-9, swap_time, swap_level) == pytest.approx(1.8)
+    hold_ends = [float(match) for match in re.findall(r"(?m)^vhold_control\d+ \S+ 0 pwl\(.* (\S+) 0\)$", text)]
+    assert hold_ends and max(hold_ends) < pairs[-1][1]
+    assert "v(avg_ckd0_late)" in saved
 
 
 def test_duty_loop_steps_no_further_than_its_reach():

@@ -43,7 +43,8 @@ xload90 ckd90 vdd 0 dll_duty_detector_load
 xload315 ckd315 vdd 0 dll_duty_detector_load
 
 * Filters start at their expected level
-.ic v(xdut.filter_high)={vdd*(0.5+duty*1p/period)} v(xdut.tap_middle)={vdd*(0.5+duty*1p/period)}
+.ic v(xdut.filter_high)={vdd*(0.5+duty*1p/period)} v(xdut.middle0)={vdd*(0.5+extra0/period)}
++ v(xdut.middle225)={vdd*(0.5+extra225/period)} v(xload90.middle)={vdd/2} v(xload315.middle)={vdd/2}
 + v(xdut.filter_low)={vdd/2} v(xdut.reference_middle)={vdd/2}
 
 .control
