@@ -338,3 +338,59 @@ Step control of the read run
 
 CK to CKB in the lane
    With the trained codes CKB follows CK by 505.0, 483.5 and about 475 ps at typical, slow and fast. Every bit is now sampled at its own edge, so this spacing reaches the read eye, and the eye centre lies 15 to 30 ps from the sampling instant (lane bench).
+
+Third cut
+=========
+
+These notes come from the work that made the DLL lock on its own detectors and from the ZQ and clock-path repairs that went with it.
+
+DLL
+---
+
+Balance trim in the bias DAC
+   PMOS and NMOS diode fingers in the DAC moved the starving currents in opposite directions, but a 10 % change of one starving current moves a stage's rise minus fall by only 1 to 2 ps, because the stage is limited by its switches. The trim spanned +1.5 to -5.4 ps at slow against plus and minus 16 ps, its sign at CKD0 changed between decks, and the CKD0 loop ran to its rail in every dll run. The balance bits now enter the delay line, and the DAC keeps only its code.
+
+Switch fingers for the trip point
+   Binary PMOS and NMOS switch fingers behind enable switches nearly doubled each stage's input gate load. The stage delay at code 90 went from 125 to 160 ps and the taps lost their swing at code 0 (deck dll_characterise, typical), so the trim was built from currents instead.
+
+Balance current on the stage output
+   Each stage carries one PMOS source and one NMOS sink on its output, fed from a sign-and-magnitude reference in the line whose units mirror vbn and vbp, so the trim in ps is nearly the same at every code and corner and the output load does not change with the code. A per-stage switch on the output moved rise minus fall by 11 ps at the 15 to 16 transition with no current, because an NMOS pass switch only conducts below VDD less its threshold. The span is now +24.5/-17.3, +16.3/-23.3 and +33.0/-17.2 ps at typical, slow and fast, with steps of at most 1.93 ps and CKD0's high time rising 0.86 to 1.46 ps a code (deck dll_characterise).
+
+Mean delay of the trim
+   The sink side moves the mean stage delay two to eight times as much as the source side, because the falling edge is the more current-sensitive. The sink gain was cut to 1.35 times its diode and the PMOS switch to 20.2 um, which holds the mean within 0.50 ps a code (deck dll_characterise).
+
+Stage spread from vbn
+   Successive stages kick vbn through the starving NMOS gate-drain overlap with alternating sign, so odd and even stages ran at slightly different currents and stage 2 sat 2.5 ps off in rise minus fall at fast. A 5 pF capacitor on vbn inside the line brings the spread to 0.85 ps at balance 16. It slowed the DAC's settling to 4.7 LSB at slow, so the DAC's copy mirror and NMOS diode were doubled (0.38 LSB after 30 ns).
+
+Start-up of the DAC reference at slow_cold
+   At slow_cold the beta multiplier stayed at a low-current point for codes with bit 6 set, so the DAC was not monotonic. The start-up kick device's turn-off transistor needed more gate voltage than the shorted loop gives at -40 C. A low-threshold device turns it off, and the reference reaches its normal point at all seven corners (deck dll_open_loop).
+
+Selector load on the duty detector
+   With the tap selector on the tap itself, switching the selection from CKD225 to CKD0 made CKD0 11 ps later and CKD225's duty 12 ps shorter, because the selected tap alone drove the selector's node and resistor. The sequencer toggles tap_sel in tracking, so each tap's timing depended on the selection. Every tap now carries its own first RC section and the selector sits behind them, and the dummy load on CKD90 and CKD315 is the same section with an open switch. The taps move by at most 0.6 ps at a selection change, and the detector's residual in its block deck fell from 1.5, 2.9 and 1.0 ps to 0.19, 0.22 and 0.19 ps at typical, slow and fast.
+
+Filter starts in the dll bench
+   Filters started from the bench's linear fit made the decisions follow the fit, and filters started at a common level needed 60 ns or more to build their difference. Each filter is now held at the average of its own gate outputs over two periods of the same run and released two periods before its pair, so no estimate enters a decision. A check at the typical lock codes with 80 ns of free settling agreed with 1 of 4 pairs, each disagreement within one code of its crossing, because the taps still drift by about 1 mV of filter view at 13 ns.
+
+What the duty detector nulls
+   The detector averages the tap, so it nulls the tap's mean voltage and not its half-supply crossing. On the line's slow edges the two differ by 4 to 6.5 ps, and at the typical lock the detector sees CKD0 at +0.3 ps while its crossing duty is -3.2 ps. This is the largest term left at the complement phases (270 and 315 degrees at -2.4 degrees, dll bench, typical).
+
+Loop coupling
+   The trims move each other's views and the phase view. At slow one balance code moves the phase detector's view by about two DAC codes (about 0.8 ps of stage mean against 0.5 ps), and at fast one balance code moves CKD225's view more than a receiver trim code does, so the two duty loops undo each other's brackets and the bench does not lock at fast. The bench brackets one knob a run with the others at a home point.
+
+Numerics of the decision runs
+   Trapezoidal integration with trtol 20 and a 20 ps cap took 26 CPU-s against 44 for gear at 10 ps on the same decision run, and moved the phase errors by at most 0.3 degrees. At fast the operating point failed in every decision run until each node got 1 Tohm to ground, as in the lane bench, because the DAC's open fingers float.
+
+ZQ
+--
+
+Cost of the zq bench
+   The decision table simulated all 64 codes in both swap positions for each step, and the pad deck held two full copies of the legs, whose netlist expansion alone took 15 s. The bench now places a window of codes within 30 mV of the reference from an operating-point sweep, simulates only those codes and the codes the search can visit, and measures both pad modes on one copy. A sample costs 16 to 25 CPU-s instead of 59, with the same codes and ohms at the three corners and the first three samples.
+
+Ties in the swapped search
+   A swapped pair of searches bounds the crossing to one code interval, so a tie cannot be resolved from the decisions. With both ties rounded down the pull-down inherited the pull-up's weak code and reached +3.26 % at fast. The pull-down now takes the stronger code on a tie, which bounds the compound error to one step.
+
+Mismatch of the pull-up leg
+   The zq_mismatch residual came from the pull-up leg's top branch, a 0.9 um2 res_generic_po segment whose 31 to 32 step spread from -8.2 to +6.3 % over the samples. Bits 5 and 6 are now two and four copies of the bit-4 segment, and the worst of 30 samples is 1.30 % (zq bench, typical). The extra poly adds 12.5 fF on the pad.
+
+Replica enable
+   Gating only the pin leg left a 3.7 mA path through the copy and the pull-down replica, so both leg groups take the enable. The divider is switched at its head, because a foot switch let VDD/2 float to VDD and the comparator inputs were still 66 mV apart 400 ns after the enable at slow_cold. Even then the select and swap gates sat near threshold at slow_cold and took 343 ns to settle, and low-threshold NMOS in those gates bring it to 74 ns, inside the 128 ns before the first strobe.

@@ -183,14 +183,68 @@ repeat 9
 end
 set code = "$high"
 
-* Null CKD225's duty with the receiver trim
-* The duty detector averages the tap itself, so the duty here is the tap's average against half supply over four periods.
-* Two codes 16 apart give the slope, and the code is interpolated to zero as the duty loop would leave it.
-echo "chain: nulling CKD225 duty with the receiver trim"
-let ckd225_duty = vector(2)
-let index = 0
-foreach trial 32 16
-  let rest = $trial
+* Null both duties together
+* The duty detector averages the tap itself, so each duty here is the tap's average against half supply over four periods.
+* Each trim moves both taps: on this line the balance moves CKD225 and the receiver trim moves CKD0 by more than half as much as their own taps, so one pass of one trim after the other leaves about half the error.
+* Three runs give the four slopes, the codes come from the 2 x 2 solution, and one more run corrects them once, as converged loops would leave them.
+echo "chain: nulling CKD225 and CKD0 duty with the receiver and balance trims"
+let trial_duty = vector(4)
+let trial_balance = vector(4)
+let trial_duty[0] = 32
+let trial_balance[0] = 16
+let trial_duty[1] = 16
+let trial_balance[1] = 16
+let trial_duty[2] = 32
+let trial_balance[2] = 8
+let ckd225_duty = vector(4)
+let ckd0_duty = vector(4)
+let run = 0
+while run < 4
+
+  * Solve for the codes before the last run
+  if run = 3
+    let slope_rx225 = (ckd225_duty[0] - ckd225_duty[1]) / 16
+    let slope_rx0 = (ckd0_duty[0] - ckd0_duty[1]) / 16
+    let slope_bal225 = (ckd225_duty[0] - ckd225_duty[2]) / 8
+    let slope_bal0 = (ckd0_duty[0] - ckd0_duty[2]) / 8
+    let determinant = slope_rx225 * slope_bal0 - slope_bal225 * slope_rx0
+    let shown_rx225 = 1e12 * slope_rx225
+    let shown_rx0 = 1e12 * slope_rx0
+    let shown_bal225 = 1e12 * slope_bal225
+    let shown_bal0 = 1e12 * slope_bal0
+    echo "chain: ps a code, receiver on CKD225 $&shown_rx225 and on CKD0 $&shown_rx0, balance on CKD225 $&shown_bal225 and on CKD0 $&shown_bal0"
+    if abs(determinant) < 0.1e-24
+      echo "chain: the trims' slopes are degenerate, codes kept at 32 and 16"
+      let determinant = 1
+      let slope_rx225 = 0
+      let slope_rx0 = 0
+      let slope_bal225 = 0
+      let slope_bal0 = 0
+    end
+    let step_duty = (-ckd225_duty[0] * slope_bal0 + ckd0_duty[0] * slope_bal225) / determinant
+    let step_balance = (-ckd0_duty[0] * slope_rx225 + ckd225_duty[0] * slope_rx0) / determinant
+    let trial_duty[3] = floor(32 + step_duty + 0.5)
+    let trial_balance[3] = floor(16 + step_balance + 0.5)
+  end
+  let code_duty = trial_duty[run]
+  let code_balance = trial_balance[run]
+  if code_duty < 0
+    let code_duty = 0
+  end
+  if code_duty > 63
+    let code_duty = 63
+  end
+  if code_balance < 0
+    let code_balance = 0
+  end
+  if code_balance > 31
+    let code_balance = 31
+  end
+  let trial_duty[run] = code_duty
+  let trial_balance[run] = code_balance
+
+  * Set both trims
+  let rest = code_duty
   let bit = 0
   repeat 6
     let level = (rest - 2 * floor(rest / 2)) * $supply
@@ -198,21 +252,48 @@ foreach trial 32 16
     let rest = floor(rest / 2)
     let bit = bit + 1
   end
+  let rest = code_balance
+  let bit = 0
+  repeat 5
+    let level = (rest - 2 * floor(rest / 2)) * $supply
+    alter vbalance$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+
+  * Average both taps
   tran 5p 14n
-  meas tran level avg v(ckd225) from=10n to=14n
-  let ckd225_duty[index] = 1e-9 * (level / $supply - 0.5)
-  let shown = 1e12 * ckd225_duty[index]
-  echo "chain: receiver code $trial CKD225 duty from its average $&shown ps"
-  let index = index + 1
+  meas tran level225 avg v(ckd225) from=10n to=14n
+  meas tran level0 avg v(ckd0) from=10n to=14n
+  let duty225 = 1e-9 * (level225 / $supply - 0.5)
+  let duty0 = 1e-9 * (level0 / $supply - 0.5)
+  set keep225 = "$&duty225"
+  set keep0 = "$&duty0"
   destroy all
+  let ckd225_duty[run] = $keep225
+  let ckd0_duty[run] = $keep0
+  let shown225 = 1e12 * ckd225_duty[run]
+  let shown0 = 1e12 * ckd0_duty[run]
+  echo "chain: receiver code $&code_duty balance $&code_balance, CKD225 duty $&shown225 ps, CKD0 duty $&shown0 ps"
+  let run = run + 1
 end
-let per_code = (ckd225_duty[0] - ckd225_duty[1]) / 16
-let duty_code = floor(32 - ckd225_duty[0] / per_code + 0.5)
+
+* Correct once from the last run with the same slopes
+let step_duty = (-ckd225_duty[3] * slope_bal0 + ckd0_duty[3] * slope_bal225) / determinant
+let step_balance = (-ckd0_duty[3] * slope_rx225 + ckd225_duty[3] * slope_rx0) / determinant
+let duty_code = floor(trial_duty[3] + step_duty + 0.5)
+let balance_code = floor(trial_balance[3] + step_balance + 0.5)
 if duty_code < 0
   let duty_code = 0
 end
 if duty_code > 63
   let duty_code = 63
+end
+if balance_code < 0
+  let balance_code = 0
+end
+if balance_code > 31
+  let balance_code = 31
 end
 let rest = duty_code
 let bit = 0
@@ -222,38 +303,6 @@ repeat 6
   let rest = floor(rest / 2)
   let bit = bit + 1
 end
-set duty = "$&duty_code"
-echo "chain: receiver code $duty"
-
-* Null CKD0's duty with the balance trim
-echo "chain: nulling CKD0 duty with the balance trim"
-let ckd0_duty = vector(2)
-let index = 0
-foreach trial 16 8
-  let rest = $trial
-  let bit = 0
-  repeat 5
-    let level = (rest - 2 * floor(rest / 2)) * $supply
-    alter vbalance$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  tran 5p 14n
-  meas tran level avg v(ckd0) from=10n to=14n
-  let ckd0_duty[index] = 1e-9 * (level / $supply - 0.5)
-  let shown = 1e12 * ckd0_duty[index]
-  echo "chain: balance $trial CKD0 duty from its average $&shown ps"
-  let index = index + 1
-  destroy all
-end
-let per_code = (ckd0_duty[0] - ckd0_duty[1]) / 8
-let balance_code = floor(16 - ckd0_duty[0] / per_code + 0.5)
-if balance_code < 0
-  let balance_code = 0
-end
-if balance_code > 31
-  let balance_code = 31
-end
 let rest = balance_code
 let bit = 0
 repeat 5
@@ -262,8 +311,9 @@ repeat 5
   let rest = floor(rest / 2)
   let bit = bit + 1
 end
+set duty = "$&duty_code"
 set balance = "$&balance_code"
-echo "chain: balance $balance"
+echo "chain: receiver code $duty, balance $balance"
 
 * Step the eight phases at those codes
 echo "chain: stepping the eight phases"
@@ -275,6 +325,18 @@ let leg_code = $leg
 meas tran tap0 when v(ckd0)=v(half) rise=1 from=6n
 meas tran tap315 when v(ckd315)=v(half) fall=1 from=$&tap0
 let stage_delay_ps = 1e12 * (tap315 - tap0) / 3
+meas tran final225 avg v(ckd225) from=10n to=42n
+meas tran final0 avg v(ckd0) from=10n to=42n
+let ckd225_duty_ps = 1e3 * (final225 / $supply - 0.5)
+let ckd0_duty_ps = 1e3 * (final0 / $supply - 0.5)
+
+* High times at half supply, where the samplers take their edges
+meas tran rise0 when v(ckd0)=v(half) rise=1 from=20n
+meas tran fall0 when v(ckd0)=v(half) fall=1 from=$&rise0
+meas tran rise225 when v(ckd225)=v(half) rise=1 from=20n
+meas tran fall225 when v(ckd225)=v(half) fall=1 from=$&rise225
+let ckd0_crossing_duty_ps = 1e12 * (fall0 - rise0 - 500e-12)
+let ckd225_crossing_duty_ps = 1e12 * (fall225 - rise225 - 500e-12)
 let spacings = vector(8)
 let insertion = vector(8)
 let p = 0
@@ -293,6 +355,6 @@ end
 
 * Figures
 let spacing_error_ps = 1e12 * vecmax(abs(spacings - 500e-12))
-print leg_code dll_code receiver_code balance_trim stage_delay_ps spacing_error_ps
+print leg_code dll_code receiver_code balance_trim stage_delay_ps ckd225_duty_ps ckd0_duty_ps ckd225_crossing_duty_ps ckd0_crossing_duty_ps spacing_error_ps
 .endc
 .end

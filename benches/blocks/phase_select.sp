@@ -7,6 +7,7 @@ Phase select bench
 
 * Supplies
 vdd vdd 0 {vdd}
+vselect vdd_select 0 {vdd}
 vss vss 0 0
 vhalf half 0 {vdd/2}
 
@@ -50,7 +51,8 @@ vsel1 sel1 0 pulse(0 {vdd} 24n 40p 40p 15.96n 32n)
 vsel2 sel2 0 pulse(0 {vdd} 40n 40p 40p 31.96n 64n)
 ven ck_en 0 {vdd}
 
-xdut ckd0 ckd90 ckd225 ckd315 sel0 sel1 sel2 ck_en ckp ckn vdd vss phase_select
+* Own supply, so that its current is measured alone
+xdut ckd0 ckd90 ckd225 ckd315 sel0 sel1 sel2 ck_en ckp ckn vdd_select vss phase_select
 
 * Trim stage inputs, the starved stages' switches
 xloadp_p ckp_load ckp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -158,7 +160,8 @@ let insertion_delay_ps = 1e12 * mean(delays)
 let spacing_error_ps = 1e12 * vecmax(abs(spacings - 500e-12))
 let own_spacing_error_ps = 1e12 * vecmax(abs(spacings - tap_spacings))
 let tap_spacing_error_ps = 1e12 * vecmax(abs(tap_spacings - 500e-12))
-meas tran supply_current avg i(vdd) from=12n to=16n
-print dll_code select_skew_ps insertion_delay_ps spacing_error_ps own_spacing_error_ps tap_spacing_error_ps
+meas tran select_current avg i(vselect) from=12n to=16n
+let select_current_ua = -1e6 * select_current
+print dll_code select_skew_ps insertion_delay_ps spacing_error_ps own_spacing_error_ps tap_spacing_error_ps select_current_ua
 .endc
 .end

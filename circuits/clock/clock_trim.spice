@@ -62,6 +62,10 @@ xtrim3_inv trim3 trim3_b vdd vss clock_trim_inv
 xpath_p ckp vbn vbp trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b ck vdd vss clock_trim_path
 xpath_n ckn vbn vbp trim0 trim1 trim2 trim3 trim0_b trim1_b trim2_b trim3_b ckb vdd vss clock_trim_path
 
+* Balance the clock loads
+* The deserialiser clocks three static flops on ckb and two on ck, which left CKB 3.3 to 4 ps late; this capacitor stands in for the missing flop on ck.
+xbalance ck vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 7.2 fF, leaves 0.17 and 0.24 ps at typical and slow (run trim_balance)
+
 * Wire loads
 cw_ck ck vss 10f $ 50 um to the slicers and deserialiser, 0.2 fF/um
 cw_ckb ckb vss 10f $ 50 um to the slicers and deserialiser, 0.2 fF/um

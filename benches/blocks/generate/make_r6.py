@@ -132,6 +132,8 @@ foreach signal ck ckb ck250_rx
   let count = length(time)
   let gated_shortest = 1
   let ungated_shortest = 1
+  let gated_at = 0
+  let ungated_at = 0
   let state = above[0]
   let last = -1
   let i = 1
@@ -142,10 +144,12 @@ foreach signal ck ckb ck250_rx
         if last lt {gated_end:.2f}e-9
           if width lt gated_shortest
             let gated_shortest = width
+            let gated_at = last
           end
         else
           if width lt ungated_shortest
             let ungated_shortest = width
+            let ungated_at = last
           end
         end
       end
@@ -154,7 +158,7 @@ foreach signal ck ckb ck250_rx
     end
     let i = i + 1
   end
-  echo "r6: $signal shortest pulse gated $&gated_shortest ungated $&ungated_shortest"
+  echo "r6: $signal shortest pulse gated $&gated_shortest from $&gated_at, ungated $&ungated_shortest from $&ungated_at"
   let shortest_$signal = gated_shortest
   let ungated_$signal = ungated_shortest
 end
