@@ -394,3 +394,15 @@ Mismatch of the pull-up leg
 
 Replica enable
    Gating only the pin leg left a 3.7 mA path through the copy and the pull-down replica, so both leg groups take the enable. The divider is switched at its head, because a foot switch let VDD/2 float to VDD and the comparator inputs were still 66 mV apart 400 ns after the enable at slow_cold. Even then the select and swap gates sat near threshold at slow_cold and took 343 ns to settle, and low-threshold NMOS in those gates bring it to 74 ns, inside the 128 ns before the first strobe.
+
+Clock path
+----------
+
+Splitter trip point in phase_select
+   The splitter's first inverter decides on the tap's slow edge, and its trip point moves with the corner, which alone put the same and inverse paths 64 ps apart at slow and 40 ps at fast. A 2.4/7.95 um first inverter with minimum pass devices and a 2.5/6.5 um cross-coupled pair brings the skew to 0.51, 2.91 and 2.85 ps (deck phase_select). It loads every tap with about seven times the gate of the present input for each of the byte's nine pins and draws 740 uA more, so the cell keeps its present splitter until the taps are buffered once for the byte.
+
+CK against CKB in clock_trim
+   The deserialiser hangs one more flip-flop on CKB than on CK, which put CK to CKB 3.5 ps off in the clock_trim deck. A 7.2 fF capacitor on CK balances it (0.2 to 1.0 ps).
+
+Duty trims in the chain deck
+   Each duty trim moves the other loop's tap by 55 to 80 % of its own, so one pass of each left about half the error. The chain deck now solves both trims together from four measured slopes.
