@@ -797,6 +797,8 @@ The slicer bench bisects the input offset over plus and minus 80 mV at 0.75 VDD 
 Read clock and DLL
 ~~~~~~~~~~~~~~~~~~
 
+The balance trim sits in the delay line. Each stage carries a small PMOS source and NMOS sink on its output, fed from a sign-and-magnitude reference in the line whose units mirror vbn and vbp, so a higher balance code makes every stage rise earlier and fall later. The bias DAC sets only the stage current.
+
 .. list-table::
    :header-rows: 1
 
@@ -807,94 +809,88 @@ Read clock and DLL
      - Budget
      - Deck
    * - dll_delay_line, lock code for 125 ps a stage at balance 16
-     - 89
      - 93
-     - 94
+     - 112
+     - 77
      -
      - dll_open_loop
    * - dll_delay_line, stage delay at code 0 and 511
-     - 153.5, 79.2 ps
-     - 149.9, 92.1 ps
-     - 157.7, 69.6 ps
-     -
+     - 160.3, 78.3 ps
+     - 160.4, 93.5 ps
+     - 157.2, 65.0 ps
+     - below 375 ps
      - dll_open_loop
    * - dll_delay_line, range margin at the nearer end
-     - 22.8 %
-     - 19.9 %
-     - 26.2 %
+     - 28.3 %
+     - 25.2 %
+     - 25.8 %
      - 25 %
      - dll_open_loop
    * - dll_delay_line, rise minus fall at lock, balance 16
-     - +4.82 ps
-     - -2.45 ps
-     - +8.06 ps
+     - +4.2 ps
+     - -3.1 ps
+     - +9.9 ps
      - 2 ps at typical
      - dll_open_loop
-   * - dll_delay_line, worst tap error at exact lock before the duty loops
-     - -3.95 ps
-     - -5.79 ps
-     - +6.20 ps
-     -
-     - dll_open_loop
    * - dll_delay_line, tap swing at code 0, worst low / high
-     - 0.015 V / 0.992 VDD
-     - 0.015 V / 0.997 VDD
-     - 0.043 V / 0.975 VDD
+     - 0.033 V / 0.972 VDD
+     - 0.039 V / 0.982 VDD
+     - 0.040 V / 0.956 VDD
      - full swing
      - dll_open_loop
    * - dll_bias_dac, step near lock
-     - 0.265 ps
-     - 0.197 ps
-     - 0.312 ps
+     - 0.296 ps
+     - 0.202 ps
+     - 0.367 ps
      - 0.4 ps
      - dll_open_loop
    * - dll_bias_dac, DNL near lock
-     - 0.09 LSB
-     - 0.27 LSB
-     - 0.34 LSB
+     - 0.07 LSB
+     - 0.33 LSB
+     - 0.31 LSB
      - 0.5 LSB
      - dll_open_loop
    * - dll_bias_dac, error 30 ns after a jump from code 511
-     - 0.13 LSB
-     - 0.29 LSB
-     - 0.04 LSB
+     - 0.14 LSB
+     - 0.38 LSB
+     - 0.05 LSB
      - settled
      - dll_open_loop
    * - dll_bias_dac, code 0 current over lock current
-     - 0.70
-     - 0.69
-     - 0.69
+     - 0.63
+     - 0.58
+     - 0.67
      - at least 0.5
      - dll_open_loop
-   * - supply current at lock, line (with five byte tap loads) / DAC
-     - 1851 / 969 uA
-     - 1807 / 1031 uA
-     - 1920 / 936 uA
+   * - supply current at lock, line (with the byte's tap loads) / DAC
+     - 2007 / 1345 uA
+     - 1968 / 1457 uA
+     - 2074 / 1272 uA
      -
      - dll_open_loop
    * - balance trim, rise minus fall at balance 0 / 16 / 31
-     - +17.5 / +4.8 / -2.2 ps
-     - +1.5 / -2.4 / -5.4 ps
-     - +39.7 / +8.1 / -5.8 ps
+     - +24.5 / +4.2 / -17.3 ps
+     - +16.3 / -3.6 / -23.3 ps
+     - +33.0 / +9.9 / -17.2 ps
      - plus and minus 16 ps
      - dll_characterise
-   * - balance trim, largest mean-delay step
-     - 0.78 ps
-     - 0.41 ps
-     - 1.42 ps
-     - 0.5 ps
+   * - balance trim, largest step / mean-delay step
+     - 1.53 / 0.48 ps
+     - 1.45 / 0.43 ps
+     - 1.93 / 0.50 ps
+     - 2 / 0.5 ps
      - dll_characterise
-   * - stage spread of rise minus fall, near the loops' operating point
-     - 2.1 ps
-     - 0.9 ps
-     - 3.2 ps
+   * - stage spread of rise minus fall at balance 16 / worst code
+     - 0.16 / 0.99 ps
+     - 0.60 / 1.03 ps
+     - 0.85 / 2.29 ps
      - 1.5 ps
      - dll_characterise
-   * - CKD0 high time minus T/2 at balance 0 / 16 / 31
-     - -13.1 / -4.0 / +1.1 ps
-     - -7.6 / -4.3 / -3.5 ps
-     - -24.5 / +0.1 / +12.3 ps
-     -
+   * - CKD0 high time per balance code, smallest / mean
+     - 0.86 / 1.01 ps
+     - 0.89 / 1.01 ps
+     - 0.98 / 1.22 ps
+     - rising
      - dll_characterise
    * - dll_phase_detector, residual after a swapped pair
      - 0.186 deg
@@ -903,21 +899,15 @@ Read clock and DLL
      - 0.3 deg
      - dll_phase_detector
    * - dll_duty_detector, residual after a swapped pair
-     - 1.50 ps
-     - 2.91 ps
-     - 1.03 ps
+     - 0.19 ps
+     - 0.22 ps
+     - 0.19 ps
      - 0.5 ps
      - dll_duty_detector
-   * - dll_duty_detector, null moved by the strobe's phase
-     - 0.56 ps
-     - 1.06 ps
-     - 0.53 ps
-     - within the residual
-     - dll_duty_detector
 
-A 20-sample mismatch run at typical, code 89, gives a stage sigma of 1.03 ps on the mean delay and 1.57 ps on the falling edge against 0.8 ps (scratch deck, schematic with the kit's mismatch models). The balance trim cannot give plus and minus 16 ps at every corner, because the line stage is limited by its switches rather than its starving current, and its mean delay moves more than 0.5 ps a step at typical and fast. These rows stay open. The phase detector reads every corner's delay about 0.6 ps long. The duty detector's residual is three to six times its budget and stays open.
+A 20-sample mismatch run at typical, code 90 (schematic with the kit's mismatch models) gives a stage sigma of 0.59 ps on the mean delay and 0.98 and 0.99 ps on the falling and rising edges against 0.8 ps. The stage spread stays within 1.5 ps near the duty loops' null (0.75 ps at fast) but passes it at fast for balance codes above 24, where CKD0 sits 10 to 20 ps off T/2 with an ideal 50 % clock. Every figure in the table comes from schematic decks.
 
-The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``) feeds the delay line from the real receiver through the channel, pad and termination leg, sets its start codes from two short open-loop runs, and then runs at most five short decision runs of swapped pairs on the transistor detectors before it measures the eight phases at the final codes.
+The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``) feeds the delay line from the real receiver through the channel, pad and the lane's read-clock termination leg, with the byte's loads on the taps and on vbn and vbp. Two short open-loop runs set a home point. Each decision run then holds every detector filter at the average of its own gate outputs, measured in the same run, and releases it two periods before its swapped pair, so the transistor detectors decide. One knob is bracketed a run, and the eight phases are measured in the final decision run.
 
 .. list-table::
    :header-rows: 1
@@ -928,39 +918,39 @@ The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``)
      - fast
      - Limit
    * - lock declared
-     - no
-     - no
+     - yes
+     - yes
      - no
      - yes
    * - dll.phase_error_deg as printed
-     - 180
-     - 180
+     - 2.44
+     - 2.16
      - 180
      - at most 5
    * - worst phase error at the final codes
-     - 3.95 deg (135)
-     - 7.35 deg (135)
-     - 10.71 deg (135)
+     - 2.44 deg (315)
+     - 2.16 deg (315)
+     - 2.69 deg (135)
      -
    * - final dll_code, rck_duty, balance
-     - 146, 41, 31
-     - 192, 31, 31
-     - 149, 35, 16
+     - 150, 33, 21
+     - 202, 29, 18
+     - 129, 18, 22
      -
-   * - CKD225 / CKD0 high time minus T/2 at the final codes
-     - -12.8 / +4.8 ps
-     - -0.7 / +0.1 ps
-     - -20.3 / +3.4 ps
+   * - CKD0 / CKD225 / ck_in high time minus T/2 at the final codes
+     - -3.22 / +0.75 / +1.12 ps
+     - +0.57 / +0.56 / -6.36 ps
+     - +2.24 / -5.76 / +0.66 ps
      -
-   * - CPU time of one run
-     - 558 s
-     - 572 s
-     - 808 s
+   * - decision runs, CPU time of one run
+     - 7, 197 s
+     - 11, 196 s
+     - 12, 446 s
      - 240 s booked
 
-No corner declared lock, so the bench prints 180 degrees, its failing figure. At slow and fast the phase pairs bracketed their crossing, and at typical the phase search was still open when the bench's run count was spent. A duty loop was left open or on its rail at every corner. The balance code ended at 31 at typical and slow, and at fast the receiver trim wandered on open-loop estimates that jumped between runs. The large CKD225 error is what puts 45 and 135 degrees furthest off. A last run at typical with limited outward steps (dll_typical_final, 453 CPU-s) also ended without lock, at code 148, trim 41 and balance 31 with a worst phase of 4.32 degrees. Its taps showed CKD225 at -12.7 ps and CKD0 at +5.2 ps of duty, yet every duty pair decided the other way. The duty detector's second filter section moves only about 12 % of the way in the bench's 14 ns from a common start, so start-up disturbances decided. Starting the tap side of the duty filter at the predicted duty did not cure it, because the decision then follows the prediction (dll_typical_last, 533 CPU-s, same final codes and phase errors). A settle of about 60 ns for the duty pairs, at about 90 CPU-s more a run, is the next step and was not run. The 10-sample mismatch row and the dll bench at the crossed corners were not run.
+At fast one balance code moves CKD225's view more than one receiver trim code does, so the two duty loops undo each other's brackets, and the bench ends without lock after its 12 decision runs. The phase error at the codes it leaves is 2.69 degrees. On the mismatch samples the strongarm offsets widen each duty loop's band to about 40 mV of filter view, and the two samples run ended without lock at 1.57 and 1.21 degrees. At the locked corners the largest error sits at the complement phases, because the duty detector nulls a tap's mean voltage, which lies 4 to 6.5 ps from its half-supply crossing on the line's slow edges.
 
-Two recorded runs at typical sit outside CI. Started at code 0 (run r10_code0), the swapped pair says raise and every tap swings 0.98 of the supply, so code 0 gives no false lock. With 25 mV forced on both detectors in either sign (runs r1_plus25 and r1_minus25), every raw decision took one value and lock failed, because 14 ns after release the filters carry only about 38 % of their final difference, so 25 mV spans about 13 codes each way. Longer settling or more decision runs would cure this at a CPU cost the bench cannot carry now.
+Two recorded runs at typical sit outside CI. Started at code 0 (make dll-code0), the swapped pair asks for a higher code with the taps at 0.90 of full swing, so code 0 gives no false lock, and the bench then locks as in the nominal run. With 25 mV forced on each detector strongarm (make dll-offset), the bench does not lock in 20 decision runs, because the duty detector's band under that offset, about 42 mV of view or 23 ps of duty, passes the balance range.
 
 Read-clock front end
 ~~~~~~~~~~~~~~~~~~~~
@@ -1134,10 +1124,15 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 0
      - 0
    * - phase_select, skew, ckp to ckn error on the real taps
-     - 16.0 ps, 26.5 ps
-     - line cannot slow to 125 ps (code 1)
-     - not run
-     - not run
+     - 17.3 ps, 26.4 ps
+     - 1.6 ps, 22.1 ps (lock search ends at code 1)
+     - 58.8 ps, 64.1 ps (lock search ends at code 1)
+     - 35.3 ps, 47.0 ps
+   * - dll_duty_detector, residual after a swapped pair (0.5 ps)
+     - 0.25 ps
+     - 0.16 ps
+     - 0.22 ps
+     - 0.19 ps
    * - rx_deserializer, errors of 96, release points framed alike
      - 0, 8 of 8
      - 0, 8 of 8
@@ -1169,7 +1164,7 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 380.9 mV, 0.590 UI, duty_fail
      - 421.7 mV, 0.604 UI, duty_fail
 
-The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The duty detector, clock_trim, the chain deck and the dll bench were not run at the crossed corners, and phase_select only where the table shows.
+The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The phase_select deck at fast_hot and slow_lowrc ended its lock search at code 1, so its taps there do not sit at 125 ps a stage. The chain and clock_trim decks were run at the crossed corners only with a trial phase_select splitter that is not in the cell (chain 14.5, 28.5, 5.2 and 12.1 ps of CK to CKB error at slow_cold, fast_hot, slow_lowrc and fast_highrc; clock_trim range 148.6 ps at slow_lowrc against 155 ps), and the dll bench and the lane bench were not run at the crossed corners.
 
 Simulation cost
 ---------------

@@ -68,9 +68,10 @@ cw_vtn vtn vss 10f $ 50 um along the line
 * Edge-shaping stages
 * Three starved stages lead to CKD0 so that stage 1 already sees the line's own slope; with one, stage 1's rise minus fall sat 3.7 ps off stages 2 and 3 at slow.
 * The count must stay odd, or CKD0 would lose its polarity to ck_in.
-* CKD0's high time follows the balance code through the first stage alone, since the later stages' shares cancel in pairs; the first stage sees ck_in's sharp edge, but its balance current still moves its output edges.
-xshape1 ck_in shaped1 vbn vbp vtp vtn vdd vss dll_delay_line_stage wp=16 $ a weaker pmos switch centres CKD0's duty at balance 16
-xshape1_load shaped1 vss sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 $ 22 fF, gives shape2 an edge near the line's own
+* CKD0's high time follows the balance code by one stage's share, since the others cancel in pairs.
+* CKD225 follows it by the first stage's share less a tap stage's. The first stage sees ck_in's sharp edge, so its share comes from its load, and the load is set to make the two equal.
+xshape1 ck_in shaped1 vbn vbp vtp vtn vdd vss dll_delay_line_stage wp=14 $ holds CKD225 near -9 ps and CKD0 near T/2 at balance 16 with the 38 fF load (run b_c5_fast)
+xshape1_load shaped1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF; 22 fF left CKD225 0.37 ps a balance code, 60 fF -0.48 (runs b_base_fast, b_c3_fast)
 xshape2 shaped1 shaped2 vbn vbp vtp vtn vdd vss dll_delay_line_stage
 xshape2_load shaped2 vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF, stands for a tap's outside load
 xstage0 shaped2 ckd0 vbn vbp vtp vtn vdd vss dll_delay_line_stage

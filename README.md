@@ -12,7 +12,7 @@ WRITE  word registers 250 MHz -> tx_serializer (8:1, half-rate 2:1 mux) -> tx_pr
 READ   DRAM model -> channel -> DQ pad_esd + odt_pullup (ODT mode) -> 4 x strongarm (Vref +- h1 from vref_ladder)
          -> 4 x sr_latch -> dfe_select -> rx_deserializer (1:8) -> q0..q7, ck250_rx
 CLOCK  DRAM RCK -> channel -> RCK pad_esd + one odt_pullup leg (rck_term_enable) -> rck_receiver (vs vref_ck, duty trim)
-         -> dll_delay_line (bias and balance from dll_bias_dac) -> phase_select -> clock_trim -> CK, CKB
+         -> dll_delay_line (bias from dll_bias_dac, balance trim in the line) -> phase_select -> clock_trim -> CK, CKB
          dll_phase_detector and dll_duty_detector on the taps -> nervelane_ctrl
 ZQ     zq_replica (pull-up and pull-down replica legs, 240 ohm reference) -> nervelane_ctrl -> pu_code, pd_code
 ```
@@ -78,6 +78,7 @@ Targets that simulate circuits run at the corner you give as `CORNER`, typical b
 | `make zq` | ZQ search on the transistor replica through `signoff sim` |
 | `make logic` | the logic bench and the reset test (RTL, no corner) |
 | `make blocks` | every block deck in `benches/blocks/` |
+| `make layout` | the DLL's delay line, bias DAC and phase detector into `build/layout/`, and `doc/dll_layout.png` |
 | `make crossed` | every block deck at slow_cold, fast_hot, slow_lowrc and fast_highrc, outside CI |
 | `make phase-scan` | the read eye at all eight phases |
 | `make test` | the pytest suite |
@@ -94,6 +95,7 @@ Targets that simulate circuits run at the corner you give as `CORNER`, typical b
 | rtl/ | SystemVerilog logic: sequencer, ZQ engine, DLL loops, read training, PRBS7, gearboxes, DBI-DC, registers |
 | tb/ | cocotb logic bench, reset test, plant loader and `train.py` |
 | sizing/ | gm/ID and delay table generator |
+| layout/ | the gdstk script that draws the DLL's cells |
 | signoff/ | lane.toml, the locked limits, pending |
 | tests/ | pytest for the measurement, channel, stimulus, table, model, ZQ, DLL and logic code, and the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
