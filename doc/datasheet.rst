@@ -657,21 +657,21 @@ Legs, pad and ZQ
      - 200 fF
      - pad_esd
    * - pad_esd, added by the legs, all off
-     - 222.2 fF
-     - 235.1 fF
-     - 208.3 fF
+     - 234.7 fF
+     - 247.6 fF
+     - 220.8 fF
      - 150 fF
      - pad_esd
    * - zq, pu_code / pd_code found
-     - 27 / 27
-     - 44 / 52
-     - 14 / 8
+     - 27 / 28
+     - 44 / 53
+     - 14 / 9
      -
      - zq
    * - zq, driver pull-down at the pad
-     - 48.29 ohm
-     - 48.53 ohm
-     - 49.23 ohm
+     - 47.66 ohm
+     - 48.10 ohm
+     - 48.09 ohm
      - 44 to 52 ohm
      - zq
    * - zq, ODT at the pad
@@ -687,7 +687,7 @@ Legs, pad and ZQ
      - 1.5 %
      - zq
 
-The legs add 222 fF on the pad against 150 fF, mostly the pull-up's PMOS junction and overlap, and this stays open. The zq bench chooses codes up to one step weak, because with no offset both crossings fall on one code and the logic rounds the tie down (pull-down 3.26 % weak at fast). With mismatch, over 30 samples at typical, the replica's residual reaches 2.32 % in its worst sample against 1.5 % (3 of 30 over), and the pad's pull-down spreads from 39.70 to 55.24 ohm and its ODT from 41.47 to 56.36 ohm. The uneven steps of the present pull-up leg under mismatch cause this, and it stays open. Calibrated at slow_cold and measured at slow, the pull-down moves 24.5 % and ODT 5.0 %, so ZQ must repeat within about 18 C of die heating (zq bench, run r15_drift). The replica has no enable and draws 3.75 mA and 94 uA at all times.
+The legs add 234.7 fF on the pad against 150 fF, mostly the pull-up's PMOS junction and overlap, and this stays open. Bits 5 and 6 of the pull-up leg are drawn as two and four copies of the bit-4 segment, which costs 12.5 fF on the pad but brings the replica's residual over 30 mismatch samples at typical to 1.30 % in its worst sample, against 1.5 %. A swapped pair of searches cannot tell which of two tied codes is nearer, so the pull-up keeps the weaker code on a tie (up to one step, +1.90 % at fast) and the pull-down takes the stronger one, which bounds the driver's error to one step. Calibrated at slow_cold and measured at slow, the pull-down moves 24.5 % and ODT 5.0 %, so ZQ must repeat within about 18 C of die heating (zq bench, run r15_drift). The replica is enabled by zq_en only while ZQ runs: it draws 3.98 mA while enabled and 0.039 uA while disabled at typical, and its comparator inputs settle within 0.25 mV 26 to 74 ns after zq_en rises at every corner, ahead of the first strobe at 128 ns (zq bench, schematic).
 
 Receive path
 ~~~~~~~~~~~~

@@ -19,7 +19,7 @@ Findings of the plan review
      - The detector balances only the sum of the stage delays, so an error common to every stage appears three times at CKD315. A 1 degree detector offset and a 1 ps DAC step gave 11.3 ps at CKD315 before any mismatch.
      - high
      - Per-tap budget, detector inputs swapped on alternate strobes, DAC step of at most 0.4 ps, starving devices sized for 0.8 ps sigma, CKD180 taken as the complement of CKD0.
-     - Deck dll_phase_detector (schematic): the swapped pair leaves a residual of 0.186, 0.236 and 0.203 degrees at typical, slow and fast. Deck dll_open_loop (schematic): DAC step near lock 0.265, 0.197 and 0.312 ps. A 20-sample mismatch run at typical (schematic) gives a stage sigma of 1.03 ps on the mean delay and 1.57 ps on the falling edge against 0.8 ps, open, listed in signoff/pending (dll_stage_mismatch). The dll bench (schematic) declared no lock at any corner, because a duty loop ended open or on its rail, and the worst phase at its final codes is 3.95, 7.35 and 10.71 degrees at typical, slow and fast against 5 degrees, open, listed in signoff/pending. With 25 mV forced on both detectors in either sign (dll bench runs r1_plus25 and r1_minus25, typical, schematic) every raw decision took one value, because the filters carry only about 38 % of their final difference 14 ns after release, so 25 mV spans about 13 codes each way. No crossing was bracketed in five decision runs and lock failed, open, listed in signoff/pending. The 10-sample dll_phase_error_mismatch run was not run for lack of time, open, listed in signoff/pending.
+     - Deck dll_phase_detector (schematic): the swapped pair leaves a residual of 0.186, 0.236 and 0.203 degrees at typical, slow and fast. Deck dll_open_loop (schematic): DAC step near lock 0.296, 0.202 and 0.367 ps. A 20-sample mismatch run at typical (schematic) gives a stage sigma of 0.59 ps on the mean delay and 0.98 and 0.99 ps on the falling and rising edges against 0.8 ps, open, listed in signoff/pending (dll_stage_mismatch). The dll bench (schematic) locks at typical and slow with every phase within 2.44 and 2.16 degrees, and at fast it locked in one of two runs (2.15 degrees) and ran out of decision runs in the other, because the receiver's ck_in differs by about 8 ps between operating points found by source stepping and the others, open, listed in signoff/pending. With 25 mV forced on each detector strongarm in either sign (make dll-offset, typical) the bench does not lock in 20 decision runs, because the duty detector's band under that offset passes the balance range, open, listed in signoff/pending (dll_offset_lock). Two mismatch samples at typical did not lock, open, listed in signoff/pending.
    * - R2
      - Training that centres in (phase, trim) index order samples up to 90 ps early at slow, where the trim spans about two phase steps.
      - high
@@ -34,7 +34,7 @@ Findings of the plan review
      - One ohm is 1.78 mV at the ZQ comparator, so a 25 mV offset is 14 ohm, and a 5-bit code cannot span the corners.
      - high
      - Always-on finger plus six binary fingers, three spare codes at both ends, successive approximation with swapped pairs.
-     - Zq bench (schematic): pull-down 48.29, 48.53 and 49.23 ohm and ODT 48.39, 48.71 and 48.98 ohm at typical, slow and fast. With 25 mV forced on the comparator in either sign (runs r4_plus25 and r4_minus25, typical) the codes stay at 27 and 27. Deck leg_codes.py: every leg reaches 240 ohm at codes 9 to 53 at all seven corners, with every step at most 2.87 %. The 30-sample zq_mismatch run at typical reads 2.32 % against 1.5 % in its worst sample, open, listed in signoff/pending.
+     - Zq bench (schematic): pull-down 47.66, 48.10 and 48.09 ohm and ODT 48.39, 48.71 and 48.98 ohm at typical, slow and fast, with the pull-down now taking the stronger code on a tie. With 25 mV forced on the comparator in either sign (make zq-offset, typical) the codes stay at 27 and 28. Deck leg_codes.py: every leg reaches 240 ohm with codes to spare at all seven corners. The 30-sample zq_mismatch run at typical reads 1.30 % in its worst sample against 1.5 %, after the pull-up leg's top bits were drawn as copies of the bit-4 segment.
    * - R5
      - The clock's mid-level moves with its termination, and a slope of 1.4 mV/ps turns 18 mV into 27 ps of duty error.
      - medium
@@ -54,7 +54,7 @@ Findings of the plan review
      - A DLL lock is about ten times the lane's transient, and the CPU plan missed the zq bench and the faults.
      - medium
      - The dll bench starts near lock, long searches are make targets, every bench is bounded by count.
-     - Lane bench with trained codes: write run 124, 145 and 129 CPU-s and read run 268, 300 and 365 CPU-s at typical, slow and fast. The dll bench takes 558, 572 and 808 CPU-s a run at typical, slow and fast against 240 CPU-s booked, open, listed in signoff/pending. The full DLL search from reset was not run.
+     - Lane bench with trained codes: write run 124, 145 and 129 CPU-s and read run 268, 300 and 365 CPU-s at typical, slow and fast. The dll bench takes 194 and 125 to 196 CPU-s a run at typical and slow, and 369 to 446 CPU-s at fast, against 240 CPU-s booked (dll_bench_cpu in signoff/pending). A zq sample costs 16 to 25 CPU-s against 30. The full DLL search from reset was not run.
    * - R9
      - A read clock terminated by 48 ohm costs 8.4 pJ/bit charged to one pin, so the stretch energy row is out of reach by construction.
      - medium
@@ -189,17 +189,17 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The phase detector is blind to duty, so the complement phases stayed 22.8 ps off at 180 degrees at slow after an ideal lock.
      - high
      - Two duty loops, the receiver trim on CKD225 and the balance trim on CKD0, with the dll_duty_detector deciding both.
-     - Logic bench case duty_opposite_signs (RTL): both loops end off their rails, with CKD225 within 0.7 ps and CKD0 within 1.5 ps. On the model's typical and slow plants the balance loop ends with duty_fail, because a higher balance code shortens CKD0's high time there (-0.43 and -0.64 ps a code in the model's runs). Open, listed in signoff/pending. In the dll bench (schematic) the duties left at the final codes are CKD225 -12.8, -0.7 and -20.3 ps and CKD0 +4.8, +0.1 and +3.4 ps at typical, slow and fast, so the complement phases are not yet held.
+     - Logic bench case duty_opposite_signs (RTL): both loops end off their rails, with CKD225 within 0.7 ps and CKD0 within 1.5 ps. The balance trim now sits in the delay line as a signed output current in every stage, with CKD0's high time rising 0.86 to 1.58 ps a code at every corner and CKD225 moving less than 0.2 ps a code (deck dll_characterise). In the dll bench (schematic) the two duty loops leave CKD225 within 0.75 and 1.93 ps and CKD0 within 3.22 and 1.95 ps of T/2 at typical and slow, and every complement phase within 2.44 degrees. The duty detector nulls a tap's mean voltage, which lies 4 to 6.5 ps from its crossing, open, listed in signoff/pending (dll_duty_null).
    * - C3
      - phase_select had 35.6 ps of skew between selections, and ckp and ckn were up to 36 ps apart at slow.
      - high
      - phase_select is rebuilt with every tap buffered and split into matched same and inverse outputs, and two identical restoring 8:1 tristate muxes for phase p and p+4.
-     - Deck phase_select on the real delay line (schematic): skew 4.35, 64.4 and 37.4 ps and ckp to ckn error 2.88, 68.3 and 40.3 ps at typical, slow and fast. The same and inverse paths of a tap use different device sequences and part at slow and fast, open, listed in signoff/pending. In the lane (schematic, trained codes) CKB follows CK by 505.0, 483.5 and about 475 ps.
+     - Deck phase_select on the real delay line (schematic): skew 4.35, 64.4 and 37.4 ps and ckp to ckn error 2.88, 68.3 and 40.3 ps at typical, slow and fast. The splitter's first inverter decides on the tap's slow edge and its trip point moves with the corner. A 2.4/7.95 um first inverter with a 2.5/6.5 um cross pair gave 0.51, 2.91 and 2.85 ps of skew in a trial, but loads every tap with about seven times the gate for each of the byte's nine pins and draws 740 uA more, so it is not in the cell, open, listed in signoff/pending. In the lane (schematic, trained codes) CKB follows CK by 505.0, 483.5 and about 475 ps.
    * - C4
      - CK to CKB spacing from the receiver to the trim was 27 to 57 ps off at slow, and no bench saw it, because each block deck was fed by ideal clocks.
      - high
      - Deck chain runs the receiver, DAC, delay line, phase_select and clock_trim with their real neighbours at every corner and phase, with the trims set as the duty loops would leave them.
-     - Deck chain (schematic): 23.4, 72.3 and 42.1 ps of CK to CKB error at typical, slow and fast at the worst of eight phases against 5 ps. At typical it sits mostly on the odd phases, because a single pass of the duty loops leaves the odd taps 16 to 23 ps off, and slow and fast add phase_select's spread. Open, listed in signoff/pending. In the lane (schematic, trained codes) CKB follows CK by 505.0, 483.5 and about 475 ps.
+     - Deck chain (schematic): 23.4, 72.3 and 42.1 ps of CK to CKB error at typical, slow and fast at the worst of eight phases against 5 ps. At typical it sits mostly on the odd phases, because a single pass of the duty loops leaves the odd taps 16 to 23 ps off, and slow and fast add phase_select's spread. The deck now solves both duty trims together, and with the trial splitter of C3 and a 7.2 fF balance capacitor in clock_trim it read 13.64, 12.67 and 14.44 ps, the rest being the taps' duty after duty runs that start before the receiver has settled. Open, listed in signoff/pending. In the lane (schematic, trained codes) CKB follows CK by 505.0, 483.5 and about 475 ps.
    * - C5
      - The first stage's 11 % weaker PMOS was tuned at typical on an ideal edge and left 8.6 ps of CKD0 duty at slow.
      - medium
@@ -299,24 +299,24 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The balance loop could not move the tap it was paired with, so at slow its code ran to its rail.
      - high
      - The receiver's trim nulls CKD225, and the balance trim nulls CKD0.
-     - Logic bench case duty_opposite_signs (RTL): codes 19 and 8, 45 and 22, off the rails. In the dll bench (schematic) the balance loop still ends on its rail (31) at typical and slow, and at 14 ns of settling its duty decisions can contradict the measured taps, open, listed in signoff/pending (see C2).
+     - Logic bench case duty_opposite_signs (RTL): codes 19 and 8, 45 and 22, off the rails. In the dll bench (schematic) the balance loop ends at 21 and 18 at typical and slow with lock, and the model bench's typical plant gives CKD0 +1.15 ps a balance code, so training ends with no duty_fail there.
    * - A2
      - The balance trim moved the DLL's lock point by about 50 codes at slow.
      - high
-     - The balance trim moves the PMOS and NMOS starving currents in opposite directions, and a 6-bit successive approximation over plus and minus 32 codes relocks.
-     - Deck dll_characterise (schematic): the mean stage delay moves at most 0.41 ps a code at slow, but 0.78 ps at typical and 1.42 ps at fast against 0.5 ps, open, listed in signoff/pending (dll_balance_mean_step).
+     - The balance trim is a signed current on every stage's output, fed from a reference in the delay line that mirrors the stage bias, and the first shaping stage's load cancels its share at CKD225.
+     - Deck dll_characterise (schematic): the mean stage delay moves at most 0.48, 0.43 and 0.50 ps a balance code at typical, slow and fast, and in the dll bench one balance code moved the loop's effective stage by -0.02, -0.23 and +0.15 ps at typical, slow and fast after the first shaping stage was resized.
    * - A3
      - One RC section left the duty detector 6 to 12 times over its budget.
      - medium
      - Two RC sections, and the deck moves the strobe over four phases of the read clock.
-     - Deck dll_duty_detector (schematic): residual 1.50, 2.91 and 1.03 ps at typical, slow and fast against 0.5 ps, and the null moves 0.56 to 1.06 ps with the strobe. Open, listed in signoff/pending.
+     - Deck dll_duty_detector (schematic): residual 0.19, 0.22 and 0.19 ps at typical, slow and fast and 0.16 to 0.25 ps at the four crossed corners, with a first RC section on every tap and the selector behind them.
    * - A4
      - The dll bench's CPU time was booked at 5 minutes a run against at least 27.
      - high
      - The bench starts from short open-loop runs and closes the loops only long enough to bracket each crossing, and the CPU plan is rebooked.
-     - The dll bench takes 558, 572 and 808 CPU-s a run at typical, slow and fast, two to three times the 4 minutes booked, open, listed in signoff/pending. .ci/run prints the CPU time of the whole run.
+     - The dll bench holds each filter at its own gate average from the same run and decides within 21.7 ns a run: 194 and 125 to 196 CPU-s a run at typical and slow, 369 to 446 CPU-s at fast against 240 (dll_bench_cpu in signoff/pending).
    * - A5
      - Stage-to-stage spread and a 5-bit receiver trim were out of reach of the trims.
      - medium
      - Spread bounded at 1.5 ps with every tap equally loaded, and a 6-bit receiver trim.
-     - Deck dll_characterise (schematic): spread 2.1, 0.9 and 3.2 ps at typical, slow and fast near the loops' operating point against 1.5 ps, open, listed in signoff/pending (dll_stage_spread).
+     - Deck dll_characterise (schematic): spread 0.16, 0.60 and 1.07 ps at balance 16 at typical, slow and fast, 0.75 ps at fast near the loops' null, but up to 3.25 ps at fast for balance codes above 24, open, listed in signoff/pending (dll_stage_spread). The receiver trim reaches at least 28 ps each way (deck rck_receiver).
