@@ -380,6 +380,9 @@ Loop coupling
 Numerics of the decision runs
    Trapezoidal integration with trtol 20 and a 20 ps cap took 26 CPU-s against 44 for gear at 10 ps on the same decision run, and moved the phase errors by at most 0.3 degrees. At fast the operating point failed in every decision run until each node got 1 Tohm to ground, as in the lane bench, because the DAC's open fingers float.
 
+Records of attempts on the DLL lock at fast and on the mismatch samples
+   Every run is the dll bench on schematics, at fast unless named. (1) Home point moved on a joint estimate and knobs changed together (run b13_fast): the decision runs' operating point failed until every node got 1 Tohm to ground. (2) One knob bracketed a run with 7 and then 12 decision runs allowed (runs c2_fast and c4_fast): no lock, 2.69 degrees at the codes left, because one balance code moved CKD225's view more than a receiver trim code. (3) The first shaping stage resized so that the balance trim leaves CKD225 alone (CKD225 0.00 ps a balance code at fast, deck dll_characterise): the bench locked at 2.15 degrees in one run (fast1) and ran out of its 10 decision runs in the next (fast2, 6.0 degrees at the codes left), because the receiver's ck_in differs by about 8 ps between operating points found by source stepping and the others and then drifts during the run. Two mismatch samples at typical did not lock in any of these versions (1.57 and 1.21 degrees, then 209 and 186 CPU-s without lock), because the strongarm offsets widen each duty loop's band to about 40 mV of filter view.
+
 ZQ
 --
 
