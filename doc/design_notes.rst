@@ -409,3 +409,9 @@ CK against CKB in clock_trim
 
 Duty trims in the chain deck
    Each duty trim moves the other loop's tap by 55 to 80 % of its own, so one pass of each left about half the error. The chain deck now solves both trims together from four measured slopes.
+
+Model
+-----
+
+Duty detector sections in the model's open-loop runs
+   The model's open-loop DLL runs last 5 ns from an operating point with the taps at the rails, so the duty detector's 100 kohm tap sections started at a rail and pulled their taps for the whole run. At fast this made stage 3 read 101 ps against 135 to 149 ps for the others, the plant put 125 ps at DAC code 7, and the lane ran its DLL there while the dll bench locked near code 91. The sections now start at half the supply, where the running DLL holds them, and training on the fast plant gives code 90, with the model's sampling instant 5.1 ps from the lane's (lane bench, fast).
