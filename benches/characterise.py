@@ -369,16 +369,6 @@ def tap_loads(netlist, balance=16):
     if netlist.has("dll_duty_detector_load"):
         for tap in ("ckd90", "ckd315"):
             lines.append(netlist.place(f"dload_{tap}", "dll_duty_detector_load", {"tap": tap, "vdd": "vdd", "vss": "vss"}))
-
-    # Start the duty detector's tap sections at the taps' average, where the running DLL holds them, because
-    # from a rail each 100 kohm section pulls its tap for tens of ns and moved the stage delay 20 ps at fast.
-    sections = []
-    if netlist.has("dll_duty_detector"):
-        sections += ["xddet.middle0", "xddet.middle225"]
-    if netlist.has("dll_duty_detector_load"):
-        sections += ["xdload_ckd90.middle", "xdload_ckd315.middle"]
-    if sections:
-        lines.append(".ic " + " ".join(f"v({node})={{vdd/2}}" for node in sections))
     return lines
 
 

@@ -148,7 +148,7 @@ These figures come from the lane bench run by hand at each corner (``SIGNOFF_COR
 
 In the by-hand runs the balance loop ended with duty_fail at typical and slow, and in the CI run at slow only, so the lane runs there with the balance trim at its safe code 16. On the model's plants a higher balance code shortens CKD0's high time at typical and slow, which is the opposite of the trim's intended sense, and the loop's crossing lands on a rail. This stands open at slow.
 
-The runs above were made by hand on the cells as they stood at the time. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone and the final cells, and these are the figures that the rows judge. Every lane row was met at every corner on the schematic.
+The runs above were made by hand on earlier cells. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -162,43 +162,39 @@ The runs above were made by hand on the cells as they stood at the time. The tab
      - 0 / 0
      - 0 / 0
    * - read eye height / width
-     - 397.9 mV / 0.829 UI
-     - 369.3 mV / 0.711 UI
-     - 420.4 mV / 0.776 UI
-   * - read eye centre minus the sampling instant
-     - -14.7 ps
-     - -67.1 ps
-     - -48.7 ps
+     - 395.6 mV / 0.825 UI
+     - 385.1 mV / 0.769 UI
+     - 355.7 mV / 0.784 UI
    * - write eye height / width / window at the threshold
-     - 278.6 mV / 0.648 UI / 0.634 UI
+     - 280.9 mV / 0.649 UI / 0.647 UI
      - 257.1 mV / 0.598 UI / 0.587 UI
-     - 304.0 mV / 0.668 UI / 0.601 UI
+     - 307.3 mV / 0.670 UI / 0.625 UI
    * - energy per bit
-     - 17.67 pJ
-     - 15.73 pJ
-     - 18.80 pJ
+     - 17.84 pJ
+     - 16.56 pJ
+     - 19.31 pJ
    * - lane.model_eye_error_pct
-     - 1.43 %
-     - 0.49 %
-     - 2.69 %
+     - 1.44 %
+     - 1.10 %
+     - 5.41 %
    * - model's sampling instant minus the lane's
-     - -13.6 ps
-     - -73.3 ps
-     - -52.4 ps
+     - -7.4 ps
+     - -50.2 ps
+     - +37.0 ps
    * - dll_code / balance / rck_duty / phase / trim
-     - 138 / 23 / 24 / 1 / 14
-     - 175 / 16 / 13 / 4 / 5
-     - 69 / 22 / 36 / 3 / 3
+     - 108 / 17 / 18 / 2 / 2
+     - 147 / 12 / 32 / 3 / 14
+     - 7 / 17 / 32 / 5 / 9
    * - training status
      - all passed
      - duty_fail
      - all passed
    * - CPU-s, write run / read run / whole bench
-     - 161 / 327 / 662
-     - 155 / 306 / 643
-     - 165 / 414 / 798
+     - 138 / 295 / not kept
+     - 133 / 267 / not kept
+     - 139 / 451 / not kept
 
-The other codes are those of the table below. On the final cells the model's instant at slow and fast lies 52 to 73 ps before the lane's, and the lane samples up to 67 ps after its own eye centre, so the model's insertion table has drifted from the transistors there, although the eye is wide enough for every row.
+The other codes are those of the table below. At slow the model's plant puts CKD225 46 ps long at receiver code 32, so training reports duty_fail and runs the receiver trim at its safe code. At fast the model's 5 ns open-loop runs start the duty detector's tap sections at a rail, which speeds the line, so the plant places the lock at DAC code 7 where the dll bench locks near 91, and the model's instant lies 37 ps after the lane's. Both are listed in signoff/pending (duty_loops_on_plant, model_dll_plant), and the eye is wide enough for every row.
 
 With the trained codes CKB's rising edge follows CK's by 505.0 ps at typical, 483.5 ps at slow and about 475 ps at fast, against 500 ps plus or minus 5 ps. Because every bit is sampled at its own edge, this spacing now reaches the read eye. The eye's centre lies 15 to 30 ps from the sampling instant.
 
@@ -213,9 +209,9 @@ Trained codes
      - slow
      - fast
    * - pd_code / pu_code
-     - 27 / 27
+     - 28 / 27
      - 53 / 44
-     - 9 / 15
+     - 10 / 15
    * - leg_en / odt_leg_en
      - 31 / 31
      - 31 / 31
@@ -225,13 +221,13 @@ Trained codes
      - 87 / 67 / 28
      - 87 / 67 / 28
    * - dll_code / balance / rck_duty
-     - 138 / 23 / 24
-     - 175 / 16 / 13
-     - 69 / 22 / 36
+     - 108 / 17 / 18
+     - 147 / 12 / 32
+     - 7 / 17 / 32
    * - phase / trim
-     - 1 / 14
-     - 4 / 5
-     - 3 / 3
+     - 2 / 2
+     - 3 / 14
+     - 5 / 9
 
 These are the codes of the CI run's lane bench. The by-hand runs of the first table trained on earlier cells to dll_code, balance and rck_duty of 122, 16 and 22 at typical, 142, 16 and 14 at slow and 69, 22 and 37 at fast, with phase and trim 6 and 8, 4 and 5, and 7 and 4.
 
@@ -1169,7 +1165,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 32 minutes of wall time and 202.2 CPU-minutes in all, against the plan's 150. The dll bench's 13 runs at 9 to 16 CPU-minutes each and the zq bench's 30 mismatch samples take most of the excess, so on a 2-core machine the run would take at least 101 minutes of its 120. The table gives each bench's own figures from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 16 minutes of wall time and 105.4 CPU-minutes in all, against the plan's 150. Its dll bench took 235, 164 and 470 CPU-s at typical, slow and fast and 165 to 237 CPU-s a mismatch sample (45.8 CPU-minutes for its 13 runs), and the zq bench 23 to 31 CPU-s a corner. The lane's write runs took 138, 133 and 139 CPU-s and its read runs 295, 267 and 451 CPU-s at typical, slow and fast. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1

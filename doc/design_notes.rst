@@ -414,4 +414,4 @@ Model
 -----
 
 Duty detector sections in the model's open-loop runs
-   The model's open-loop DLL runs last 5 ns from an operating point with the taps at the rails, so the duty detector's 100 kohm tap sections started at a rail and pulled their taps for the whole run. At fast this made stage 3 read 101 ps against 135 to 149 ps for the others, the plant put 125 ps at DAC code 7, and the lane ran its DLL there while the dll bench locked near code 91. The sections now start at half the supply, where the running DLL holds them, and training on the fast plant gives code 90, with the model's sampling instant 5.1 ps from the lane's (lane bench, fast).
+   The model's open-loop DLL runs last 5 ns from an operating point with the taps at the rails, so the duty detector's 100 kohm tap sections start at a rail and pull their taps for the whole run. At fast this makes stage 3 read 101 ps against 135 to 149 ps for the others, the plant puts 125 ps at DAC code 7, and the lane runs its DLL there while the dll bench locks near code 91 (CI run). Starting the sections at half the supply gave code 90 at fast with the model's sampling instant 5.1 ps from the lane's. At slow, however, the same change left the plant's CKD225 duty 46 ps long at receiver code 32, training set the receiver trim to 6, and the lane read 29 of 127 bits wrong with a 0.556 UI eye (CI trial run, slow). The change is therefore not in the model bench until the model's receiver and chain runs agree with the dll bench on CKD225's duty.

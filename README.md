@@ -25,33 +25,35 @@ Every figure below comes from one `signoff run signoff/lane.toml` (the CI run of
 |---|---|---|---|---|
 | PRBS7 bit errors, write / read | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | bits compared, write / read | 127 / 127 | 127 / 127 | 127 / 127 | at least 127 each |
-| read eye height at the slicer input, h1 applied | 397.9 mV | 369.3 mV | 420.4 mV | at least 180 mV at slow |
-| read eye width, open by 50 mV | 0.829 UI | 0.711 UI | 0.776 UI | at least 0.45 UI at slow |
-| write eye at the DRAM die, height / width open by 50 mV | 278.6 mV / 0.648 UI | 257.1 mV / 0.598 UI | 304.0 mV / 0.668 UI | none |
-| write window at the DRAM's 0.75 VDD threshold | 0.634 UI | 0.587 UI | 0.601 UI | none |
-| energy per bit, write and read burst, DBI off | 17.67 pJ/bit | 15.73 pJ/bit | 18.80 pJ/bit | at most 30 at typical (stretch 22) |
-| model eye against the transistor eye (lane.model_eye_error_pct) | 1.43 % | 0.49 % | 2.69 % | at most 20 % |
-| model sampling instant minus the lane's | -13.6 ps | -73.3 ps | -52.4 ps | none |
-| model read eye height (model.read_eye_height_mv) | 401.5 mV | 378.9 mV | 420.1 mV | at least 180 mV |
-| model timing margin at 1e-12 (model.timing_margin_ui) | 0.606 UI | 0.610 UI | 0.604 UI | at least 0.25 UI (stretch) |
-| ZQ: driver pull-down / ODT at the pad | 48.29 / 48.39 ohm | 48.53 / 48.71 ohm | 49.23 / 48.98 ohm | 44 to 52 ohm |
+| read eye height at the slicer input, h1 applied | 395.6 mV | 385.1 mV | 355.7 mV | at least 180 mV at slow |
+| read eye width, open by 50 mV | 0.825 UI | 0.769 UI | 0.784 UI | at least 0.45 UI at slow |
+| write eye at the DRAM die, height / width open by 50 mV | 280.9 mV / 0.649 UI | 257.1 mV / 0.598 UI | 307.3 mV / 0.670 UI | none |
+| write window at the DRAM's 0.75 VDD threshold | 0.647 UI | 0.587 UI | 0.625 UI | none |
+| energy per bit, write and read burst, DBI off | 17.84 pJ/bit | 16.56 pJ/bit | 19.31 pJ/bit | at most 30 at typical (stretch 22) |
+| model eye against the transistor eye (lane.model_eye_error_pct) | 1.44 % | 1.10 % | 5.41 % | at most 20 % |
+| model sampling instant minus the lane's | -7.4 ps | -50.2 ps | +37.0 ps | none |
+| model read eye height (model.read_eye_height_mv) | 399.0 mV | 380.9 mV | 420.9 mV | at least 180 mV |
+| model timing margin at 1e-12 (model.timing_margin_ui) | 0.606 UI | 0.610 UI | 0.596 UI | at least 0.25 UI (stretch) |
+| ZQ: driver pull-down / ODT at the pad | 47.66 / 48.39 ohm | 48.10 / 48.70 ohm | 48.09 / 48.98 ohm | 44 to 52 ohm |
+| ZQ replica residual, worst of 30 mismatch samples at typical | 1.30 % | | | at most 1.5 % |
 | slicer offset, worst of 30 mismatch samples at typical | 22.97 mV | | | at most 25 mV |
-| DLL phase error of the eight phases | no lock | no lock | no lock | at most 5 degrees |
+| DLL phase error of the eight phases (dll bench) | 2.32 deg | 2.43 deg | no lock (6.00 deg at the codes left) | at most 5 degrees |
+| DLL phase error, 10 mismatch samples at typical | no lock in any sample | | | at most 5 degrees |
 | logic bench failures / unknown outputs after reset | 0 / 0 | no corner | no corner | 0 / 0 |
 
 The lane's codes at each corner were found in the same run by the RTL sequencer (`tb/train.py`) closed around the model's plant of that corner, and went straight into the transistor lane:
 
 | Code | typical | slow | fast |
 |---|---|---|---|
-| pd_code / pu_code | 27 / 27 | 53 / 44 | 9 / 15 |
+| pd_code / pu_code | 28 / 27 | 53 / 44 | 10 / 15 |
 | sel_hi / sel_lo / sel_ref | 87 / 67 / 28 | 87 / 67 / 28 | 87 / 67 / 28 |
-| dll_code / balance / rck_duty | 138 / 23 / 24 | 175 / 16 / 13 | 69 / 22 / 36 |
-| phase / trim | 1 / 14 | 4 / 5 | 3 / 3 |
+| dll_code / balance / rck_duty | 108 / 17 / 18 | 147 / 12 / 32 | 7 / 17 / 32 |
+| phase / trim | 2 / 2 | 3 / 14 | 5 / 9 |
 | training status | all passed | duty_fail | all passed |
 
-The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from schematic block runs at the corner), the ZQ row from the zq bench, the slicer row from the slicer bench with the kit's mismatch models, and the logic row from RTL simulation in Icarus Verilog. No layout is extracted, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
+The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from schematic block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, and the logic row from RTL simulation in Icarus Verilog. The DLL's three cells are drawn (`make layout`), but their extracted netlists are not yet simulated, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-At slow the balance loop ends on its rail (duty_fail) and leaves the balance trim at its safe code 16. The DLL bench declares no lock at any corner, because a duty loop ends open or on its rail. Still open besides are the duty detector's residual, phase_select's skew at slow and fast, the chain's CK to CKB spacing, the pad capacitance, the serialiser's duty at fast, the ZQ mismatch row and the DLL at the crossed corners. `doc/datasheet.rst` gives every block figure, and `signoff/pending` lists every open row with its reason.
+At slow the model's plant puts CKD225 far from the dll bench's view, so training reports duty_fail and runs the receiver trim at its safe code 32. At fast the model's short open-loop runs place the lock at DAC code 7, where the dll bench locks near 91. The dll bench locks at typical and slow but not at fast, where the two duty loops still undo each other's brackets within its count of decision runs, and on no mismatch sample. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI run took 105.4 CPU-minutes in all.
 
 ## Sign-off
 
