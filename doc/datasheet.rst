@@ -190,9 +190,9 @@ The runs above were made by hand on earlier cells. The table below is the lane b
      - duty_fail
      - all passed
    * - CPU-s, write run / read run / whole bench
-     - 138 / 295 / not kept
-     - 133 / 267 / not kept
-     - 139 / 451 / not kept
+     - 138 / 311 / not kept
+     - 140 / 281 / not kept
+     - 141 / 495 / not kept
 
 The other codes are those of the table below. At slow the model's plant puts CKD225 46 ps long at receiver code 32, so training reports duty_fail and runs the receiver trim at its safe code. At fast the model's 5 ns open-loop runs start the duty detector's tap sections at a rail, which speeds the line, so the plant places the lock at DAC code 7 where the dll bench locks near 91, and the model's instant lies 37 ps after the lane's. Both are listed in signoff/pending (duty_loops_on_plant, model_dll_plant), and the eye is wide enough for every row.
 
@@ -1165,7 +1165,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 16 minutes of wall time and 105.4 CPU-minutes in all, against the plan's 150. Its dll bench took 235, 164 and 470 CPU-s at typical, slow and fast and 165 to 237 CPU-s a mismatch sample (45.8 CPU-minutes for its 13 runs), and the zq bench 23 to 31 CPU-s a corner. The lane's write runs took 138, 133 and 139 CPU-s and its read runs 295, 267 and 451 CPU-s at typical, slow and fast. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 20 minutes of wall time and 119.2 CPU-minutes in all, against the plan's 150. Its dll bench took 252, 174 and 550 CPU-s at typical, slow and fast and 203 to 249 CPU-s a mismatch sample (53.8 CPU-minutes for its 13 runs), and the zq bench 24 to 31 CPU-s a corner. The lane's write runs took 138, 140 and 141 CPU-s and its read runs 311, 281 and 495 CPU-s at typical, slow and fast. The same code run once before, alone on the machine, took 105.4 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
