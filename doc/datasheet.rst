@@ -1165,7 +1165,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 20 minutes of wall time and 119.2 CPU-minutes in all, against the plan's 150. Its dll bench took 252, 174 and 550 CPU-s at typical, slow and fast and 203 to 249 CPU-s a mismatch sample (53.8 CPU-minutes for its 13 runs), and the zq bench 24 to 31 CPU-s a corner. The lane's write runs took 138, 140 and 141 CPU-s and its read runs 311, 281 and 495 CPU-s at typical, slow and fast. The same code run once before, alone on the machine, took 105.4 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 20 minutes of wall time and 119.2 CPU-minutes in all, against the plan's 150. Its dll bench took 252, 174 and 550 CPU-s at typical, slow and fast and 203 to 249 CPU-s a mismatch sample (53.8 CPU-minutes for its 13 runs), and the zq bench 24 to 31 CPU-s a corner. The lane's write runs took 138, 140 and 141 CPU-s and its read runs 311, 281 and 495 CPU-s at typical, slow and fast. Two other CI runs of the same code took 105.4 and 109.6 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ The lane's codes at each corner were found in the same run by the RTL sequencer 
 
 The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from schematic block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, and the logic row from RTL simulation in Icarus Verilog. The DLL's three cells are drawn (`make layout`), but their extracted netlists are not yet simulated, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-At slow the model's plant puts CKD225 far from the dll bench's view, so training reports duty_fail and runs the receiver trim at its safe code 32. At fast the model's short open-loop runs place the lock at DAC code 7, where the dll bench locks near 91. The dll bench locks at typical and slow but not at fast, where the two duty loops still undo each other's brackets within its count of decision runs, and on no mismatch sample. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI run took 119.2 CPU-minutes in all, about 20 minutes on 8 cores.
+At slow the model's plant puts CKD225 far from the dll bench's view, so training reports duty_fail and runs the receiver trim at its safe code 32. At fast the model's short open-loop runs place the lock at DAC code 7, where the dll bench locks near 91. The dll bench locks at typical and slow but not at fast, where the two duty loops still undo each other's brackets within its count of decision runs, and on no mismatch sample. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI runs of this code took 105.4 to 119.2 CPU-minutes in all, about 20 minutes each on 8 cores.
 
 ## Sign-off
 
