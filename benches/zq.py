@@ -101,6 +101,15 @@ def replica_lines(settings, cells, title):
             f".param vdd={settings['vdd']}", "", "vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
 
 
+def replica_placement():
+    """The replica, the ZQ pad with its 240 ohm reference, and the decision's capture gate."""
+    return ["xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
+            " step swap strobe en decision vdd vss zq_replica",
+            "xpad zq_pad zq_core vdd vss pad_esd",
+            f"rreference zq_pad vss {REFERENCE_OHM:g}",
+            "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+
+
 def table_deck(settings, cells, step, pu_codes, pd_codes, swaps, output):
     """Transient of the replica stepping through one slot per comparison."""
     vdd, slots = settings["vdd"], len(swaps)
@@ -117,11 +126,7 @@ def table_deck(settings, cells, step, pu_codes, pd_codes, swaps, output):
               f"rstrobe strobe_source strobe {LOGIC_SOURCE_OHM}", ""]
 
     # Place the replica, the ZQ pad with its reference, and the sequencer's input
-    lines += ["xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
-              " step swap strobe en decision vdd vss zq_replica",
-              "xpad zq_pad zq_core vdd vss pad_esd",
-              f"rreference zq_pad vss {REFERENCE_OHM:g}",
-              "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+    lines += replica_placement()
 
     probes = ["v(decision)", "v(zq_core)", "v(zq_pad)", "v(xzq.inner)", "v(xzq.ref)"]
     lines += [".options reltol=1e-4 klu", f".tran 1n {slots * SLOT:g} 0 20n", ".save " + " ".join(probes),
@@ -160,11 +165,7 @@ def sweep_deck(settings, cells, step, pu_code):
     for name in ("step", "swap", "strobe"):
         lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_OHM}"]
     lines += [f"ven en_source 0 dc {vdd}", f"ren en_source en {LOGIC_SOURCE_OHM}"]
-    lines += ["", "xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
-              " step swap strobe en decision vdd vss zq_replica",
-              "xpad zq_pad zq_core vdd vss pad_esd",
-              f"rreference zq_pad vss {REFERENCE_OHM:g}",
-              "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+    lines += [""] + replica_placement()
 
     # Step through the codes
     lines += [".options reltol=1e-4 klu", ".control", f"alter vstep dc = {vdd if step else 0}"]
@@ -295,11 +296,7 @@ def enable_deck(settings, cells, output):
         lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name} {LOGIC_SOURCE_OHM}"]
     lines += [f"ven en_source 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + LOGIC_EDGE:g} {vdd})",
               f"ren en_source en {LOGIC_SOURCE_OHM}", ""]
-    lines += ["xzq zq_core pu_code0 pu_code1 pu_code2 pu_code3 pu_code4 pu_code5 pd_code0 pd_code1 pd_code2 pd_code3 pd_code4 pd_code5"
-              " step swap strobe en decision vdd vss zq_replica",
-              "xpad zq_pad zq_core vdd vss pad_esd",
-              f"rreference zq_pad vss {REFERENCE_OHM:g}",
-              "xcapture decision vss vss vdd vdd captured sky130_fd_sc_hd__inv_1", ""]
+    lines += replica_placement()
 
     # Start the decision latch in a held state, since an operating point can leave it balanced and drawing crossbar current
     lines += [f".ic v(xzq.held)=0 v(xzq.held_b)={vdd}", ""]
