@@ -289,6 +289,12 @@ def vertical(cell, x, y1, y2):
     box(cell, M2, x - 0.13, min(y1, y2) - 0.165, x + 0.13, max(y1, y2) + 0.165)
 
 
+def riser(cell, x, y1, y2):
+    via1(cell, x, y1)
+    via2(cell, x, y2)
+    vertical(cell, x, y1, y2)
+
+
 def bar(cell, x1, x2, span):
     box(cell, M1, x1 - 0.13, span[0], x2 + 0.13, span[1])
 
@@ -319,9 +325,7 @@ def balance_group(cell, x0, m, k):
     bar(cell, x0 + SD / 2, max(unit["columns"][-1], bit["columns"][-1]), N_UB)
     bar(cell, x0 + SD / 2, max(bit["columns"][-1], sign["columns"][-1]), N_UA)
     x_vtp = sign["columns"][1]
-    via1(cell, x_vtp, mid(N_VTP))
-    via2(cell, x_vtp, mid(BUS_VTP))
-    vertical(cell, x_vtp, mid(N_VTP), mid(BUS_VTP))
+    riser(cell, x_vtp, mid(N_VTP), mid(BUS_VTP))
 
     # Draw the down units, pmos
     punit = mos(cell, x0, P_UNIT, 0.65, 0.6, m, True, 1, (RAIL_P, P_DB), pad="left")
@@ -331,9 +335,7 @@ def balance_group(cell, x0, m, k):
     bar(cell, x0 + SD / 2, max(punit["columns"][-1], pbit["columns"][-1]), P_DB)
     bar(cell, x0 + SD / 2, max(pbit["columns"][-1], psign["columns"][-1]), P_DA)
     x_vtn = psign["columns"][0]
-    via1(cell, x_vtn, mid(P_VTN))
-    via2(cell, x_vtn, mid(BUS_VTN))
-    vertical(cell, x_vtn, mid(P_VTN), mid(BUS_VTN))
+    riser(cell, x_vtn, mid(P_VTN), mid(BUS_VTN))
 
     # Wire the bit and sign gates
     x_bit = bit["pad"][0]
@@ -371,15 +373,11 @@ def balance_reference(cell, x0):
     keep = mos(cell, x0, Y_NS, 0.42, 0.6, 1, False, -1, (RAIL_N, N_UB), pad="left")
     stack(cell, *keep["pad"], 3)
     x = keep["columns"][1]
-    via1(cell, x, mid(N_UB))
-    via2(cell, x, mid(BUS_VTP))
-    vertical(cell, x, mid(N_UB), mid(BUS_VTP))
+    riser(cell, x, mid(N_UB), mid(BUS_VTP))
     dkeep = mos(cell, x0 + 0.6, P_UNIT, 0.65, 0.6, 1, True, 1, (RAIL_P, P_DB), pad="left")
     stack(cell, *dkeep["pad"], 3)
     x = dkeep["columns"][1]
-    via1(cell, x, mid(P_DB))
-    via2(cell, x, mid(BUS_VTN))
-    vertical(cell, x, mid(P_DB), mid(BUS_VTN))
+    riser(cell, x, mid(P_DB), mid(BUS_VTN))
     x0 += 3.6
 
     # Add the extra down unit
@@ -388,9 +386,7 @@ def balance_reference(cell, x0):
     dsign = mos(cell, x0, P_BIT, 0.42, 0.15, 1, True, 1, (P_DB, P_DA), pad="right")
     bar(cell, x0 + SD / 2, dunit["columns"][1], P_DB)
     x = dsign["columns"][1]
-    via1(cell, x, mid(P_DA))
-    via2(cell, x, mid(BUS_VTN))
-    vertical(cell, x, mid(P_DA), mid(BUS_VTN))
+    riser(cell, x, mid(P_DA), mid(BUS_VTN))
     x_b4 = dsign["pad"][0]
     via1(cell, x_b4, dsign["pad"][1])
     via2(cell, x_b4, mid(BUS_B4), pad3=False)
