@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= typical
 CROSSED = slow_cold fast_hot slow_lowrc fast_highrc
 
-.PHONY: all tables channel layout lane model dll zq logic trace zq-offset zq-drift dll-offset dll-code0 phase-scan blocks crossed test signoff clean
+.PHONY: all tables channel layout layout-png lane model dll zq logic trace zq-offset zq-drift dll-offset dll-code0 phase-scan blocks crossed test signoff clean
 
-all: tables channel
+all: tables channel layout
 
 tables:
 	$(PYTHON) sizing/tables.py
@@ -67,8 +67,12 @@ crossed:
 	mkdir -p build
 	for corner in $(CROSSED); do $(PYTHON) benches/blocks/run_all.py --corner $$corner >build/crossed_$$corner.log 2>&1; status=$$?; cat build/crossed_$$corner.log; [ $$status -eq 0 ] || exit 1; done
 
-# the DLL's layout cells into build/layout, and doc/dll_layout.png drawn from them
+# the DLL's layout cells into build/layout
 layout:
+	$(PYTHON) layout/dll.py
+
+# picture of the three cells for the datasheet
+layout-png:
 	$(PYTHON) layout/dll.py --png doc/dll_layout.png
 
 test:

@@ -447,7 +447,7 @@ def delay_line(lib):
     # Place the stages
     inputs = []
     for k in range(count):
-        inputs.append(stage(cell, k * PITCH, 16 if k == 0 else 20.2))
+        inputs.append(stage(cell, k * PITCH, 14 if k == 0 else 20.2))
     right = balance_reference(cell, length + 3.0) + 1.0
 
     # Draw rails and well
@@ -505,7 +505,7 @@ def delay_line(lib):
     y_cap = Y_VDD + 3.0
     vertical(cell, x_gnd, Y_VSS + 0.3, y_cap + 0.11)
     via2(cell, x_gnd, y_cap + 0.11)
-    mim(cell, 0.5, y_cap, 3.17, 3.17)
+    mim(cell, 0.5, y_cap, 4.2, 4.2)
     mim(cell, 7.0, y_cap, 5.3, 5.3)
     box(cell, M3, x_gnd - 0.25, y_cap - 0.14, 12.44, y_cap + 0.36)
     box(cell, M3, 3.0, y_cap - 0.14, 7.5, y_cap + 3.31)

@@ -113,15 +113,4 @@ xmcascode vbp vcas sum vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 ad=29 as=29 pd=20
 xmpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.5 l=0.3 ad=6.235 as=6.235 pd=43.58 ps=43.58 $ the starving pmos carries about 3.2 times the DAC current
 xmpcopy vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.3 ad=9.135 as=9.135 pd=63.58 ps=63.58 $ copies 1.47 times the DAC current to vbn, for gm against the line's 5 pF on vbn (30 ns settling, run V1)
 xmndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14.1 l=0.3 ad=4.089 as=4.089 pd=28.78 ps=28.78 $ scaled with the copy, so vbn and the starving nmos current stay as with half the copy
-
-* Code bus from the logic
-cw_code0 code0 vss 20f $ 100 um, 0.2 fF/um
-cw_code1 code1 vss 20f
-cw_code2 code2 vss 20f
-cw_code3 code3 vss 20f
-cw_code4 code4 vss 20f
-cw_code5 code5 vss 20f
-cw_code6 code6 vss 20f
-cw_code7 code7 vss 20f
-cw_code8 code8 vss 20f
 .ends dll_bias_dac

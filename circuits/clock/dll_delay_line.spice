@@ -56,15 +56,6 @@ xdnunit3 db3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.6 ad=0.189 as=0.189 
 xctp vdd vtp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, settles in about 2 ns at one unit
 xctn vtn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
-* Balance route
-cw_balance0 balance0 vss 20f $ 100 um from the logic, 0.2 fF/um
-cw_balance1 balance1 vss 20f
-cw_balance2 balance2 vss 20f
-cw_balance3 balance3 vss 20f
-cw_balance4 balance4 vss 20f
-cw_vtp vtp vss 10f $ 50 um along the line
-cw_vtn vtn vss 10f $ 50 um along the line
-
 * Edge-shaping stages
 * Three starved stages lead to CKD0 so that stage 1 already sees the line's own slope; with one, stage 1's rise minus fall sat 3.7 ps off stages 2 and 3 at slow.
 * The count must stay odd, or CKD0 would lose its polarity to ck_in.
@@ -90,8 +81,4 @@ xstage5 ckd180 dummy vbn vbp vtp vtn vdd vss dll_delay_line_stage
 * The kicks of successive stages alternate in sign, so a weak vbn makes alternate stages differ.
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF; with 0.13 pF the kick put stage 2's rise minus fall 2.5 ps off stages 1 and 3 at fast (runs p3dn, p3dp)
 xcvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF; the byte's own bias load adds 3.6 pF
-
-* Bias route
-cw_vbn vbn vss 10f $ 50 um along the line, 0.2 fF/um
-cw_vbp vbp vss 10f $ 50 um along the line, 0.2 fF/um
 .ends dll_delay_line

@@ -65,8 +65,6 @@ xlate_ba_crossed ck315_c ck315_t ck225_c ck225_t filter_late vdd vss dll_phase_d
 * The drive inverters flip every mixer output, so filter_ref rises as the stage delay grows.
 xcap_ref filter_ref vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, tau 29 ns with 50 kohm, holds strongarm kick-back to a few mV
 xcap_late filter_late vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, matched
-cw_filter_ref filter_ref vss 6f $ 30 um to the swap switch
-cw_filter_late filter_late vss 6f $ 30 um to the swap switch
 
 * Swap control
 xswap_inv swap swap_b vdd vss dll_phase_detector_inv
