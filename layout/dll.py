@@ -188,7 +188,7 @@ def dummy_end(cell, x_gate, y0, w, gate, side, pmos, rail_li):
     xc = x_gate + 0.15
     box(cell, LICON, xc - 0.085, con[0], xc + 0.085, con[1])
     npc = (con[0] - 0.1, con[1] + 0.1)
-    box(cell, NPC, xc - 0.185 if side < 0 else xc - 0.55, npc[0], xc + 0.55 if side < 0 else xc + 0.185, npc[1])
+    box(cell, NPC, xc - 0.185 if side < 0 else xc - 0.8, npc[0], xc + 0.8 if side < 0 else xc + 0.185, npc[1])
     box(cell, LI, xc - 0.085, min(con[0] - 0.08, rail_li[0]), xc + 0.085, max(con[1] + 0.08, rail_li[1]))
     sd_column(cell, outer + SD / 2, y0, w, rail_li)
 
@@ -209,27 +209,27 @@ def sd_column(cell, xc, y0, w, span):
 # Delay line rows, from the ground rail up
 PITCH = 12 * (SD + 0.3)
 Y_VSS = 0.0
-Y_NS, W_NS = 1.32, 2.585
-N_TRACKS = (4.35, 4.95)
-N_SHIELDS = (3.75, 5.55)
-BAR_N = (5.6, 5.88)
-Y_NI, W_NI = 6.6, 4.25
-Y_NT, W_NT = 9.5, 1.35
-BAR_OUT = (11.1, 11.38)
-Y_WELL = 11.25
-Y_PI = 11.63
+Y_NS, W_NS = 1.32, 7.755
+N_TRACKS = (9.52, 10.12)
+N_SHIELDS = (8.92, 10.72)
+BAR_N = (10.77, 11.05)
+Y_NI, W_NI = 11.77, 4.25
+Y_NT, W_NT = 14.67, 1.35
+BAR_OUT = (16.27, 16.55)
+Y_WELL = 16.42
+Y_PI = 16.8
 W_PT = 3.025
-BAR_P = (17.4, 17.68)
-P_SHIELDS = (17.8, 19.6)
-P_TRACKS = (18.4, 19.0)
-Y_PS, W_PS = 19.45, 6.5
+BAR_P = (22.57, 22.85)
+P_SHIELDS = (22.97, 24.77)
+P_TRACKS = (23.57, 24.17)
+Y_PS, W_PS = 24.62, 19.5
 Y_VDD = Y_PS + W_PS + 0.72
 BUS_VBN = (Y_NS - 0.615, Y_NS - 0.115)
 BUS_VTN = (Y_NT - 0.615, Y_NT - 0.115)
 BUS_VTP = (Y_PI + W_PT + 0.115, Y_PI + W_PT + 0.615)
 BUS_VBP = (Y_PS + W_PS + 0.115, Y_PS + W_PS + 0.615)
-# Drain order of the starving rows: neighbouring stages share a common centroid, ABBA three times
-ORDER = [2 * (i // 12) + (0 if "ABBAABBAABBA"[i % 12] == "A" else 1) for i in range(48)]
+# Drain order of one starving row: two pairs of stages, each pair ABBA about its own centre
+ORDER = [0, 1, 1, 0, 2, 3, 3, 2]
 X_SWITCH = 1.0
 X_TRIM = 3.7
 X_RAIL = 8 * (SD + 0.3) + SD / 2
@@ -265,11 +265,17 @@ def stage(cell, xc, wp):
     via1(cell, x, P_TRACKS[k % 2])
 
     # Tie the trim sources to starving-row source columns
+    # The column lands on a starving-row source or on empty ground between rows.
     x_rail = xc + X_RAIL
-    box(cell, M1, x_rail - 0.13, Y_NS + W_NS - 0.5, x_rail + 0.13, Y_NT - 0.72)
-    box(cell, M1, x_rail - 0.13, Y_PI + W_PT + 0.72, x_rail + 0.13, Y_PS + 0.5)
+    box(cell, M1, x_rail - 0.13, Y_VSS + 0.3, x_rail + 0.13, Y_NT - 0.72)
+    box(cell, M1, x_rail - 0.13, Y_PI + W_PT + 0.72, x_rail + 0.13, Y_VDD + 0.3)
     for y in N_SHIELDS + P_SHIELDS:
         via1(cell, x_rail, y)
+
+    # Tap the substrate where the column falls between starving rows
+    # The switches sit over 15 um above the ground rail, beyond the latch-up distance.
+    if k % 4 in (0, 3):
+        tap_strip(cell, x_rail - 0.8, x_rail + 0.8, Y_NS + W_NS - 0.6, False)
 
     # Tap the well beside the switches
     tap_strip(cell, xc + X_TRIM + 0.1, xc + X_TRIM + 1.7, BAR_P[0] - 1.4, True)
@@ -406,43 +412,45 @@ def delay_line(lib):
     count = len(STAGES)
     length = count * PITCH + SD
 
-    # Draw the starving rows, drains interleaved
-    # Each pair of stages has two tracks between supply tracks, so every stage sees the same neighbours.
-    n_spans, p_spans = [], []
-    for i in range(12 * count + 1):
-        if i % 2 == 0:
-            n_spans.append((Y_VSS + 0.3, Y_VSS + 0.6))
-            p_spans.append((Y_VDD, Y_VDD + 0.6))
-        else:
-            k = ORDER[i // 2]
-            n_spans.append((N_TRACKS[k % 2] - 0.165, N_TRACKS[-1] + 0.165))
-            p_spans.append((P_TRACKS[0] - 0.165, P_TRACKS[k % 2] + 0.165))
-    ns = mos(cell, 0, Y_NS, W_NS, 0.3, 12 * count, False, -1, (None, None), spans=n_spans)
-    ps = mos(cell, 0, Y_PS, W_PS, 0.3, 12 * count, True, 1, (None, None), spans=p_spans)
+    # Draw the starving rows
+    # Each row holds four stages of four fingers, and each pair of stages has two tracks between supply tracks.
+    vss_li = (Y_VSS + 0.215, Y_VSS + 0.385)
+    vdd_li = (Y_VDD + 0.215, Y_VDD + 0.385)
+    for row in range(count // 4):
+        x0 = (4 * row + 2) * PITCH - 8 * (SD + 0.3)
+        n_spans, p_spans, drains = [], [], []
+        for i in range(17):
+            if i % 2 == 0:
+                n_spans.append((Y_VSS + 0.3, Y_VSS + 0.6))
+                p_spans.append((Y_VDD, Y_VDD + 0.6))
+            else:
+                k = 4 * row + ORDER[i // 2]
+                drains.append(k)
+                n_spans.append((N_TRACKS[k % 2] - 0.165, N_TRACKS[-1] + 0.165))
+                p_spans.append((P_TRACKS[0] - 0.165, P_TRACKS[k % 2] + 0.165))
+        ns = mos(cell, x0, Y_NS, W_NS, 0.3, 16, False, -1, (None, None), spans=n_spans)
+        ps = mos(cell, x0, Y_PS, W_PS, 0.3, 16, True, 1, (None, None), spans=p_spans)
+        for k, x in zip(drains, ns["columns"][1::2]):
+            via1(cell, x, N_TRACKS[k % 2])
+            via1(cell, x, P_TRACKS[k % 2])
+            box(cell, MCON, x - 0.085, ns["gate_y"] - 0.085, x + 0.085, ns["gate_y"] + 0.085)
+            stack(cell, x, ns["gate_y"], 3)
+            box(cell, MCON, x - 0.085, ps["gate_y"] - 0.085, x + 0.085, ps["gate_y"] + 0.085)
+            stack(cell, x, ps["gate_y"], 3)
+
+        # Add dummies at the row ends
+        for x_gate, side in ((x0 - 0.3, -1), (x0 + ns["width"], 1)):
+            dummy_end(cell, x_gate, Y_NS, W_NS, -1, side, False, vss_li)
+            dummy_end(cell, x_gate, Y_PS, W_PS, 1, side, True, vdd_li)
+
+    # Run the tracks and shields
     box(cell, M1, -0.13, Y_VSS + 0.3, length + 0.13, Y_VSS + 0.6)
-    for i, x in enumerate(ns["columns"][1::2]):
-        via1(cell, x, N_TRACKS[ORDER[i] % 2])
-        via1(cell, x, P_TRACKS[ORDER[i] % 2])
     for pair in range(count // 2):
         x = 2 * pair * PITCH
         for y in N_TRACKS + P_TRACKS:
             box(cell, M2, x + 0.435, y - 0.165, x + 2 * PITCH - 0.145, y + 0.165)
     for y in N_SHIELDS + P_SHIELDS:
         box(cell, M2, 0, y - 0.165, length, y + 0.165)
-    for x in ns["columns"][1::2]:
-        box(cell, MCON, x - 0.085, ns["gate_y"] - 0.085, x + 0.085, ns["gate_y"] + 0.085)
-        stack(cell, x, ns["gate_y"], 3)
-    for x in ps["columns"][1::2]:
-        box(cell, MCON, x - 0.085, ps["gate_y"] - 0.085, x + 0.085, ps["gate_y"] + 0.085)
-        stack(cell, x, ps["gate_y"], 3)
-
-    # Add dummies at the row ends
-    vss_li = (Y_VSS + 0.215, Y_VSS + 0.385)
-    vdd_li = (Y_VDD + 0.215, Y_VDD + 0.385)
-    dummy_end(cell, -0.3, Y_NS, W_NS, -1, -1, False, vss_li)
-    dummy_end(cell, length, Y_NS, W_NS, -1, 1, False, vss_li)
-    dummy_end(cell, -0.3, Y_PS, W_PS, 1, -1, True, vdd_li)
-    dummy_end(cell, length, Y_PS, W_PS, 1, 1, True, vdd_li)
 
     # Place the stages
     inputs = []
@@ -562,8 +570,8 @@ def dac_device(cell, pins, x0, w, l, nf, pmos, columns, gate_net, top_net, botto
     return x0 + device["width"] + (1.6 if pad == "right" else 0.9)
 
 
-def dac_dummy(cell, x_gate, side):
-    top = DAC_N + 7.59
+def dac_dummy(cell, x_gate, side, w):
+    top = DAC_N + w
     outer = x_gate - SD if side < 0 else x_gate + 1.0
     box(cell, DIFF, min(outer, x_gate), DAC_N, max(outer + SD, x_gate + 1.0), top)
     box(cell, NSDM, min(outer, x_gate) - 0.125, DAC_N - 0.125, max(outer + SD, x_gate + 1.0) + 0.125, top + 0.125)
@@ -574,7 +582,7 @@ def dac_dummy(cell, x_gate, side):
     box(cell, LI, xc - 0.085, top + 0.2, xc + 0.085, top + 0.53)
     box(cell, MCON, xc - 0.085, top + 0.28, xc + 0.085, top + 0.45)
     box(cell, M1, xc - 0.13, top + 0.2, xc + 0.13, top + 0.53)
-    sd_column(cell, outer + SD / 2, DAC_N, 7.59, (Y_VSS + 0.3, Y_VSS + 0.6))
+    sd_column(cell, outer + SD / 2, DAC_N, w, (Y_VSS + 0.3, Y_VSS + 0.6))
     return (xc, top + 0.365, "vss")
 
 
@@ -612,8 +620,8 @@ def bias_dac(lib):
     x = dac_device(cell, pins, x, 1.0, 0.5, 1, False, ["nref", "pref"], "kick", "pref", "nref")
 
     # Draw the unit diode, base and bleed
-    x = dac_device(cell, pins, x, 7.335, 1.0, 12, False, ["vss", "nunit"] * 6 + ["vss"], "nunit", "nunit", "vss")
-    x = dac_device(cell, pins, x, 7.325, 1.0, 20, False, ["vss", "sbase"] * 10 + ["vss"], "nunit", "sbase", "vss")
+    x = dac_device(cell, pins, x, 14.67, 1.0, 6, False, ["vss", "nunit"] * 3 + ["vss"], "nunit", "nunit", "vss")
+    x = dac_device(cell, pins, x, 14.65, 1.0, 10, False, ["vss", "sbase"] * 5 + ["vss"], "nunit", "sbase", "vss")
     x = dac_device(cell, pins, x, 5.0, 0.15, 2, False, ["sbase", "sum", "sbase"], "vdd", "sum", "sbase")
     x = dac_device(cell, pins, x, 8.0, 1.0, 1, False, ["vss", "dump"], "nunit", "dump", "vss")
 
@@ -624,23 +632,26 @@ def bias_dac(lib):
     x = dac_device(cell, pins, x, 7.05, 0.3, 2, False, ["vss", "vbn", "vss"], "vbn", "vbn", "vss")
 
     # Draw the upper bit sources as one common-centroid array
-    half = [8, 7, 8, 6, 8, 7, 8, 5, 8, 7, 8, 6, 8, 7, 8]
+    # A drain column with its two 15.175 um fingers makes bit 5.
+    # The order reads the same both ways, so every bit is centred.
+    order = [8, 7, 8, 6, 8, 7, 8, 5, 8, 7, 8, 6, 8, 7, 8]
     columns = ["vss"]
-    for k in half + half[::-1]:
+    for k in order:
         columns += [f"s{k}", "vss"]
-    y_bar = (DAC_N + 7.59 + 0.72, DAC_N + 7.59 + 1.0)
+    unit = 15.175
+    y_bar = (DAC_N + unit + 0.72, DAC_N + unit + 1.0)
     spans = [(Y_VSS + 0.3, Y_VSS + 0.6) if net == "vss" else y_bar for net in columns]
     x += 1.5
-    array = mos(cell, x, DAC_N, 7.59, 1.0, len(columns) - 1, False, 1, (None, None), spans=spans)
+    array = mos(cell, x, DAC_N, unit, 1.0, len(columns) - 1, False, 1, (None, None), spans=spans)
     for xc, net in zip(array["columns"], columns):
         if net != "vss":
             pins.append((xc, mid(y_bar), net))
-    xc = array["columns"][len(columns) // 2]
+    xc = array["columns"][len(columns) // 2 - 1]
     box(cell, MCON, xc - 0.085, array["gate_y"] - 0.085, xc + 0.085, array["gate_y"] + 0.085)
     box(cell, M1, xc - 0.13, array["gate_y"] - 0.165, xc + 0.13, array["gate_y"] + 0.165)
     pins.append((xc, array["gate_y"], "nunit"))
     for x_gate, side in ((x - 1.0, -1), (x + array["width"], 1)):
-        pins.append(dac_dummy(cell, x_gate, side))
+        pins.append(dac_dummy(cell, x_gate, side, unit))
     x += array["width"] + 2.5
 
     # Draw each bit's switches, inverter and lower source
@@ -681,8 +692,11 @@ def bias_dac(lib):
               ("code_b", k))
 
     # Draw rails and well
+    # The second substrate tap above the nmos row keeps the 15 um fingers within the latch-up distance.
     right = max(right, x + 1.0)
     tap_strip(cell, 0.0, right, Y_VSS, False)
+    tap_strip(cell, 0.0, right, DAC_N + unit + 1.2, False)
+    pins.append((0.5, DAC_N + unit + 1.5, "vss"))
     tap_strip(cell, 0.0, right, DAC_PTOP + 0.72, True)
     box(cell, NWELL, -0.3, DAC_PTOP - 13.8, right + 0.3, DAC_PTOP + 0.72 + 0.8)
     pins.append((right - 0.6, Y_VSS + 0.3, "vss"))
@@ -986,7 +1000,7 @@ def plot(cells, path):
         ax.set_title(f"{cell.name}, {x2 - x1:.0f} x {y2 - y1:.0f} um", fontsize=9)
         ax.tick_params(labelsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=80)
     print(f"wrote {path}")
 
 

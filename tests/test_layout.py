@@ -53,6 +53,25 @@ def test_every_port_is_labelled_on_metal(draw):
     print(f"{cell.name}: {len(labels)} ports labelled")
 
 
+def centroids(order):
+    stages = sorted(set(order))
+    return [sum(i for i, k in enumerate(order) if k == stage) / order.count(stage) for stage in stages]
+
+
+def test_starving_pairs_share_a_centroid():
+    for pair in range(0, len(dll.ORDER), 4):
+        first, second = centroids(dll.ORDER[pair:pair + 4])
+        assert first == pytest.approx(second)
+    print(f"{len(dll.ORDER) // 4} pairs, each about one centroid")
+
+
+def test_centroid_check_catches_a_split_pair():
+    first, second = centroids([0, 0, 1, 1])
+    assert abs(first - second) == pytest.approx(2.0)
+    first, second = centroids([1, 1, 0, 0])
+    assert abs(first - second) == pytest.approx(2.0)
+
+
 def test_delay_line_taps_share_one_geometry():
     lib = gdstk.Library("test", unit=1e-6, precision=1e-9)
     cell = dll.delay_line(lib)

@@ -6,6 +6,7 @@ DLL open-loop delay against code
 * Supplies, split to read each block's current
 vline vdd_line 0 {vdd}
 vdac vdd_dac 0 {vdd}
+vprobe_supply vdd_probe 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * Read clock, 1 GHz behind 50 ohm
@@ -32,6 +33,13 @@ vbalance4 balance4 0 {vdd}
 
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 vbn vbp vdd_dac 0 dll_bias_dac
 xline ck_in vbn vbp balance0 balance1 balance2 balance3 balance4 ckd0 ckd225 ckd90 ckd315 ckd180 vdd_line 0 dll_delay_line
+
+* DAC current probe
+* A copy of the vbp diode, drawn as its two 10.75 um fingers, with its drain held at vbp, carries the DAC current.
+* It is read through vprobe because an extracted DAC has no device name to probe.
+xprobe probe_drain vbp vdd_probe vdd_probe sky130_fd_pr__pfet_01v8 w=10.75 l=0.3 ad=1.559 as=3.118 pd=11.04 ps=22.08 m=2
+eprobe probe_hold 0 vbp 0 1
+vprobe probe_drain probe_hold 0
 
 * Byte loads
 * The other eight pins' phase_select inputs sit on every tap and their clock_trims on vbn and vbp.
@@ -336,7 +344,7 @@ echo "dac_current_ua = $&dac_ua"
 destroy all
 
 * DAC transfer at dc
-* Read the DAC output current through the cascode at every code and track the worst step against the average step.
+* Read the DAC output current through the probe at every code and track the worst step against the average step.
 let lockcode = $lock
   let b0 = (floor(0 / 1) - 2 * floor(0 / 2)) * $supplyvalue
   alter vcode0 dc = $&b0
@@ -357,7 +365,7 @@ let lockcode = $lock
   let b8 = (floor(0 / 256) - 2 * floor(0 / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
 op
-let first = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
+let first = i(vprobe)
 set firstvalue = "$&first"
 destroy all
   let b0 = (floor(511 / 1) - 2 * floor(511 / 2)) * $supplyvalue
@@ -379,7 +387,7 @@ destroy all
   let b8 = (floor(511 / 256) - 2 * floor(511 / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
 op
-let last = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
+let last = i(vprobe)
 let average_step = (last - $firstvalue) / 511
 set stepvalue = "$&average_step"
 let code0_ua = 1e6 * $firstvalue
@@ -415,7 +423,7 @@ repeat 511
   let b8 = (floor(code / 256) - 2 * floor(code / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
   op
-  let current = @m.xdac.xmcascode.msky130_fd_pr__nfet_01v8[id]
+  let current = i(vprobe)
   let dnl = abs((current - $previous) / $stepvalue - 1)
   let step_ratio = (current - $previous) / $stepvalue
   if dnl > $dnl_worst
@@ -455,6 +463,8 @@ echo "code0_to_lock_current = $&code0_ratio"
 
 * Settling after a code jump
 * Hold the top or bottom code, jump to the lock code at 10 ns, and compare vbn 30 ns later with its final value.
+* The stop is on time > 10n and is deleted before resuming, because a stop on time = 10n is missed
+* when no time point falls exactly there.
 foreach start 511 0
   let b0 = (floor($start / 1) - 2 * floor($start / 2)) * $supplyvalue
   alter vcode0 dc = $&b0
@@ -475,7 +485,7 @@ foreach start 511 0
   let b8 = (floor($start / 256) - 2 * floor($start / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
   echo "settling from code $start"
-  stop when time = 10n
+  stop when time > 10n
   tran 20p 90n 0 20p
   let lockcode = $lock
   let b0 = (floor(lockcode / 1) - 2 * floor(lockcode / 2)) * $supplyvalue
@@ -496,7 +506,12 @@ foreach start 511 0
   alter vcode7 dc = $&b7
   let b8 = (floor(lockcode / 256) - 2 * floor(lockcode / 512)) * $supplyvalue
   alter vcode8 dc = $&b8
+  delete all
   resume
+  let final_time = time[length(time) - 1]
+  if final_time < 89n
+    echo "Error: the settling run from code $start ended at $&final_time s"
+  end
   meas tran vbn_at_40 avg v(vbn) from=40n to=41n
   meas tran vbn_final avg v(vbn) from=88n to=89n
   let settle_lsb = abs(vbn_at_40 - vbn_final) / abs($vbn_step)
