@@ -27,6 +27,7 @@ PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 RPM = (86, 20)
+URPM = (79, 20)
 POLYRES = (66, 13)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
@@ -758,25 +759,34 @@ def route(cell, pins, track):
 
 
 # Phase detector rows and channel
-DET_NETS = ["vss", "vdd", "tap_a", "tap_b", "a_t", "a_c", "b_t", "b_c", "t_mid", "c_mid", "mix", "pull_ab",
-            "pull_anbn", "push_anb", "push_abn", "drive0", "drive1", "drive2", "drive3", "sense_p", "shield_lo",
-            "filter", "shield_hi", "sense_n", "swap", "swap_b", "swap_on", "strobe", "strobe_b", "clock", "decide_p",
-            "decide_n", "up", "up_b", "tail", "node_n", "node_p", "set_b", "reset_b", "set_mid", "reset_mid"]
+# Track slots of the channel, from the bottom
+# The local stack nets sit next to their own row, and the XOR input tracks alternate so that no track runs beside its
+# own complement. The comparator and latch nets reuse the mixer slots, because their tracks lie right of every mixer.
+MIXER_SLOTS = ["pull_ab", "pull_anbn", "tap_a", "tap_b", "a_t", "b_t", "a_c", "b_c", "inverted_a", "inverted_b",
+               "t_mid_a", "c_mid_a", "t_mid_b", "c_mid_b", "mix", "drive0", "drive1", "drive2", "drive3"]
+LOGIC_SLOTS = ["set_mid", "reset_mid", "tail", "node_n", "node_p", "strobe", "strobe_b", "clock", "decide_p",
+               "decide_n", "up", "up_b", "set_b", "reset_b"]
+LONG_SLOTS = ["sense_p", "shield_lo", "filter", "shield_hi", "sense_n", "swap", "swap_b", "swap_on", "push_anb",
+              "push_abn", "vdd"]
+DET_SLOT = {"vss": 0}
+DET_SLOT.update({net: 1 + k for k, net in enumerate(MIXER_SLOTS)})
+DET_SLOT.update({net: 1 + k for k, net in enumerate(LOGIC_SLOTS)})
+DET_SLOT.update({net: 1 + len(MIXER_SLOTS) + k for k, net in enumerate(LONG_SLOTS)})
 DET_TRACK = 7.0
-DET_PTOP = DET_TRACK + 0.8 * len(DET_NETS) + 0.8 + 3.78
+DET_PTOP = DET_TRACK + 0.8 * (max(DET_SLOT.values()) + 1) + 0.8 + 3.78
 RES_FOLDS = 4
-RES_LEG = 49.5
+RES_LEG = 6.275
 RES_TOP = -0.8
 RES_WIDTH = 0.85 * (RES_FOLDS - 1)
 RES_PITCH = RES_WIDTH + 1.45
 
 
 def det_track(net):
-    return DET_TRACK + 0.8 * DET_NETS.index(net) + 0.25
+    return DET_TRACK + 0.8 * DET_SLOT[net] + 0.25
 
 
 def high_po_u(cell, pins, x, drive, filter_net, flip):
-    """res_high_po_0p35 folded into RES_FOLDS legs, heads on the outer legs' tops; flip puts the filter head left."""
+    """res_xhigh_po_0p35 folded into RES_FOLDS legs, heads on the outer legs' tops; flip puts the filter head left."""
     head = 2.16
     legs = [x + 0.85 * i for i in range(RES_FOLDS)]
     bottom = RES_TOP - head - RES_LEG - 0.35
@@ -819,10 +829,13 @@ def place_left(cell, pins, track, x, *args, **kwargs):
 def det_side(cell, pins, side, x, step):
     """One mixer side, drawn outward from x in the direction of step."""
     put = place if step > 0 else place_left
-    n = lambda x, w, columns, gate, top=None, bottom=None: put(cell, pins, det_track, x, w, 0.15, 1, False, columns,
-                                                             gate, top, bottom)
-    p = lambda x, w, columns, gate, top=None, bottom=None: put(cell, pins, det_track, x, w, 0.15, 1, True, columns,
-                                                             gate, top, bottom, ptop=DET_PTOP)
+
+    def n(x, w, columns, gate, top=None, bottom=None, nf=1):
+        return put(cell, pins, det_track, x, w, 0.15, nf, False, columns, gate, top, bottom)
+
+    def p(x, w, columns, gate, top=None, bottom=None, nf=1):
+        return put(cell, pins, det_track, x, w, 0.15, nf, True, columns, gate, top, bottom, ptop=DET_PTOP)
+
     tap_a, tap_b = ("tap_a", side), ("tap_b", side)
     at, ac, bt, bc = ("a_t", side), ("a_c", side), ("b_t", side), ("b_c", side)
     filter_net = ("filter", side)
@@ -858,19 +871,25 @@ def det_side(cell, pins, side, x, step):
         xp = p(x, 3.3, ["vdd", drive], mix, None, drive)
 
     # Draw the tap splitters
-    for tap, true, comp in ((tap_b, bt, bc), (tap_a, at, ac)):
-        t_mid, c_mid = ("t_mid", side, tap[0]), ("c_mid", side, tap[0])
-        xn = xp = (max(xn, xp) + 0.6) if step > 0 else (min(xn, xp) - 0.6)
-        x = xn
-        x = n(x, 0.84, ["vss", t_mid], tap, t_mid, "vss")
-        x = n(x, 1.26, ["vss", true], t_mid, true, "vss")
-        x = n(x, 0.84, ["vss", c_mid], tap, c_mid, "vss")
-        xn = n(x, 1.26, [c_mid, comp], "vdd", c_mid, comp)
-        x = xp
-        x = p(x, 2.2, ["vdd", t_mid], tap, None, t_mid)
-        x = p(x, 3.3, ["vdd", true], t_mid, None, true)
-        x = p(x, 2.2, ["vdd", c_mid], tap, None, c_mid)
-        xp = p(x, 3.78, [c_mid, comp], "vss", comp, c_mid)
+    # Both taps' devices alternate in mirrored order (outputs b_t a_t a_c b_c, then pass b a, middle a b, input b a),
+    # so each tap's output, middle and input tracks are as long as the other tap's.
+    ta, tb = ("t_mid_a", side), ("t_mid_b", side)
+    ca, cb = ("c_mid_a", side), ("c_mid_b", side)
+    ia, ib = ("inverted_a", side), ("inverted_b", side)
+    xn = xp = (max(xn, xp) + 0.6) if step > 0 else (min(xn, xp) - 0.6)
+    for out, mid in ((bt, tb), (at, ta), (ac, ca), (bc, cb)):
+        xn = n(xn, 3.78, ["vss", out, "vss"], mid, out, "vss", nf=2)
+        xp = p(xp, 3.3, ["vdd", out] * 3 + ["vdd"], mid, None, out, nf=6)
+    xn = xp = (max(xn, xp) + 0.6) if step > 0 else (min(xn, xp) - 0.6)
+    for inverted, mid in ((ib, tb), (ia, ta)):
+        xn = n(xn, 0.84, [inverted, mid], "vdd", inverted, mid)
+        xp = p(xp, 2.52, [inverted, mid], "vss", mid, inverted)
+    for inverted, mid in ((ia, ca), (ib, cb)):
+        xn = n(xn, 1.26, ["vss", mid], inverted, mid, "vss")
+        xp = p(xp, 3.3, ["vdd", mid], inverted, None, mid)
+    for tap, inverted in ((tap_b, ib), (tap_a, ia)):
+        xn = n(xn, 1.68, ["vss", inverted], tap, inverted, "vss")
+        xp = p(xp, 2.2, ["vdd", inverted, "vdd"], tap, None, inverted, nf=2)
     return xn, xp
 
 
@@ -909,7 +928,21 @@ def det_logic(cell, pins, x):
     return max(xn, xp)
 
 
-def phase_detector(lib):
+def clashes(nets, track, gap=0.8):
+    """Pairs of nets whose tracks share a height and come within gap of each other."""
+    spans = []
+    for net, places in nets.items():
+        xs = [place[0] for place in places]
+        spans.append((round(track(base(net)), 3), min(xs), max(xs), net))
+    found = []
+    for i, (y1, lo1, hi1, net1) in enumerate(spans):
+        for y2, lo2, hi2, net2 in spans[i + 1:]:
+            if y1 == y2 and lo2 < hi1 + gap and lo1 < hi2 + gap:
+                found.append((net1, net2))
+    return found
+
+
+def phase_detector(lib, routes=None):
     cell = lib.new_cell("dll_phase_detector")
     pins = []
     centre = 0.0
@@ -923,13 +956,13 @@ def phase_detector(lib):
             filters[side].append(high_po_u(cell, pins, x, (f"drive{k}", side), ("filter", side), flip))
     bank = (centre - 1.2 - RES_PITCH * 3 - RES_WIDTH - 0.6, centre + 1.2 + RES_PITCH * 3 + RES_WIDTH + 0.6)
     bottom = RES_TOP - 2.16 - RES_LEG - 0.35
-    box(cell, RPM, bank[0], bottom - 0.4, bank[1], RES_TOP + 0.3)
+    box(cell, URPM, bank[0], bottom - 0.4, bank[1], RES_TOP + 0.3)
     box(cell, PSDM, bank[0], bottom - 0.4, bank[1], RES_TOP + 0.3)
 
     # Draw both mixer sides outward
     ref_n, ref_p = det_side(cell, pins, "ref", bank[0] - 0.8, -1)
     late_n, late_p = det_side(cell, pins, "late", bank[1] + 0.8, 1)
-    right = det_logic(cell, pins, max(late_n, late_p) + 1.0) + 1.5
+    right = det_logic(cell, pins, max(late_n, late_p) + 2.0) + 1.5
 
     # Put the swap buffers at the far left
     # The sense lines run right and the swap lines left, so the taps of both sides cross two long tracks.
@@ -960,8 +993,15 @@ def phase_detector(lib):
     pins.append((right - 0.6, Y_VSS + 0.3, "vss"))
     pins.append((right - 1.2, DET_PTOP + 1.02, "vdd"))
 
-    # Route the channel and shield the filter tracks
+    # Route the channel
+    # Tracks that share a slot must stay apart, or two nets would merge.
     nets = route(cell, pins, det_track)
+    if clashes(nets, det_track):
+        raise ValueError(f"tracks of one slot touch: {clashes(nets, det_track)}")
+    if routes is not None:
+        routes.update(nets)
+
+    # Shield the filter tracks
     spans = [p[0] for side in ("ref", "late") for p in nets[("filter", side)]]
     for name in ("shield_lo", "shield_hi"):
         y = det_track(name)

@@ -79,3 +79,60 @@ def test_delay_line_taps_share_one_geometry():
     offsets = {round(label.origin[0] % dll.PITCH, 3) for label in taps}
     heights = {round(label.origin[1], 3) for label in taps}
     assert len(taps) == 5 and len(offsets) == 1 and len(heights) == 1
+
+
+def detector_routes():
+    lib = gdstk.Library("test", unit=1e-6, precision=1e-9)
+    routes = {}
+    dll.phase_detector(lib, routes)
+    return routes
+
+
+def span(places):
+    xs = [place[0] for place in places]
+    return max(xs) - min(xs)
+
+
+def test_detector_sides_route_alike():
+    routes = detector_routes()
+    names = ["a_t", "a_c", "b_t", "b_c", "mix", "drive0", "drive3", "t_mid_a", "c_mid_b"]
+    for name in names:
+        ref = [places for net, places in routes.items() if dll.base(net) == name and "ref" in net]
+        late = [places for net, places in routes.items() if dll.base(net) == name and "late" in net]
+        assert len(ref) == len(late) > 0
+        assert sorted(map(len, ref)) == sorted(map(len, late))
+        assert sorted(map(span, ref)) == pytest.approx(sorted(map(span, late)), rel=0.2)
+    print(f"{len(names)} track kinds with equal pins and spans within 20 % on both sides")
+
+
+def test_no_track_runs_beside_its_complement():
+    for tap in ("a", "b"):
+        assert abs(dll.DET_SLOT[f"{tap}_t"] - dll.DET_SLOT[f"{tap}_c"]) > 1
+
+
+def test_shared_slots_hold_no_touching_tracks():
+    routes = detector_routes()
+    assert dll.clashes(routes, dll.det_track) == []
+    heights = {}
+    for net in routes:
+        heights.setdefault(dll.det_track(dll.base(net)), set()).add(dll.base(net))
+    shared = [names for names in heights.values() if len(names) > 1]
+    assert shared
+    print(f"{len(shared)} slots shared by mixer and latch tracks, none touching")
+
+
+def test_clash_check_catches_overlap_in_both_orders():
+    track = {"tail": 8.0, "mix": 8.0, "vdd": 20.0}.get
+    apart = {"tail": [(0.0, 1.0), (5.0, 1.0)], "mix": [(10.0, 1.0), (20.0, 1.0)]}
+    assert dll.clashes(apart, track) == []
+    touching = {"tail": [(0.0, 1.0), (10.5, 1.0)], "mix": [(10.0, 1.0), (20.0, 1.0)]}
+    assert dll.clashes(touching, track) == [("tail", "mix")]
+    swapped = {"mix": touching["mix"], "tail": touching["tail"]}
+    assert dll.clashes(swapped, track) == [("mix", "tail")]
+    other_height = {"tail": [(0.0, 1.0), (10.5, 1.0)], "vdd": [(10.0, 1.0), (20.0, 1.0)]}
+    assert dll.clashes(other_height, track) == []
+
+
+def test_clash_check_refuses_an_unknown_net():
+    with pytest.raises(KeyError):
+        dll.clashes({"nowhere": [(0.0, 1.0)]}, dll.det_track)

@@ -8,17 +8,19 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 
 * Transmission gate, always on
 .subckt dll_phase_detector_pass a b vdd vss
-xmn a vdd b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ 1:3 so both edges pass alike
-xmp a vss b vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.1 as=1.1 pd=8.14 ps=8.14
+xmn a vdd b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 1:3 so both edges pass alike, 0.84 matches the middle inverter within 5 ps at 50 fF (run probe/n3)
+xmp a vss b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 .ends
 
 * Tap splitter, true and complement of equal delay
-* The pass gate stands in for the second inverter of the true path, so both outputs leave after two stages.
+* Both outputs leave through equal inverters sized for the drawn load. The former pass gate at the complement output
+* could not swing 50 fF of route at 1 GHz.
 .subckt dll_phase_detector_split tap true comp vdd vss
-xfirst_true tap true_mid vdd vss dll_phase_detector_inv wn=0.84 wp=2.2 $ twice the first cut, which left 0.64 deg at slow (deck dll_phase_detector)
-xsecond_true true_mid true vdd vss dll_phase_detector_inv wn=1.26 wp=3.3 $ drives four XOR pins
-xfirst_comp tap comp_mid vdd vss dll_phase_detector_inv wn=0.84 wp=2.2
-xpass_comp comp_mid comp vdd vss dll_phase_detector_pass $ stands in for a second inverter's delay
+xfirst tap inverted vdd vss dll_phase_detector_inv wn=1.68 wp=4.4 $ one input, the tap load of the former pair of 0.84/2.2 inputs
+xpass_true inverted true_mid vdd vss dll_phase_detector_pass $ stands in for the middle inverter
+xmiddle_comp inverted comp_mid vdd vss dll_phase_detector_inv wn=1.26 wp=3.3
+xout_true true_mid true vdd vss dll_phase_detector_inv wn=7.56 wp=19.8 $ twice the 3.78/9.9 that already swings the drawn 40 fF, for sharper XOR pin edges, which moved the extracted null at typical from 0.63 to -0.44 ps (deck dll_detector_residual)
+xout_comp comp_mid comp vdd vss dll_phase_detector_inv wn=7.56 wp=19.8 $ matched to the true output
 .ends
 
 * Complementary XOR, y = a xor b
@@ -37,7 +39,7 @@ xmp_bn y bn push_abn vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd
 .subckt dll_phase_detector_branch a an b bn filter vdd vss
 xmix a an b bn mix vdd vss dll_phase_detector_xor
 xdrive mix drive vdd vss dll_phase_detector_inv wn=1.26 wp=3.3 $ sharp edges into the filter at slow
-xr drive filter vss sky130_fd_pr__res_high_po_0p35 l=200 $ about 200 kohm, four in parallel into the filter capacitor
+xr drive filter vss sky130_fd_pr__res_xhigh_po_0p35 l=27.1 $ 200 kohm at typical (run res_typical), four in parallel into the filter capacitor
 .ends
 
 .subckt dll_phase_detector ckd0 ckd90 ckd225 ckd315 swap strobe up vdd vss
