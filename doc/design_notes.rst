@@ -415,3 +415,47 @@ Model
 
 Duty detector sections in the model's open-loop runs
    The model's open-loop DLL runs last 5 ns from an operating point with the taps at the rails, so the duty detector's 100 kohm tap sections start at a rail and pull their taps for the whole run. At fast this makes stage 3 read 101 ps against 135 to 149 ps for the others, the plant puts 125 ps at DAC code 7, and the lane runs its DLL there while the dll bench locks near code 91 (CI run). Starting the sections at half the supply gave code 90 at fast with the model's sampling instant 5.1 ps from the lane's. At slow, however, the same change left the plant's CKD225 duty 46 ps long at receiver code 32, training set the receiver trim to 6, and the lane read 29 of 127 bits wrong with a 0.556 UI eye (CI trial run, slow). The change is therefore not in the model bench until the model's receiver and chain runs agree with the dll bench on CKD225's duty.
+
+Fourth cut: the drawn DLL
+=========================
+
+These notes come from drawing the delay line, bias DAC and phase detector (layout/dll.py) and from simulating the lane, model and dll benches on their extracted netlists. Extracted figures are capacitance-only extractions by signoff; the decks named are block decks unless a bench is named.
+
+Layout
+------
+
+Device lines in the extraction
+   Magic extracts one device for every drawn finger, so the first drawing gave 378 device lines for the delay line's 84 schematic devices and 210 for the DAC's 85, and deck dll_open_loop took 247 CPU-s at typical against 41 on the schematic. The starving devices are now four fingers each (7.755 um NMOS, 19.5 um PMOS), drawn ABBA in pairs with dummies at the row ends, and the DAC's diode, base and upper-bit array use 14.65 to 15.18 um fingers. The netlists fell to 254 and 164 lines and the deck to 122 CPU-s.
+
+Finger width and the fast range
+   The finger width moves the line's speed through the kit's width bins. At fast, PMOS fingers of 19.5, 9.75 and 6.5 um gave range margins of 25.0, 22.4 and 20.3 % (runs r2/l1f3, p8f3, p12f3), so the 19.5 um finger was kept, which also shares a bin with the DAC's vbp diode fingers.
+
+Latch-up distance and implants
+   Magic's LU.2 failed on the delay line once the taller NMOS row put the switches more than 15 um from a ground tap, so tap strips sit between the starving rows. KLayout's npc.2 failed where a dummy's NPC ended 0.015 um short of the row's gate bar, so the dummy NPC now reaches 0.8 um inward.
+
+Gate contact on the DAC array
+   In the palindrome order of bits 5 to 8 the centre column is bit 5's drain, and the array's gate contact landed on it, which LVS showed as s5 shorted to nunit. The contact moved to the neighbouring ground column.
+
+Range at slow
+   The extracted line gives 21.1 % of range at slow against 25 % (deck dll_line_range, 98.7 ps at code 511), because the taps carry 11.3 fF of wiring that the schematic did not have (without it, 27.4 %). Over codes 128 to 511 the extracted stage follows 75.6 ps + 19,040 ps uA / I, and the stage is then limited by its switches in series with the starving devices, so more DAC current helps little. Three attempts, each on scaled copies of the extracted netlists (runs r2/*_slow, r2/*_fast): DAC units 1.15 times with code 0 kept, 21.0 % at slow and a 0.40 ps step at fast; bit 8 at 2.2 times, 23.3 %; switches 1.3 times, 22.8 % with CKD315 losing its edges at fast code 0; switches 1.15 times with the first, 23.2 % at slow and 15.5 % at fast. A stage with less intrinsic delay, or a shared tap buffer that takes the byte's load off the line, is the next step.
+
+Phase detector
+--------------
+
+Complement path on the drawn routes
+   On the first drawing the extracted detector never changed its decision, because each splitter's complement output came through an always-on pass gate that could not swing about 50 fF of route at 1 GHz (0.2 to 1.4 V), so the XOR pulses did not finish and both filters sat near ground. Each tap now feeds one input inverter, the true path takes the pass gate and the complement a middle inverter, and both end in equal 7.56/19.8 um output inverters. Every complement net swings rail to rail at the three corners.
+
+Splitter order
+   With the splitters at the outer end of each side, the leading tap's splitter lay further out and its middle nets were longer, which put 4 to 9 ps between the two taps of a side and a 0.59 degree null at typical. The residual follows the delay of the leading tap's splitter less the trailing one's, averaged over the four edges, because a common delay of the two taps of one side does not cancel. The output inverters, pass gates, middle inverters and inputs now sit next to the mixers in mirrored order, so each tap's nets have the same length.
+
+Coupling to the complement
+   The XOR input tracks ran beside their own complements, with 7 to 10 fF between them. The channel order a_t b_t a_c b_c brings that to 0.5 to 1.4 fF, and the comparator and latch share slots with the mixer nets, which took the channel from 41 to 31 slots.
+
+Mixer resistors
+   Eight 200 um res_high_po mixer resistors set half the cell's height. res_xhigh_po at l = 27.1 um gives the same 200, 231 and 171 kohm at typical, slow and fast, and the cell fell from 28,403 to 15,270 um2.
+
+Residual at slow
+   The extracted detector nulls 1.31 ps long at slow (0.47 degrees against 0.3; 0.16 and 0.20 at typical and fast, deck dll_detector_residual), where the schematic gives 0.02. The splitter delays explain 0.24 ps of it, and moving every filter coupling to ground changed nothing (run var/nofc_slow). Three attempts: the compact channel with balanced splitter order, 0.45 degrees; the output inverters doubled, 0.47; the filter couplings grounded, 0.47. The next candidate is the rise against fall of the mix nets, which carry about 18 fF of channel route each and widen one side's pulses against the other's.
+
+Old residual deck
+   Deck dll_phase_detector printed a residual of 0 when the detector was stuck, because both searches then ran to opposite ends of their span, and it set .ic on inner nets that the drawn cell does not label. Deck dll_detector_residual starts the taps so that both filters leave the same rail, needs no inner nets, and prints 180 degrees when no crossing is found. The old deck was removed.

@@ -656,7 +656,7 @@ def bias_dac(lib):
     x += array["width"] + 2.5
 
     # Draw each bit's switches, inverter and lower source
-    sources = [(4.36, 4, None), (4.3, 2, None), (4.12, 1, None), (7.7, 1, None), (7.625, 2, 1)]
+    sources = [(4.37, 4, None), (4.31, 2, None), (4.13, 1, None), (7.72, 1, None), (7.645, 2, 1)]
     switches = [2.5, 2.5, 2.5, 2.5, 2.5, 5, 5, 10, 20]
     groups = []
     for k, switch in enumerate(switches):

@@ -33,15 +33,17 @@ xswbase sum vdd sbase vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 * Binary bits
 * Narrow devices under-deliver by up to 40 %, so the two lowest bits are stacks of the bit-2 device.
 * The three lowest bits are 3 to 9 % wider than binary, because at 1 uA per um they fell 0.3 to 0.7 LSB short of the wide bits (DNL run at slow).
-xbit0a s0 nunit s0a vss sky130_fd_pr__nfet_01v8 w=4.36 l=1 ad=1.264 as=1.264 pd=9.3 ps=9.3 $ four in series, LSB 1.1 uA, 0.3 ps of stage delay at typical
-xbit0b s0a nunit s0b vss sky130_fd_pr__nfet_01v8 w=4.36 l=1 ad=1.264 as=1.264 pd=9.3 ps=9.3
-xbit0c s0b nunit s0c vss sky130_fd_pr__nfet_01v8 w=4.36 l=1 ad=1.264 as=1.264 pd=9.3 ps=9.3
-xbit0d s0c nunit vss vss sky130_fd_pr__nfet_01v8 w=4.36 l=1 ad=1.264 as=1.264 pd=9.3 ps=9.3
-xbit1a s1 nunit s1a vss sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ two in series
-xbit1b s1a nunit vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xbit2 s2 nunit vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=1 ad=1.195 as=1.195 pd=8.82 ps=8.82 $ 4.4 uA
-xbit3 s3 nunit vss vss sky130_fd_pr__nfet_01v8 w=7.7 l=1 ad=2.23 as=2.23 pd=15.98 ps=15.98 $ trimmed against the 4 um unit for DNL
-xbit4 s4 nunit vss vss sky130_fd_pr__nfet_01v8 w=15.25 l=1 ad=4.42 as=4.42 pd=31.08 ps=31.08
+* Bits 0 to 4 are another 0.25 % wider. Extracted, the step from 31 to 32 was 1.50 LSB at slow and the steps into 192 and 256 were 0.68 LSB at fast.
+* The trim leaves 0.40 LSB at both corners (deck dll_dac_dnl on the extracted DAC, run a1).
+xbit0a s0 nunit s0a vss sky130_fd_pr__nfet_01v8 w=4.37 l=1 ad=1.2673 as=1.2673 pd=9.32 ps=9.32 $ four in series, LSB 1.1 uA, 0.3 ps of stage delay at typical
+xbit0b s0a nunit s0b vss sky130_fd_pr__nfet_01v8 w=4.37 l=1 ad=1.2673 as=1.2673 pd=9.32 ps=9.32
+xbit0c s0b nunit s0c vss sky130_fd_pr__nfet_01v8 w=4.37 l=1 ad=1.2673 as=1.2673 pd=9.32 ps=9.32
+xbit0d s0c nunit vss vss sky130_fd_pr__nfet_01v8 w=4.37 l=1 ad=1.2673 as=1.2673 pd=9.32 ps=9.32
+xbit1a s1 nunit s1a vss sky130_fd_pr__nfet_01v8 w=4.31 l=1 ad=1.2499 as=1.2499 pd=9.2 ps=9.2 $ two in series
+xbit1b s1a nunit vss vss sky130_fd_pr__nfet_01v8 w=4.31 l=1 ad=1.2499 as=1.2499 pd=9.2 ps=9.2
+xbit2 s2 nunit vss vss sky130_fd_pr__nfet_01v8 w=4.13 l=1 ad=1.1977 as=1.1977 pd=8.84 ps=8.84 $ 4.4 uA
+xbit3 s3 nunit vss vss sky130_fd_pr__nfet_01v8 w=7.72 l=1 ad=2.2388 as=2.2388 pd=16.02 ps=16.02 $ trimmed against the 4 um unit for DNL
+xbit4 s4 nunit vss vss sky130_fd_pr__nfet_01v8 w=15.29 l=1 ad=4.4341 as=4.4341 pd=31.16 ps=31.16
 xbit5 s5 nunit vss vss sky130_fd_pr__nfet_01v8 w=30.35 l=1 ad=8.80 as=8.80 pd=61.28 ps=61.28 $ wide devices run 5 % denser than the unit
 xbit6a s6 nunit vss vss sky130_fd_pr__nfet_01v8 w=30.35 l=1 ad=8.80 as=8.80 pd=61.28 ps=61.28 $ split in 30 um devices
 xbit6b s6 nunit vss vss sky130_fd_pr__nfet_01v8 w=30.35 l=1 ad=8.80 as=8.80 pd=61.28 ps=61.28
