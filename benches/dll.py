@@ -20,6 +20,18 @@ PERIOD = 1e-9
 TARGET_DELAY = PERIOD / 8
 EDGE = 80e-12
 
+# First high part of the read clock after its mid-level park, by corner family, in periods. Each leaves the least
+# start-up drift of ck_in's duty at the lock codes from 5 to 6 ns: about 0.3 ps at slow (0.575, between 0.55 and 0.6),
+# 0.2 ps at fast (0.25) and 0.1 ps at typical (0.375), where half a period left 6 ps at typical after 3 ns and 3/8
+# left 8 ps at slow after 5 ns (dll bench decks run from 0 ns, hybrid cells).
+FIRST_HIGH = {"slow": 0.575, "fast": 0.25, "typical": 0.375}
+
+# Hold the bias lines at their own operating point while the line starts to switch, since the first edges kick vbn
+# up by 1.8 mV and vbp down by 3.2 mV, which then decay over 5 ns (typical). The operating point is within 0.3 mV of
+# the switching average.
+BIAS_RELEASE = 2.5e-9
+START_RELEASE = 0.25e-9
+
 # code ranges
 CODES = 512
 TRIMS = 64
@@ -35,21 +47,28 @@ BALANCE_PRIOR = {"ckd225": 1.5, "ckd0": 3.0}
 
 # open-loop runs at one trim and balance, two codes
 OPEN_LOOP_CODES = (112, 192)
-OPEN_LOOP_STOP = 11.2e-9
-OPEN_LOOP_WINDOW = 2.2e-9
 
-# Decision runs. The filters are held at the average of the detector's own gate outputs over two whole periods, taken in
+# Decision runs. The filters are held at the average of the detector's own gate outputs over one whole period, taken in
 # the same run once the taps have settled, then run free for a fixed number of periods before each swapped pair.
-AVERAGE_START = 9e-9
-AVERAGE_SPAN = 2e-9
+AVERAGE_START = 5e-9
+AVERAGE_SPAN = 1e-9
 HOLD_MARGIN = 0.2e-9
-SETTLE = 2e-9
+OPEN_LOOP_STOP = AVERAGE_START + AVERAGE_SPAN + HOLD_MARGIN
+OPEN_LOOP_WINDOW = 2.2e-9
+SETTLE = 1e-9
 STROBE_WIDTH = 1e-9
-PAIR_SPACING = 2e-9
+PAIR_SPACING = 3e-9
 READ_DELAY = 0.9e-9
-SWAP_LEAD = 0.8e-9
+
+# Raise the swap 1.1 ns after the straight strobe, since the drawn phase detector's swap buffers take about 1.5 ns to
+# turn its switches over (up to 1.79 V on swap_on), and with 0.8 ns the crossed strobe saw the straight inputs (run
+# e1probe2, typical). The logic leaves a whole strobe interval of 128 ns.
+SWAP_LEAD = 1.9e-9
 TAP_SWITCH_GAP = 0.3e-9
 DECISION_RUNS = 10
+
+# whole periods of the run at the final codes, which takes no decision
+FINAL_PERIODS = 4
 
 # Detector view slopes until the runs resolve them, in mV a code of the bias DAC, receiver trim and balance
 VIEW_PRIORS = {"phase": (-5.0, 0.0, 0.0), "ckd225": (0.0, TRIM_PRIOR["ckd225"], BALANCE_PRIOR["ckd225"]),
@@ -60,16 +79,35 @@ KNOBS = ("code", "trim", "balance")
 PRIOR_WEIGHT = 8.0
 
 # furthest move of the home point after one run
-HOME_REACH = {"code": 8, "trim": 4, "balance": 4}
+HOME_REACH = {"code": 16, "trim": 4, "balance": 4}
 
 TAPS = ["ckd0", "ckd225", "ckd90", "ckd315"]
 SUPPLIES = ["vdd_clk", "vdd_rckterm"]
-PHASE_BRANCHES = {"ref": ["xref_ab", "xref_ab_crossed", "xref_ba", "xref_ba_crossed"],
-                  "late": ["xlate_ab", "xlate_ab_crossed", "xlate_ba", "xlate_ba_crossed"]}
+FILTER_SIDES = {"ref": "filter_ref", "late": "filter_late"}
+BRANCHES_A_SIDE = 4
 
 # Detector filter nodes that rest at half the supply in an open-loop run, since a first section still far from its
 # tap's average draws a few uA from the tap and moved the stage delay by about 3 ps (dll bench, typical).
-FILTER_NODES = ["xphase.filter_ref", "xphase.filter_late", "xduty.middle0", "xduty.middle225", "xduty.filter_high"]
+FILTER_NODES = ["xphase.filter_ref", "xphase.filter_late", "xduty.middle0", "xduty.middle225", "xduty.filter_high",
+                "xduty_load90.middle", "xduty_load315.middle"]
+
+# One pin's share of the byte loads: the phase select's tap buffer with its mux load, and the clock trim's four
+# starved stages, half resting low and half high.
+PIN_LOADS = """.subckt pin_tap_load tap vdd vss
+xpbuffer out tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xnbuffer out tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cmux out vss 5f
+.ends pin_tap_load
+.subckt pin_trim_load vbn vbp vdd vss
+xlow_pstarve low_sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 ad=13.05 as=13.05 pd=90.58 ps=90.58 m=2
+xlow_pswitch low_out vss low_sp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xlow_nswitch low_out vss low_sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xlow_nstarve low_sn vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=2
+xhigh_pstarve high_sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.3 ad=13.05 as=13.05 pd=90.58 ps=90.58 m=2
+xhigh_pswitch high_out vdd high_sp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
+xhigh_nswitch high_out vdd high_sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xhigh_nstarve high_sn vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=2
+.ends pin_trim_load""".split("\n")
 
 # cells that the bench places beside signoff's listed ones, and their files
 BENCH_CELLS = {"dll_duty_detector_load": "circuits/clock/dll_duty_detector.spice",
@@ -112,6 +150,51 @@ def with_cells(text, wanted=BENCH_CELLS):
     return text, added
 
 
+def cell_bodies(text):
+    """Ports and device lines of every subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    bodies = {}
+    for match in re.finditer(r"(?msi)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+        ports = [word.lower() for word in match[2].split() if "=" not in word]
+        lines = [line.split("$")[0].split() for line in match[3].split("\n")]
+        lines = [words for words in lines if words and words[0][0] not in "*."]
+        bodies[match[1].lower()] = (ports, lines)
+    return bodies
+
+
+def phase_drives(text, cell="dll_phase_detector", instance="xphase"):
+    """Probe names of the nets that feed each phase filter through its poly resistors.
+
+    The schematic keeps the mixer branches as subcircuits, while the extracted cell is flat with unnamed drive nets, so
+    the nets are found by walking the netlist to the resistors on each filter node.
+    """
+    bodies = cell_bodies(text)
+    if cell not in bodies:
+        raise ValueError(f"netlist holds no {cell}")
+    drives = {side: [] for side in FILTER_SIDES}
+
+    def walk(name, nets, prefix, depth):
+        ports, lines = bodies[name]
+        for words in lines:
+            words = [word for word in words if "=" not in word]
+            model = words[-1].lower()
+            nodes = [word.lower() for word in words[1:-1]]
+            here = [nets.get(node, prefix + node) for node in nodes]
+            if model in bodies and depth < 8:
+                walk(model, dict(zip(bodies[model][0], here)), f"{prefix}{words[0].lower()}.", depth + 1)
+            elif re.search(r"res_\w*_po", model) and len(here) >= 2:
+                for side, node in FILTER_SIDES.items():
+                    for end, other in ((here[0], here[1]), (here[1], here[0])):
+                        if end == f"{instance}.{node}" and other != end:
+                            drives[side].append(other)
+
+    walk(cell, {}, f"{instance}.", 0)
+    for side, nets in drives.items():
+        if len(nets) != BRANCHES_A_SIDE or len(set(nets)) != len(nets):
+            raise ValueError(f"{cell}: expected {BRANCHES_A_SIDE} resistors into {FILTER_SIDES[side]}, found {len(nets)}")
+    return drives
+
+
 def forced_offset(text, millivolts):
     """Netlist text with a source in series with each detector strongarm's positive input."""
     if millivolts == 0:
@@ -121,7 +204,10 @@ def forced_offset(text, millivolts):
         if not body:
             raise ValueError(f"netlist holds no {cell}")
         changed, found = re.subn(r"(?m)^xcompare sense_p ", "xcompare sense_forced ", body[0])
-        if found != 1:
+        if found == 0:
+            # Move the gates on sense_p of an extracted cell, where the strongarm is flattened into fingers.
+            changed, found = re.subn(r"(?mi)^(x\S+ \S+ )sense_p( \S+ \S+ sky130_fd_pr__[np]fet)", r"\1sense_forced\2", body[0])
+        if found == 0:
             raise ValueError(f"{cell} has no strongarm on sense_p")
         changed = changed.replace("\n.ends", f"\nvforced_offset sense_forced sense_p dc {millivolts * 1e-3:g}\n.ends", 1)
         text = text.replace(body[0], changed)
@@ -141,11 +227,23 @@ def pulses(name, spans, vdd):
     return [f"v{name} {name}_source 0 pwl({' '.join(points)})", f"r{name} {name}_source {name} 200"]
 
 
-def read_clock(stop, vdd):
-    """PWL of the DRAM's read clock, parked at mid-level until the first edge so the channel and receiver start centred."""
+def first_high(corner):
+    """First high part of the read clock at a corner, in seconds, by its family (slow, fast, else typical)."""
+    family = next((name for name in ("slow", "fast") if corner.startswith(name)), "typical")
+    return FIRST_HIGH[family] * PERIOD
+
+
+def read_clock(stop, vdd, first=FIRST_HIGH["typical"] * PERIOD):
+    """PWL of the DRAM's read clock, parked at mid-level and then started part way into a high half period.
+
+    The channel's slow tails and the receiver's AC coupling start with errors of opposite sign, and the length of the
+    first high part sets their balance.
+    """
     start = 0.5e-9
-    points = ["0 {:.4g}".format(vdd / 2), f"{start:.6g} {vdd / 2:.4g}"]
-    time = start
+    points = ["0 {:.4g}".format(vdd / 2), f"{start:.6g} {vdd / 2:.4g}", f"{start + EDGE / 2:.6g} {vdd:.4g}"]
+    time = start + first - PERIOD / 2 - EDGE / 2
+    points += [f"{time + PERIOD / 2:.6g} {vdd:.4g}", f"{time + PERIOD / 2 + EDGE:.6g} 0", f"{time + PERIOD:.6g} 0"]
+    time += PERIOD
     while time < stop:
         points += [f"{time + EDGE:.6g} {vdd:.4g}", f"{time + PERIOD / 2:.6g} {vdd:.4g}",
                    f"{time + PERIOD / 2 + EDGE:.6g} 0", f"{time + PERIOD:.6g} 0"]
@@ -163,13 +261,13 @@ def deck(setting, codes, stop, save_from, strobes=(), tap_sel=((0, 1),), average
     vdd = setting["vdd"]
     lines = ["nervelane DLL bench", f".include {setting['header']}", f".include {setting['cells']}",
              f".include {ROOT}/benches/byte_load.spice", f".include {ROOT}/benches/dram_model.spice",
-             f".include {setting['channel']}", f".param vdd={vdd}", ""]
+             f".include {setting['channel']}", f".param vdd={vdd}", "", *PIN_LOADS, ""]
 
     # supplies
     lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES] + ["vvss vss 0 0"]
 
     # forwarded read clock through the DRAM driver and the channel
-    lines += [read_clock(stop, vdd), "xdram_rck rck_pad rck_drive dram_model", "xch_rck rck rck_pad channel",
+    lines += [read_clock(stop, vdd, setting.get("first_high", first_high("typical"))), "xdram_rck rck_pad rck_drive dram_model", "xch_rck rck rck_pad channel",
               "xpad_rck rck rck_core vdd_rckterm vss pad_esd"]
 
     # the pin's legs, one pull-up leg on through its enable cell, as in the lane
@@ -195,13 +293,13 @@ def deck(setting, codes, stop, save_from, strobes=(), tap_sel=((0, 1),), average
               "cw_vbn vbn vss 30f $ 150 um bias route across the byte", "cw_vbp vbp vss 30f $ 150 um bias route across the byte"]
     lines += bus("duty", codes["trim"], 6) + bus("code", codes["code"], 9) + bus("balance", codes["balance"], 5)
 
-    # the byte's load, this pin's phase select and trim
+    # the byte's load, this pin's share included
+    # This pin's phase select and clock trim are placed as the same replicas that stand for the byte's other eight
+    # pins, because the whole cells cost half the run's device evaluations. At code 150 (typical) the replicas move
+    # the stage delay by +0.23 ps and the tap duties by 0.1 ps against the whole cells.
     lines += [f"xbyte_tap_{tap} {tap} vdd_clk vss byte_tap_load" for tap in TAPS]
-    lines += ["xbyte_trim vbn vbp vdd_clk vss byte_trim_load",
-              "xsel ckd0 ckd90 ckd225 ckd315 phase0 phase1 phase2 ck_en ckp ckn vdd_clk vss phase_select",
-              "xtrim ckp ckn vbn vbp trim0 trim1 trim2 trim3 ck ckb vdd_clk vss clock_trim", "vck_en ck_en 0 {vdd}",
-              "cck ck vss 40f $ two slicer clocks and 100 um", "cckb ckb vss 40f $ two slicer clocks and 100 um"]
-    lines += bus("phase", setting["phase"], 3) + bus("trim", setting["clock_trim"], 4)
+    lines += [f"xpin_tap_{tap} {tap} vdd_clk vss pin_tap_load" for tap in TAPS]
+    lines += ["xbyte_trim vbn vbp vdd_clk vss byte_trim_load", "xpin_trim vbn vbp vdd_clk vss pin_trim_load"]
 
     # detectors and the duty detector's matching loads
     lines += ["xphase ckd0 ckd90 ckd225 ckd315 swap strobe up vdd_clk vss dll_phase_detector",
@@ -220,15 +318,30 @@ def deck(setting, codes, stop, save_from, strobes=(), tap_sel=((0, 1),), average
                   f"cintegrate_{name} integral_{name} 0 1p", f"rintegrate_{name} integral_{name} 0 1e12",
                   f"baverage_{name} avg_{name} 0 v=v(integral_{name})/{(end - start) * 1e9:.6g}"]
 
+    # Tie ck_in high for the operating point
+    # The receiver drives ck_in high there anyway (9 pA through the switch at fast), but without the tie gmin and source
+    # stepping fail at fast, and ngspice's fallback transient leaves the bias DAC unstarted (vbn at 0.635 V against
+    # 0.899 V), which then takes over 10 ns to start.
+    lines += [".model filter_hold sw vt={vdd/2} vh=0.1 ron=10 roff=1e12", "vstart_level start_level 0 {vdd}",
+              f"vstart_control start_control 0 pwl(0 {{vdd}} {START_RELEASE:.6g} {{vdd}} {START_RELEASE + 50e-12:.6g} 0)",
+              "sstart ck_in start_level start_control 0 filter_hold"]
+
+    # Hold vbn and vbp on bench capacitors charged at the operating point until the line has started
+    lines += [f"vbias_hold_control bias_hold_control 0 pwl(0 {{vdd}} {BIAS_RELEASE:.6g} {{vdd}} {BIAS_RELEASE + 50e-12:.6g} 0)"]
+    for node in ("vbn", "vbp"):
+        lines += [f"cbias_hold_{node} bias_hold_{node} 0 1u", f"sbias_hold_{node} {node} bias_hold_{node} bias_hold_control 0 filter_hold"]
+
     # Hold filter nodes through bench switches until release, since the taps stand still at the operating point.
     # A node rests at half the supply until its level is known, then follows the level until release.
     if holds:
-        lines += [".model filter_hold sw vt={vdd/2} vh=0.1 ron=10 roff=1e12", "vhold_rest hold_rest 0 {vdd/2}"]
+        lines += ["vhold_rest hold_rest 0 {vdd/2}"]
     for index, (nodes, level, start, known, end) in enumerate(holds):
         if known > start:
             rest = "0 {vdd}" if start <= 0 else f"0 0 {start:.6g} 0 {start + 50e-12:.6g} {{vdd}}"
             lines.append(f"vrest_control{index} rest_control{index} 0 pwl({rest} {known:.6g} {{vdd}} {known + 50e-12:.6g} 0)")
             lines += [f"srest{index}_{number} {node} hold_rest rest_control{index} 0 filter_hold" for number, node in enumerate(nodes)]
+        if end <= known:
+            continue
         control = "0 {vdd}" if known <= 0 else f"0 0 {known:.6g} 0 {known + 50e-12:.6g} {{vdd}}"
         lines += [f"vhold_control{index} hold_control{index} 0 pwl({control} {end:.6g} {{vdd}} {end + 50e-12:.6g} 0)",
                   f"bhold{index} hold{index} 0 v={level}"]
@@ -260,7 +373,7 @@ def simulate(setting, runs):
             process.wait()
             log.close()
             text = (run / "ngspice.log").read_text(errors="replace")
-            fatal = spicerun.FATAL.search(text)
+            fatal = None if operating_point_overflow_only(text) else spicerun.FATAL.search(text)
             if process.returncode != 0 or fatal or not (run / "waves.txt").exists():
                 print(f"dll: ngspice failed in {run}: {fatal[0] if fatal else process.returncode}", file=sys.stderr)
                 sys.exit(2)
@@ -269,6 +382,16 @@ def simulate(setting, runs):
             results[name] = {key.removeprefix("v(").removesuffix(")"): value[keep] for key, value in waves.items()}
             print(f"dll: {name} done", flush=True)
     return results
+
+
+def operating_point_overflow_only(text):
+    """Whether every error in an ngspice log is an overflow of a power in a B-source before the initial transient
+    solution, which gmin stepping retries and recovers from (the body term of res_xhigh_po at slow)."""
+    errors = [match for match in spicerun.FATAL.finditer(text)]
+    solved = text.find("Initial Transient Solution")
+    if not errors or solved < 0:
+        return False
+    return all(re.fullmatch(r"Error: \S+, \S+ out of range for \^", match[0].strip()) and match.start() < solved for match in errors)
 
 
 def tap_figures(waves, vdd, start):
@@ -283,15 +406,15 @@ def tap_figures(waves, vdd, start):
     return figures
 
 
-def window_averages():
+def window_averages(setting):
     """The decision runs' averaging windows of both detectors, before any pair."""
     begin, end = AVERAGE_START, AVERAGE_START + AVERAGE_SPAN
-    return [(side, phase_nodes(side), begin, end) for side in ("ref", "late")] + [(tap, [tap], begin, end) for tap in ("ckd0", "ckd225")]
+    return [(side, setting["drives"][side], begin, end) for side in FILTER_SIDES] + [(tap, [tap], begin, end) for tap in TAPS + ["ck_in"]]
 
 
 def open_loop_run(setting, codes):
     """Deck of the line at fixed codes with both detectors' filters resting at half the supply."""
-    averages = window_averages()
+    averages = window_averages(setting)
     probes = ["v(xduty.filter_low)", *(f"v(avg_{name})" for name, *_ in averages)]
     return deck(setting, codes, OPEN_LOOP_STOP, OPEN_LOOP_STOP - OPEN_LOOP_WINDOW, averages=averages,
                 holds=[(FILTER_NODES, "{vdd/2}", 0, OPEN_LOOP_STOP, OPEN_LOOP_STOP)], probes=probes)
@@ -409,14 +532,18 @@ class Loop:
         for low, high, down, up in zip(values, values[1:], directions, directions[1:]):
             if down > 0 and up < 0:
                 return (low + 0.5, None) if high - low == 1 else (None, (low + high) // 2)
-        # Step to the estimate, or double the step with each decision on the same side, but no further than reach,
-        # since an estimate from few runs can jump and a forced offset puts a crossing well past the view's.
+        # Step to the estimated crossing while it lies ahead. Once decisions contradict it, double the step with each
+        # of them, but go no further than reach, since an estimate from few runs can jump and a forced offset puts a
+        # crossing well past the view's.
         start = self.kind_starts[kind] if self.kind_starts else self.start
-        step = 2 ** (len(values) - 1)
         if all(direction > 0 for direction in directions):
-            target = min(max(values[-1] + step, int(np.floor(start))), values[-1] + self.reach)
+            step = 2 ** max(sum(value >= start for value in values) - 1, 0)
+            target = int(np.floor(start)) if start > values[-1] else values[-1] + step
+            target = min(max(target, values[-1] + 1), values[-1] + self.reach)
         else:
-            target = max(min(values[0] - step, int(np.floor(start)) + 1), values[0] - self.reach)
+            step = 2 ** max(sum(value <= start for value in values) - 1, 0)
+            target = int(np.floor(start)) + 1 if start < values[0] else values[0] - step
+            target = max(min(target, values[0] - 1), values[0] - self.reach)
         return None, min(max(target, 0), self.limit - 1)
 
     def next_value(self):
@@ -486,32 +613,42 @@ def next_codes(home, wanted, loops):
     return dict(home)
 
 
+def loop_pairs(pairs):
+    """Each loop's swapped pair from one run's pairs by tap: the phase loop takes the first strobed tap's."""
+    chosen = {tap: pair for tap, pair in pairs.items() if tap in ("ckd225", "ckd0")}
+    if chosen:
+        chosen["phase"] = next(iter(pairs.values()))
+    return chosen
+
+
 def knob_key(codes):
     return tuple(int(codes[knob]) for knob in ("code", "trim", "balance"))
-
-
-def phase_nodes(side):
-    return [f"xphase.{branch}.drive" for branch in PHASE_BRANCHES[side]]
 
 
 def decision_run(setting, codes, settle=SETTLE, common=False, taps=("ckd225", "ckd0")):
     """Deck of a swapped pair on each selected tap, the phase detector deciding with every pair.
 
-    Each filter is held at the average of its own gate outputs over two periods, taken once the taps have settled, and
+    Each filter is held at the average of its own gate outputs over one period, taken once the taps have settled, and
     released a fixed settle before its pair. After a change of tap the second duty section is held at the new tap's
     average for a moment, since its first section has run all along. With common set, both sides of each filter are
     held at one level instead, so the detector must build the whole difference itself during the settle.
     """
     end = AVERAGE_START + AVERAGE_SPAN
     release = end + HOLD_MARGIN
-    averages = window_averages()
+    averages = window_averages(setting)
     level = "(v(avg_ref) + v(avg_late)) / 2" if common else None
     holds = [([f"xphase.filter_{side}"], level or f"v(avg_{side})", 0, end, release) for side in ("ref", "late")]
+    first = taps[0] if taps else "ckd225"
     for tap in ("ckd0", "ckd225"):
-        nodes = [f"xduty.middle{tap[3:]}"] + (["xduty.filter_high"] if tap == taps[0] else [])
-        target = "v(xduty.filter_low)" if common and tap == taps[0] else f"v(avg_{tap})"
+        nodes = [f"xduty.middle{tap[3:]}"] + (["xduty.filter_high"] if tap == first else [])
+        target = "v(xduty.filter_low)" if common and tap == first else f"v(avg_{tap})"
         holds.append((nodes, target, 0, end, release))
-    selection = [(0, 1 if taps[0] == "ckd225" else 0)]
+
+    # Hold the dummy loads' sections at their own taps' averages too, since from a rail they pull CKD90 and CKD315
+    # by 9 uA for the whole run.
+    for tap in ("ckd90", "ckd315"):
+        holds.append(([f"xduty_load{tap[3:]}.middle"], f"v(avg_{tap})", 0, end, release))
+    selection = [(0, 1 if first == "ckd225" else 0)]
     strobes, pairs = [], []
     pair = release + settle
     for index, tap in enumerate(taps):
@@ -525,7 +662,7 @@ def decision_run(setting, codes, settle=SETTLE, common=False, taps=("ckd225", "c
         strobes += [(pair, False), (pair + PAIR_SPACING, True)]
         pairs.append((tap, pair))
         pair += PAIR_SPACING + STROBE_WIDTH + TAP_SWITCH_GAP
-    stop = pairs[-1][1] + PAIR_SPACING + READ_DELAY + 0.1e-9
+    stop = pairs[-1][1] + PAIR_SPACING + READ_DELAY + 0.1e-9 if pairs else release + FINAL_PERIODS * PERIOD + 0.1e-9
     probes = ["v(up)", "v(high)", "v(xphase.filter_ref)", "v(xphase.filter_late)", "v(xduty.filter_high)", "v(xduty.filter_low)",
               *(f"v(avg_{name})" for name, *_ in averages)]
     text, saved = deck(setting, codes, stop, release, strobes, tap_sel=selection, averages=averages, holds=holds, probes=probes)
@@ -570,7 +707,7 @@ def main():
     if arguments.offset_mv:
         print(f"dll: detector strongarm offset forced to {arguments.offset_mv:g} mV", flush=True)
     setting = {"vdd": vdd, "header": header, "cells": bench_cells, "channel": channel, "folder": folder,
-               "pu_code": 20, "phase": 3, "clock_trim": 6, "parallel": arguments.parallel}
+               "pu_code": 20, "parallel": arguments.parallel, "drives": phase_drives(text), "first_high": first_high(corner)}
     figures = {}
 
     # Open-loop runs at two codes
@@ -609,39 +746,57 @@ def main():
     # Swapped pairs at the estimate, then at each loop's neighbour across its crossing, the last run at the final codes
     done = {}
 
+    def runs_made():
+        return len(done) + sum(run["repeats"] for run in done.values())
+
     def decide(codes, record=True, context=None):
-        """One decision run at codes, or the one already run there; each loop records its pair unless told not to."""
+        """One decision run at codes, or the one already run there; each loop records its pair unless told not to.
+
+        Every run strobes both taps, even where only one loop records, because a loop that settles there moves home
+        onto it. The run at the final codes strobes none.
+        """
         key = knob_key(codes)
-        if key not in done:
-            name = f"decide{len(done)}"
-            text, saved, pairs, release = decision_run(setting, codes)
+        here = context or codes
+        taps = ("ckd225", "ckd0") if record else ()
+        if key not in done or any(tap not in done[key]["pairs"] for tap in taps):
+            name = f"decide{runs_made()}"
+            text, saved, pairs, release = decision_run(setting, codes, taps=taps)
             waves = simulate(setting, {name: (text, saved)})[name]
-            done[key] = {"waves": waves, "pairs": [read_pair(waves, vdd, pair) for _, pair in pairs],
-                         "figures": {**tap_figures(waves, vdd, release), **detector_views(waves)}}
-            plant.add(codes, done[key]["figures"])
-            run = done[key]
-            (up, high, phase_mv, duty225_mv), (up_late, high0, _, duty0_mv) = run["pairs"]
-            print(f"dll: pairs {len(done) - 1} at code {codes['code']}, trim {codes['trim']}, balance {codes['balance']}: "
-                  f"phase {int(up[0])}{int(up[1])} ({phase_mv:+.2f} mV, later pair {int(up_late[0])}{int(up_late[1])}), "
-                  f"CKD225 duty {int(high[0])}{int(high[1])} ({duty225_mv:+.2f} mV), CKD0 duty {int(high0[0])}{int(high0[1])} ({duty0_mv:+.2f} mV), "
+            read = {tap: read_pair(waves, vdd, pair) for tap, pair in pairs}
+            run = {"waves": waves, "pairs": read, "repeats": 0,
+                   "figures": {**tap_figures(waves, vdd, release), **detector_views(waves)}}
+            if key in done:
+                run["pairs"] = {**done[key]["pairs"], **read}
+                run["repeats"] = done[key]["repeats"] + 1
+            done[key] = run
+            plant.add(codes, run["figures"])
+            words = []
+            for index, (tap, (up, high, phase_mv, duty_mv)) in enumerate(read.items()):
+                if not index:
+                    words.append(f"phase {int(up[0])}{int(up[1])} ({phase_mv:+.2f} mV)")
+                words.append(f"{tap.upper()} duty {int(high[0])}{int(high[1])} ({duty_mv:+.2f} mV)")
+            print(f"dll: {name} at code {codes['code']}, trim {codes['trim']}, balance {codes['balance']}: "
+                  f"{', '.join(words) or 'no strobes'}; "
                   f"taps {run['figures']['effective'] * 1e12:.2f} ps, CKD225 {run['figures']['duty_ckd225'] * 1e12:+.2f} ps, "
                   f"CKD0 {run['figures']['duty_ckd0'] * 1e12:+.2f} ps, views {run['figures']['view_phase']:+.2f}, "
                   f"{run['figures']['view_ckd225']:+.2f}, {run['figures']['view_ckd0']:+.2f} mV", flush=True)
-        (up, high, _, _), (_, high0, _, _) = done[key]["pairs"]
+
         # A loop takes the run's decision only where the other knobs sit at home.
-        for name, straight, crossed in (("phase", up[0], up[1]), ("ckd225", high[0], high[1]), ("ckd0", high0[0], high0[1])):
+        for name, pair in loop_pairs(done[key]["pairs"]).items():
             knob = loops[name].knob
-            if record and all(codes[other] == (context or codes)[other] for other in KNOBS if other != knob):
+            straight, crossed = pair[0] if name == "phase" else pair[1]
+            if record and all(codes[other] == here[other] for other in KNOBS if other != knob):
                 loops[name].decide(codes[knob], straight, crossed, codes)
         estimate = plant.start(codes)
         for name, loop in loops.items():
             loop.start = min(max(plant.crossing(name, loop.knob, context or codes), 0), loop.limit - 1)
-        here = context or codes
         for name, loop in loops.items():
             direction = 1 if name == "phase" else -1
             history = []
             for run in done.values():
-                pair = run["pairs"][1 if name == "ckd0" else 0]
+                pair = loop_pairs(run["pairs"]).get(name)
+                if pair is None:
+                    continue
                 raw = pair[0] if name == "phase" else pair[1]
                 straight, crossed = (loop.sign * (1 if raw[0] else -1) > 0), (loop.sign * (-1 if raw[1] else 1) > 0)
                 history.append((direction * run["figures"][f"view_{name}"], straight, crossed))
@@ -670,7 +825,7 @@ def main():
     home = above(estimate)
     moves = 0
     for _ in range(4 * arguments.runs):
-        if len(done) >= arguments.runs:
+        if runs_made() >= arguments.runs:
             break
         if knob_key(home) not in done:
             decide(home)
@@ -725,8 +880,12 @@ def main():
     figures.update(stage_delay_ps=final_figures["stage"] * 1e12, ckd0_duty_ps=final_figures["duty_ckd0"] * 1e12,
                    ckd225_duty_ps=final_figures["duty_ckd225"] * 1e12, ck_in_duty_ps=final_figures["duty_ck_in"] * 1e12,
                    tap_swing_fraction=final_figures["swing"], worst_phase_deg=worst_phase)
+    # Compare ck_in's mean over the last two periods with its mean in the averaging window, as a check of the start
+    end = float(final_waves["time"][-1]) - 0.1e-9
+    late = dll_measure.window_mean(final_waves["time"], final_waves["ck_in"], end - 2 * PERIOD, end)
+    figures["ck_in_drift_ps"] = (late - float(final_waves["avg_ck_in"][-1])) / vdd * PERIOD * 1e12
     figures.update(dll_code=final["code"], rck_duty_code=final["trim"], balance_code=final["balance"],
-                   decision_runs=len(done), lock=int(lock))
+                   decision_runs=runs_made(), lock=int(lock))
     for name, loop in loops.items():
         straight, crossed = loop.crossings() if loop.decisions else (None, None)
         figures[f"{name}_decisions"] = len(loop.decisions)
@@ -741,16 +900,19 @@ def main():
             text, saved, pairs, _ = decision_run(setting, final, settle=settle, common=True, taps=(tap,))
             runs[f"check_{tap}"] = (text, saved, pairs)
         waves = simulate(setting, {name: value[:2] for name, value in runs.items()})
-        short = final_run["pairs"]
+        short = loop_pairs(final_run["pairs"])
         agree = total = 0
-        for tap, ours in (("ckd225", short[0][1]), ("ckd0", short[1][1])):
+        for tap in ("ckd225", "ckd0"):
             up, high, phase_mv, duty_mv = read_pair(waves[f"check_{tap}"], vdd, runs[f"check_{tap}"][2][0][1])
-            pairs_equal = [up == short[0][0], high == ours]
-            agree += sum(pairs_equal)
+            if tap not in short:
+                print(f"dll: long settle on {tap}: the run at the final codes took no {tap} pair to compare", flush=True)
+                continue
+            agree += (up == short["phase"][0]) + (high == short[tap][1])
             total += 2
             print(f"dll: long settle on {tap}: phase {int(up[0])}{int(up[1])} ({phase_mv:+.2f} mV), duty {int(high[0])}{int(high[1])} "
-                  f"({duty_mv:+.2f} mV), short-settle phase {int(short[0][0][0])}{int(short[0][0][1])}, duty {int(ours[0])}{int(ours[1])}", flush=True)
-        figures["check_agreement"] = agree / total
+                  f"({duty_mv:+.2f} mV), short-settle phase {int(short['phase'][0][0])}{int(short['phase'][0][1])}, "
+                  f"duty {int(short[tap][1][0])}{int(short[tap][1][1])}", flush=True)
+        figures["check_agreement"] = agree / total if total else 0.0
     figures["cpu_s"] = cpu_seconds()
 
     # A failed lock reads as the largest phase error.

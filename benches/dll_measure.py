@@ -168,3 +168,14 @@ def effective_stage(edges, period=PERIOD):
     reference = _mean_span(edges["ckd0", "rise"], edges["ckd90", "rise"], period) + _mean_span(edges["ckd0", "fall"], edges["ckd90", "fall"], period)
     late = _mean_span(edges["ckd225", "rise"], edges["ckd315", "rise"], period) + _mean_span(edges["ckd225", "fall"], edges["ckd315", "fall"], period)
     return (reference + late) / 8
+
+
+def window_mean(t, v, start, end):
+    """Time average of v from start to end, which must lie within the trace."""
+    t, v = _trace(t, v, "wave")
+    if not start < end or start < t[0] or end > t[-1]:
+        raise ValueError(f"window {start * 1e9:.4f} to {end * 1e9:.4f} ns lies outside the trace")
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))

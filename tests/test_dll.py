@@ -330,7 +330,8 @@ def test_plant_finds_known_crossings():
 
 def test_decision_deck_swaps_only_the_crossed_strobe():
     print("in the decision deck the swap is low at each straight strobe and high at each crossed one, after every hold")
-    setting = {"vdd": 1.8, "header": "header.spice", "cells": "cells.spice", "channel": "channel.spice", "pu_code": 20, "phase": 3, "clock_trim": 6}
+    setting = {"vdd": 1.8, "header": "header.spice", "cells": "cells.spice", "channel": "channel.spice", "pu_code": 20,
+               "drives": {"ref": ["xphase.a", "xphase.b"], "late": ["xphase.c", "xphase.d"]}}
     text, saved, pairs, release = dll.decision_run(setting, {"code": 150, "trim": 32, "balance": 16})
 
     def pwl(name):
@@ -363,8 +364,167 @@ def test_duty_loop_steps_no_further_than_its_reach():
 
 
 def test_loop_doubles_its_step_past_the_estimate():
-    print("past a stale estimate the phase loop steps 1, 2, 4 codes")
+    print("past a stale estimate at 154.3 the phase loop steps 1, 1, 2, 4 codes, doubling with each decision above it")
     loop = dll.Loop("phase", "code", 512, 1, 154.3, 16)
-    for value, expected in ((154, 155), (155, 157), (157, 161)):
+    for value, expected in ((154, 155), (155, 156), (156, 158), (158, 162)):
         loop.decide(value, True, False)
         assert loop.next_value() == expected
+
+
+FLAT_DETECTOR = """.subckt dll_phase_detector ckd0 ckd90 ckd225 ckd315 swap strobe up vdd vss
+X1 net_a filter_ref vss sky130_fd_pr__res_high_po_0p35 l=200
+X2 filter_ref net_b vss sky130_fd_pr__res_xhigh_po_0p35 l=27.1
+X3 net_c filter_ref vss sky130_fd_pr__res_high_po_0p35 l=200
+X4 filter_ref net_d vss sky130_fd_pr__res_high_po_0p35 l=200
+X5 net_e filter_late vss sky130_fd_pr__res_high_po_0p35 l=200
+X6 net_f filter_late vss sky130_fd_pr__res_high_po_0p35 l=200
+X7 filter_late net_g vss sky130_fd_pr__res_high_po_0p35 l=200
+X8 net_h
++ filter_late vss sky130_fd_pr__res_high_po_0p35 l=200
+X9 net_a net_i vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15
+X10 filter_ref vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+Cw1 net_a filter_late 1e-16
+.ends
+"""
+
+
+def test_phase_drives_of_the_schematic():
+    print("the schematic's drive nets sit inside the eight mixer branches, four on each filter")
+    drives = dll.phase_drives((ROOT / "circuits/clock/dll_phase_detector.spice").read_text())
+    assert drives["ref"] == [f"xphase.{name}.drive" for name in ("xref_ab", "xref_ab_crossed", "xref_ba", "xref_ba_crossed")]
+    assert drives["late"] == [f"xphase.{name}.drive" for name in ("xlate_ab", "xlate_ab_crossed", "xlate_ba", "xlate_ba_crossed")]
+
+
+def test_phase_drives_of_a_flat_cell():
+    print("in a flat extracted cell the drive nets are the far ends of the poly resistors on each filter, either way round")
+    drives = dll.phase_drives(FLAT_DETECTOR)
+    assert drives["ref"] == ["xphase.net_a", "xphase.net_b", "xphase.net_c", "xphase.net_d"]
+    assert drives["late"] == ["xphase.net_e", "xphase.net_f", "xphase.net_g", "xphase.net_h"]
+
+
+def test_phase_drives_reject_a_missing_or_short_cell():
+    print("no detector, or a side with three resistors, must fail")
+    with pytest.raises(ValueError):
+        dll.phase_drives("* nothing\n")
+    with pytest.raises(ValueError):
+        dll.phase_drives(FLAT_DETECTOR.replace("X3 net_c filter_ref", "X3 net_c net_x"))
+
+
+@pytest.mark.parametrize("corner, first", [("typical", 0.375e-9), ("slow", 0.575e-9), ("slow_cold", 0.575e-9), ("fast_highrc", 0.25e-9)])
+def test_read_clock_starts_part_way_into_a_high_half(corner, first):
+    print(f"at {corner} the read clock leaves mid-level at 0.5 ns, falls through it {first * 1e12:.0f} ps later, then runs at 1 ns")
+    assert dll.first_high(corner) == pytest.approx(first)
+    text = dll.read_clock(6e-9, VDD, dll.first_high(corner))
+    values = [float(value) for value in re.search(r"pwl\(([^)]*)\)", text)[1].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(time) > 0)
+    falls = dll_measure.crossings(time, level, VDD / 2, "fall")
+    rises = dll_measure.crossings(time, level, VDD / 2, "rise")
+    assert falls[0] == pytest.approx(0.5e-9 + first, abs=1e-12)
+    assert np.allclose(np.diff(falls), PERIOD)
+    assert rises[0] > falls[0]
+    count = min(len(rises), len(falls))
+    assert np.allclose(rises[:count] - falls[:count], PERIOD / 2)
+
+
+def test_decks_hold_the_bias_until_the_line_has_started():
+    print("every deck holds vbn and vbp on bench capacitors until 2.5 ns, and the open-loop deck rests the dummy loads too")
+    setting = {"vdd": 1.8, "header": "header.spice", "cells": "cells.spice", "channel": "channel.spice", "pu_code": 20,
+               "drives": {"ref": ["xphase.a", "xphase.b"], "late": ["xphase.c", "xphase.d"]}}
+    text, _ = dll.open_loop_run(setting, {"code": 150, "trim": 32, "balance": 16})
+    for node in ("vbn", "vbp"):
+        assert re.search(rf"(?m)^sbias_hold_{node} {node} bias_hold_{node} bias_hold_control 0 filter_hold$", text)
+    assert "pwl(0 {vdd} 2.5e-09 {vdd} 2.55e-09 0)" in text
+    assert "xduty_load90.middle hold_rest" in text and "xduty_load315.middle hold_rest" in text
+    assert "Warning" not in text and "xsel" not in text
+
+
+def test_forced_offset_reaches_a_flat_strongarm():
+    print("in a flat cell the offset source feeds every gate on sense_p and no drain or source")
+    flat = FLAT_DETECTOR.replace("X10 filter_ref", "X11 node_n sense_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.18\n"
+                                 "X12 node_n sense_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.18\n"
+                                 "X13 sense_p swap_on filter_ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\nX10 filter_ref")
+    duty = (ROOT / "circuits/clock/dll_duty_detector.spice").read_text()
+    forced = dll.forced_offset(flat + duty, -25)
+    assert forced.count("node_n sense_forced tail") == 2
+    assert "X13 sense_p swap_on filter_ref" in forced
+    assert forced.count("vforced_offset sense_forced sense_p dc -0.025") == 2
+
+
+def test_window_mean_of_a_known_clock():
+    print("a clock high for 600 ps of each 1 ns period averages 0.6 of the supply over whole periods, 1.0 over a high part")
+    waves = taps()
+    waves["ckd0"] = square(waves["time"], 1e-9, 0.6e-9)
+    assert dll_measure.window_mean(waves["time"], waves["ckd0"], 3e-9, 5e-9) == pytest.approx(0.6 * VDD, abs=2e-3)
+    assert dll_measure.window_mean(waves["time"], waves["ckd0"], 3.1e-9, 3.5e-9) == pytest.approx(VDD, abs=1e-9)
+    assert dll_measure.window_mean(waves["time"], waves["ckd0"], 3.7e-9, 3.9e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_mean_rejects_a_window_off_the_trace():
+    print("a window past the trace's end, a reversed window or a garbled trace must fail")
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        dll_measure.window_mean(time, np.ones(11), 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        dll_measure.window_mean(time, np.ones(11), 0.6e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        dll_measure.window_mean(time[::-1], np.ones(11), 0.2e-9, 0.5e-9)
+
+
+def test_loop_pairs_give_the_phase_loop_the_first_tap():
+    print("a run strobing CKD0 alone feeds the CKD0 and phase loops, one strobing both feeds all three, none feeds none")
+    first, second = ([True, False], [False, False], 1.0, 2.0), ([False, True], [True, True], 3.0, 4.0)
+    assert dll.loop_pairs({"ckd0": first}) == {"ckd0": first, "phase": first}
+    assert dll.loop_pairs({"ckd225": first, "ckd0": second}) == {"ckd225": first, "ckd0": second, "phase": first}
+    assert dll.loop_pairs({}) == {}
+
+
+def test_decision_deck_without_strobes_runs_four_periods_past_release():
+    print("the run at the final codes strobes nothing and stops four periods after the filters are released")
+    setting = {"vdd": 1.8, "header": "header.spice", "cells": "cells.spice", "channel": "channel.spice", "pu_code": 20,
+               "drives": {"ref": ["xphase.a", "xphase.b"], "late": ["xphase.c", "xphase.d"]}}
+    text, saved, pairs, release = dll.decision_run(setting, {"code": 150, "trim": 32, "balance": 16}, taps=())
+    assert pairs == []
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+) ", text)[1])
+    assert stop == pytest.approx(release + 4 * PERIOD + 0.1e-9)
+    text, saved, pairs, release = dll.decision_run(setting, {"code": 150, "trim": 32, "balance": 16}, taps=("ckd0",))
+    assert [tap for tap, _ in pairs] == ["ckd0"]
+    assert re.search(r"(?m)^vtap_sel tap_sel_source 0 pwl\(0 0(\.0)?\)$", text)
+
+
+def test_loop_steps_one_code_to_an_estimate_next_door():
+    print("raise at 28 and 29 with the crossing estimated at 29.5: the next trim is 30, not a doubled step to 31")
+    loop = dll.Loop("ckd225", "trim", 64, -1, 29.5, 8)
+    loop.decide(28, False, True)
+    loop.decide(29, False, True)
+    assert loop.next_value() == 30
+    print("lower at 20 and 19 with the crossing estimated at 18.5: the next is 18")
+    loop = dll.Loop("ckd225", "trim", 64, -1, 18.5, 8)
+    loop.decide(20, True, False)
+    loop.decide(19, True, False)
+    assert loop.next_value() == 18
+
+
+def test_kind_crossings_of_a_one_sided_band_sit_1_mv_beyond_it():
+    print("an offset known only to lie above 8 mV is placed at 9 mV, one below -8 mV at -9 mV")
+    assert dll.kind_crossings(8.0, np.inf, 0.0, -2.0, 30) == (pytest.approx(34.5), pytest.approx(25.5))
+    assert dll.kind_crossings(-np.inf, -8.0, 0.0, -2.0, 30) == (pytest.approx(25.5), pytest.approx(34.5))
+
+
+def test_loop_steps_one_code_past_an_estimate_just_behind():
+    print("lower at 21, 20 and 19 with the straight crossing estimated at 19.2: the next trim is 18, not a jump to 15")
+    loop = dll.Loop("ckd225", "trim", 64, -1, 19.2, 8)
+    for value in (21, 20, 19):
+        loop.decide(value, True, False)
+    assert loop.next_value() == 18
+
+
+def test_operating_point_overflow_is_recovered_only_before_the_solution():
+    print("a power overflow in a B-source before the initial transient solution is recovered; later or other errors are not")
+    log = ("Error: 3.77306e+170, 2 out of range for ^\n    in line b.xphase.x218.x0.brbody\n"
+           "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n--------------------------\n")
+    assert dll.operating_point_overflow_only(log)
+    assert not dll.operating_point_overflow_only(log + "Error: 1e+200, 2 out of range for ^\n")
+    assert not dll.operating_point_overflow_only("Error: singular matrix\n" + log)
+    assert not dll.operating_point_overflow_only("Error: 3.77306e+170, 2 out of range for ^\n")
+    assert not dll.operating_point_overflow_only("Initial Transient Solution\n")
