@@ -38,13 +38,17 @@ STAGE_TARGET = PERIOD / 8
 DUTY_CODES = [16, 48]
 BALANCE_CODES = [8, 24]
 CHAIN_START = 1e-9
-CHAIN_STOP = 7.5e-9
+CHAIN_STOP = 5.5e-9
 CHAIN_MEASURE = 2.5e-9
-RCK_STOP = 41e-9
+SOURCE_EDGE = 50e-12
+SOURCE_START = 0.1e-9
+RCK_STOP = 25e-9
 RCK_MEASURE = 4e-9
 
 # trim run, one slot a trim code, then one a phase
-TRIM_SLOT = 3e-9
+# A phase change goes through the enable retiming, and at 2 ns a slot its last edge still read 5 ps off (typical),
+# so phase slots keep 3 ns while trim slots take 2 ns.
+TRIM_SLOT = 2e-9
 PHASE_SLOT = 3e-9
 TAP_EDGE = 80e-12
 
@@ -52,6 +56,7 @@ NOISE_BAND = (1e6, 50e9)
 
 CPU_SECONDS = {}
 DEAD_STAGE = 3 * PERIOD / 8
+DUTY_LIMIT = PERIOD / 8
 
 
 class DesignFailure(RuntimeError):
@@ -335,12 +340,25 @@ def edge_responses(run, name, vdd):
 
 # Open-loop DLL
 
+def duty_clock_pwl(vdd, high_time, stop):
+    """PWL points of the line's input clock, its rising edges from SOURCE_START, with the given high time at
+    mid-swing."""
+    points = [(0.0, 0.0)]
+    rise = SOURCE_START
+    while rise + PERIOD <= stop:
+        fall = rise + high_time
+        points += [(rise - SOURCE_EDGE / 2, 0.0), (rise + SOURCE_EDGE / 2, vdd), (fall - SOURCE_EDGE / 2, vdd),
+                   (fall + SOURCE_EDGE / 2, 0.0)]
+        rise += PERIOD
+    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+
+
 def dll_deck(settings, netlist, code, balance=16):
     lines = preamble(f"DLL open loop at code {code}", settings, channel=False)
     bus, nets = tie("code", code, 9)
     lines += bus
     lines.append(netlist.place("dac", "dll_bias_dac", {**nets, "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}))
-    lines += [f"vclock clock_source 0 pwl({stimulus.clock_pwl(PERIOD, 50e-12, 0, settings['vdd'], 0.1e-9, DLL_STOP)})",
+    lines += [f"vclock clock_source 0 pwl({stimulus.clock_pwl(PERIOD, SOURCE_EDGE, 0, settings['vdd'], SOURCE_START, DLL_STOP)})",
               "rclock clock_source ck_in 50"]
     lines += tap_loads(netlist, balance)
     probes = ["v(ck_in)", "v(ckd0)", "v(ckd225)", "v(ckd90)", "v(ckd315)"]
@@ -415,15 +433,23 @@ def stage_delay(waves, vdd, start):
 
 
 def dll_figures(run, vdd):
-    """Stage delay and duties of an open-loop run; the delay is None when a tap has lost its swing."""
+    """Stage delay and duties of an open-loop run; the delay is None when a tap has lost its swing or its shape."""
     waves = measure.read_columns(run / "waves.txt", ["time", "v(ck_in)", "v(ckd0)", "v(ckd225)", "v(ckd90)", "v(ckd315)"])
     t = waves["time"]
     start = DLL_STOP - DLL_MEASURE
-    swing = float(np.min([np.ptp(waves[f"v({tap})"][t > start]) for tap in ("ckd0", "ckd225", "ckd90", "ckd315")]))
+    taps = ("ckd0", "ckd225", "ckd90", "ckd315")
+    swing = float(np.min([np.ptp(waves[f"v({tap})"][t > start]) for tap in taps]))
     if swing < vdd / 2:
         return {"stage_s": None, "tap_swing": swing}
+
+    # Near the slow end the duty error grows down the line until the edges no longer follow the stages, and the
+    # stage delay read from CKD0 to CKD315 comes out short, so such a line counts as dead.
+    duties = {tap: high_time_error(t, waves[f"v({tap})"], vdd / 2, start) for tap in taps}
+    worst = max(duties, key=lambda tap: abs(duties[tap]))
+    if abs(duties[worst]) > DUTY_LIMIT:
+        return {"stage_s": None, "tap_swing": swing, "worst_duty_s": duties[worst], "worst_tap": worst}
     return {"stage_s": stage_delay(waves, vdd, start),
-            "ckd0_duty_s": high_time_error(t, waves["v(ckd0)"], vdd / 2, start),
+            "ckd0_duty_s": duties["ckd0"], "ckd225_duty_s": duties["ckd225"],
             "ck_in_duty_s": high_time_error(t, waves["v(ck_in)"], vdd / 2, start),
             "tap_swing": swing}
 
@@ -439,7 +465,15 @@ def delay_table(points):
         raise DesignFailure("the delay line keeps no tap swing at any measured code")
     codes = np.array(sorted(live))
     rates = np.array([1 / live[code] for code in codes])
-    table = 1 / np.interp(np.arange(512), codes, rates)
+    every = np.arange(512)
+    table = 1 / np.interp(every, codes, rates)
+
+    # Below the slowest working code the current keeps falling with the slope of the two slowest, because a flat
+    # table there would hold the phase detector's swapped crossing at the dead codes.
+    if codes.size >= 2 and rates[1] > rates[0]:
+        slope = (rates[1] - rates[0]) / (codes[1] - codes[0])
+        below = every < codes[0]
+        table[below] = 1 / np.maximum(rates[0] + slope * (every[below] - codes[0]), 1 / DEAD_STAGE)
     measured = np.array(sorted(points))
     nearest = measured[np.argmin(np.abs(np.arange(512)[:, None] - measured[None, :]), axis=1)]
     dead = np.array([points[code] is None for code in nearest])
@@ -448,6 +482,35 @@ def delay_table(points):
 
 def live_codes(table):
     return [code for code, delay in enumerate(table) if delay < DEAD_STAGE]
+
+
+def trained_point(line, balance):
+    """ck_in duty and balance code that null CKD225 and CKD0 on the line of the open-loop runs, where the
+    training will take them."""
+    ck_in = float(np.clip(-(line["ckd225_duty_s"] - line["ck_in_duty_s"]), -PERIOD / 8, PERIOD / 8))
+    if not balance:
+        return ck_in, 16
+    low, high = sorted(balance)
+    per_code = (balance[high]["ckd0_duty_s"] - balance[low]["ckd0_duty_s"]) / (high - low)
+    ckd0 = -ck_in + line["ckd0_duty_s"] + line["ck_in_duty_s"]
+    code = 16 if per_code == 0 else int(np.clip(round(16 - ckd0 / per_code), 0, 31))
+    return ck_in, code
+
+
+def unbracketed_code(points):
+    """When even the slowest working code is shorter than T/8, the crossing lies between it and the dead code below
+    it: the code there where the stage current, taken linear in code from the two slowest working codes, gives T/8.
+    Else None."""
+    live = sorted(code for code, delay in points.items() if delay is not None)
+    if len(live) < 2 or points[live[0]] >= STAGE_TARGET:
+        return None
+    below = [code for code, delay in points.items() if delay is None and code < live[0]]
+    if not below or live[0] - max(below) < 2:
+        return None
+    first, second = live[0], live[1]
+    slope = (1 / points[second] - 1 / points[first]) / (second - first)
+    code = first + (1 / STAGE_TARGET - 1 / points[first]) / slope if slope > 0 else (max(below) + first) / 2
+    return int(np.clip(round(code), max(below) + 1, first - 1))
 
 
 def lock_code(table):
@@ -503,13 +566,19 @@ def rck_deck(settings, netlist, codes, duty_code, vref_ck):
     return transient(lines, 2e-12, RCK_STOP, 10e-12, ["v(ck_in)"])
 
 
-def chain_deck(settings, netlist, codes, lock, vref_ck):
-    """Receiver, DLL at the lock code, phase select and trim at code 0, with their loads."""
-    lines = rck_front(settings, netlist, codes, 32, vref_ck, CHAIN_STOP, "Read clock chain")
+def chain_deck(settings, netlist, lock, ck_in_duty, balance):
+    """DLL at the lock code, phase select and trim at code 0, with their loads, its input duty and balance near the
+    trained ones."""
+    lines = preamble("Read clock chain", settings, channel=False)
     bus, nets = tie("code", lock, 9)
     lines += bus
     lines.append(netlist.place("dac", "dll_bias_dac", {**nets, "vbn": "vbn", "vbp": "vbp", "vdd": "vdd", "vss": "vss"}))
-    lines += tap_loads(netlist)
+
+    # Drive ck_in from a source rather than the receiver, because the receiver's duty settles over tens of ns
+    # and the phase select's delay at slow follows the tap duty by up to 2 ps a ps.
+    lines += [f"vclock clock_source 0 pwl({duty_clock_pwl(settings['vdd'], PERIOD / 2 + ck_in_duty, CHAIN_STOP)})",
+              "rclock clock_source ck_in 50"]
+    lines += tap_loads(netlist, balance)
     lines += sampling_clocks(netlist, phase=0, trim=0)
     probes = ["v(ck_in)", "v(ckd0)", "v(ckd225)", "v(ckd90)", "v(ckd315)", "v(ck)"]
     return transient(lines, 2e-12, CHAIN_STOP, 10e-12, probes)
@@ -649,7 +718,9 @@ def trim_deck(settings, netlist, lock):
     lines += [source(f"phase{bit}", selects[bit]) for bit in range(3)]
     lines += [source(f"trim{bit}", trims[bit]) for bit in range(4)]
     lines += sampling_clocks(netlist, lumped=True)
-    return transient(lines, 2e-12, stop, 10e-12, ["v(ck)", "v(ckb)"])
+    # KLU only here: with it the open-loop run at code 0 at fast hit a power overflow in a device expression
+    # on its way to the operating point, which the log reports as an error.
+    return transient(lines, 2e-12, stop, 10e-12, ["v(ck)", "v(ckb)"], options="method=gear reltol=1e-3 klu")
 
 
 def tap_source_rise(phase):
@@ -718,13 +789,17 @@ def characterise(settings):
     points = {code: dll_figures(runs[f"dll_code{code}"][0], vdd)["stage_s"] for code in DLL_CODES}
     dead = [code for code, delay in points.items() if delay is None]
     if dead:
-        print(f"characterise: the delay line loses its tap swing at codes {dead}", flush=True)
+        print(f"characterise: the delay line loses its tap swing or shape at codes {dead}", flush=True)
     live = sorted(code for code in points if points[code] is not None)
     if any(points[low] <= points[high] for low, high in zip(live, live[1:])):
         print("characterise: the stage delay does not fall with code: " + ", ".join(f"{code}: {points[code] * 1e12:.1f} ps" for code in live), flush=True)
 
     # refine near the lock, at the balance codes too
-    guess = lock_code(delay_table(points))
+    guess = unbracketed_code(points)
+    if guess is not None:
+        print(f"characterise: no working code reaches T/8, so code {guess} is run below the slowest one", flush=True)
+    else:
+        guess = lock_code(delay_table(points))
     decks = {f"dll_code{guess}": dll_deck(settings, netlist, guess)} if guess not in points else {}
     if has_balance:
         decks.update({f"dll_balance{balance}": dll_deck(settings, netlist, guess, balance) for balance in BALANCE_CODES})
@@ -736,6 +811,11 @@ def characterise(settings):
         points[guess] = dll_figures(runs[f"dll_code{guess}"][0], vdd)["stage_s"]
     table = delay_table(points)
     lock = lock_code(table)
+
+    # the line's own duty from the working open-loop run nearest the lock, balance 16
+    nearest = min((code for code in points if points[code] is not None), key=lambda code: abs(code - lock))
+    line = dll_figures(folder / f"dll_code{nearest}", vdd)
+    line_duty = {"code": nearest, **{key: line[key] for key in ("ckd0_duty_s", "ckd225_duty_s", "ck_in_duty_s")}}
     balance = None
     if has_balance:
         balance = {b: dll_figures(runs[f"dll_balance{b}"][0], vdd) for b in BALANCE_CODES}
@@ -755,7 +835,8 @@ def characterise(settings):
     rck_low = vdd * 48.0 / (48.0 + zq["pullup_ohm"][codes["pu_code"]])
     vref_ck = (vdd + rck_low) / 2
     decks = {f"rck_duty{code}": rck_deck(settings, netlist, codes, code, vref_ck) for code in DUTY_CODES}
-    decks["chain"] = chain_deck(settings, netlist, codes, lock, vref_ck)
+    chain_point = trained_point(line_duty, balance)
+    decks["chain"] = chain_deck(settings, netlist, lock, *chain_point)
     decks["trim"] = trim_deck(settings, netlist, lock)
     runs = simulate(folder, decks)
     rck = {code: rck_figures(runs[f"rck_duty{code}"][0], vdd) for code in DUTY_CODES}
@@ -767,7 +848,8 @@ def characterise(settings):
     result = {"corner": settings["corner"], "vdd": vdd, "zq": zq, "zq_codes": codes,
               "dll_points_s": {str(code): value for code, value in sorted(points.items())},
               "dll_dead_codes": sorted(code for code, value in points.items() if value is None),
-              "stage_delay_s": table.tolist(), "lock_code": lock,
+              "stage_delay_s": table.tolist(), "lock_code": lock, "line_duty": line_duty,
+              "chain_point": {"ck_in_duty_s": chain_point[0], "balance": chain_point[1]},
               "balance": None if balance is None else {str(b): figures for b, figures in balance.items()},
               "read_edges": read, "write_edges": write, "noise_v": noise_v,
               "vref_ck": vref_ck, "rck": {str(code): figures for code, figures in rck.items()}, "chain": chain, "trim": trim,

@@ -51,8 +51,10 @@ REFERENCE_CONTROL = {"method": "gear", "trtol": 7, "max_step": 10e-12}
 WRITE_SUPPLIES = ["vdd_tx", "vdd_drv", "vdd_rx"]
 READ_SUPPLIES = ["vdd_tx", "vdd_drv", "vdd_rx", "vdd_rck", "vdd_clk", "vdd_det", "vdd_rckterm"]
 WRITE_PROBES = ["v(xdram.die)", "v(dq)", *(f"i(v{name})" for name in WRITE_SUPPLIES), "i(vdram)"]
+TAPS = ["ckd0", "ckd225", "ckd90", "ckd315"]
 READ_PROBES = ["v(dq_core)", "v(ck)", "v(ckb)", "v(ck250_rx)", "v(vth_hi)", "v(vth_lo)", *(f"v(q{bit})" for bit in range(8)),
-               *(f"i(v{name})" for name in READ_SUPPLIES), "i(vvdd_byte)"]
+               *(f"i(v{name})" for name in READ_SUPPLIES), "i(vvdd_byte)", "v(ck_in)", *(f"v({tap})" for tap in TAPS)]
+CLOCK_PERIOD = 1e-9
 
 # code buses of the lane and their widths
 CODE_WIDTHS = {"pd_code": 6, "pu_code": 6, "leg_en": 5, "odt_leg_en": 5, "sel_hi": 7, "sel_lo": 7, "sel_ref": 7,
@@ -334,6 +336,32 @@ def energy_figures(write_waves, read_waves, write_first, vdd):
     return energy
 
 
+def tap_figures(waves, vdd):
+    """Duty of ck_in and the taps at their mid-level crossings and as an averaging detector sees them, and the
+    stage delay, over the burst, in ps."""
+    t = waves["time"]
+    window = (READ_START, READ_START + BITS * UI)
+    result = {}
+    for name in ["ck_in", *TAPS]:
+        v = waves[f"v({name})"]
+        result[f"{name}_duty_ps"] = measure.high_time_error(t, v, vdd / 2, *window, CLOCK_PERIOD) * 1e12
+        result[f"{name}_mean_duty_ps"] = measure.mean_level_error(t, v, vdd, *window, CLOCK_PERIOD) * 1e12
+
+    # CKD0 to CKD315 spans three inverting stages
+    result["stage_delay_ps"] = measure.stage_delay(t, waves["v(ckd0)"], waves["v(ckd315)"], vdd / 2, *window, 3) * 1e12
+    return result
+
+
+def plant_prediction(plant_data, codes):
+    """The plant's CKD225 and CKD0 duty and stage delay at the lane's codes, in ps."""
+    dll = plant_data["dll"]
+    ckd225, ckd0 = dll["ckd225_duty_ps"], dll["ckd0_duty_ps"]
+    return {"ckd225_duty_ps": ckd225["at_mid"] + ckd225["per_code"] * (codes["rck_duty"] - 32),
+            "ckd0_duty_ps": ckd0["at_mid"] + ckd0["per_code"] * (codes["balance"] - 16)
+                            + dll.get("ckd0_per_rck_code", 0.0) * (codes["rck_duty"] - 32),
+            "stage_delay_ps": dll["stage_delay_ps"][codes["dll_code"]]}
+
+
 def model_comparison(model, read):
     """The model's eye height at the lane's sampling instants against the lane's, and the difference of the instants."""
     if read["instants"] is None or read["height"] <= 0:
@@ -369,6 +397,13 @@ def analyse(waves, vdd):
     # the other pins' tap buffers, left out of this pin's energy
     byte = windowed(read_waves["time"], read_waves["i(vvdd_byte)"], vdd, (READ_START, READ_START + BITS * UI))
     results["byte_load_pj_per_bit"] = byte / BITS * 1e12
+
+    # clock taps over the read burst
+    # A line that has lost its edges is a design failure that the bit errors already show, so its figures are left out.
+    try:
+        results.update({f"lane_{name}": value for name, value in tap_figures(read_waves, vdd).items()})
+    except ValueError as error:
+        print(f"lane: the clock taps cannot be measured: {error}", flush=True)
     return results, write_waves, read_waves, write, read
 
 
@@ -436,6 +471,8 @@ def main():
     # figures, codes and CPU time
     if model is not None:
         results.update(model_comparison(model, read))
+        predicted = plant_prediction(json.loads(Path(model["plant_path"]).read_text()), codes)
+        results.update({f"plant_{name}": value for name, value in predicted.items()})
     results.update({f"code_{name}": value for name, value in codes.items()})
     results.update({f"training_{name}": value for name, value in status.items()})
     results["write_run_cpu_s"] = seconds["write"]

@@ -98,6 +98,60 @@ def rising_edges(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def falling_edges(t, v, level):
+    """Times where v falls through level, by linear interpolation."""
+    return rising_edges(t, -np.asarray(v, dtype=float), -level)
+
+
+def whole_periods(t, v, level, start, stop, period):
+    """Rising edges at the start of every whole period between start and stop."""
+    rises = rising_edges(t, v, level)
+    rises = rises[(rises >= start) & (rises <= stop - period)]
+    if rises.size < 2:
+        raise ValueError(f"fewer than two whole periods between {start:.4g} and {stop:.4g} s")
+    if np.any(np.abs(np.diff(rises) - period) > period / 4):
+        raise ValueError("the clock's period is not the one given")
+    return rises
+
+
+def high_time_error(t, v, level, start, stop, period):
+    """Mean high time minus half the period over the whole periods between start and stop, in seconds."""
+    rises = whole_periods(t, v, level, start, stop, period)
+    falls = falling_edges(t, v, level)
+    highs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not later.size or later[0] > rise + period:
+            raise ValueError(f"no falling edge within a period of {rise:.4g} s")
+        highs.append(later[0] - rise)
+    return float(np.mean(highs) - period / 2)
+
+
+def mean_level_error(t, v, vdd, start, stop, period):
+    """Duty seen by an averaging detector: the mean level over whole periods as a share of vdd, less one half,
+    times the period, in seconds."""
+    rises = whole_periods(t, v, vdd / 2, start, stop, period)
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t > rises[0]) & (t < rises[-1])
+    times = np.concatenate([[rises[0]], t[inside], [rises[-1]]])
+    levels = np.concatenate([[vdd / 2], v[inside], [vdd / 2]])
+    level = float(np.sum((levels[1:] + levels[:-1]) * np.diff(times)) / 2 / (rises[-1] - rises[0]))
+    return (level / vdd - 0.5) * period
+
+
+def stage_delay(t, first, last, level, start, stop, stages):
+    """Mean delay a stage from each rising edge of first to the next falling edge of last, over an odd count
+    of inverting stages."""
+    if stages < 1 or stages % 2 == 0:
+        raise ValueError("the stage count between a rising and a falling edge must be odd")
+    rises = rising_edges(t, first, level)
+    falls = falling_edges(t, last, level)
+    delays = [falls[falls > rise][0] - rise for rise in rises[(rises >= start) & (rises <= stop)] if np.any(falls > rise)]
+    if not delays:
+        raise ValueError("no edge pairs to measure the stage delay")
+    return float(np.mean(delays) / stages)
+
+
 def decide(values, threshold):
     """Bits, 1 where a value lies above the threshold."""
     values = np.asarray(values, dtype=float)

@@ -67,13 +67,32 @@ def duty_error(times, rising_phase):
     return (times[(rising_phase + PHASES // 2) % PHASES] - times[rising_phase]) % PERIOD - PERIOD / 2
 
 
+def tap_duties(characterisation, code):
+    """CKD225's and CKD0's duty error at a receiver code, balance 16.
+
+    The line's own share comes from the open-loop run nearest the lock, whose input has no duty error and whose bias
+    has settled, where the characterisation holds one; else from the chain run, whose receiver has not settled.
+    """
+    rck, chain = characterisation["rck"], characterisation["chain"]
+    edges = receiver_edges(rck, code)
+    line = characterisation.get("line_duty")
+    if not line:
+        times = tap_times(edges, chain)
+        return duty_error(times, 5), duty_error(times, 0)
+
+    # CKD225 follows ck_in and CKD0 is its inverse
+    ck_in = (PERIOD / 2 + edges["fall_s"] - edges["rise_s"]) % PERIOD - PERIOD / 2
+    return (ck_in + line["ckd225_duty_s"] - line["ck_in_duty_s"], -ck_in + line["ckd0_duty_s"] + line["ck_in_duty_s"])
+
+
 def clock_path(characterisation):
     """Duty laws, the duty codes that null them, and the insertion table at those codes."""
     rck, chain, trim = characterisation["rck"], characterisation["chain"], characterisation["trim"]
 
     # CKD225 against the receiver's duty code
     low, high = two_codes(rck, "the receiver")
-    at = {code: duty_error(tap_times(receiver_edges(rck, code), chain), 5) for code in (low, high)}
+    duties = {code: tap_duties(characterisation, code) for code in (low, high)}
+    at = {code: duties[code][0] for code in (low, high)}
     ckd225_per_code = (at[high] - at[low]) / (high - low)
     ckd225_at_mid = at[low] + ckd225_per_code * (32 - low)
     if ckd225_per_code == 0:
@@ -87,17 +106,23 @@ def clock_path(characterisation):
         raise ValueError("the characterisation holds no balance runs")
     low, high = two_codes(balance, "the balance trim")
     ckd0_per_code = (balance[str(high)]["ckd0_duty_s"] - balance[str(low)]["ckd0_duty_s"]) / (high - low)
-    ckd0_at_mid = duty_error(times, 0)
     if ckd0_per_code == 0:
         raise ValueError("the balance code does not move CKD0")
-    balance_code = int(np.clip(round(16 - ckd0_at_mid / ckd0_per_code), 0, 31))
+    balance_code = int(np.clip(round(16 - tap_duties(characterisation, duty_code)[1] / ckd0_per_code), 0, 31))
+
+    # CKD0 also follows the receiver code, which the balance loop sees at whatever code the receiver loop left,
+    # its safe code 32 after a failed search included
+    low, high = two_codes(rck, "the receiver")
+    ckd0_at = {code: duties[code][1] for code in (low, high)}
+    ckd0_per_rck_code = (ckd0_at[high] - ckd0_at[low]) / (high - low)
+    ckd0_at_mid = ckd0_at[low] + ckd0_per_rck_code * (32 - low)
 
     # insertion from the taps, the phase select's own skew and the trim
     phase_delay, trim_delay = trim["phase_s"], trim["trim_s"]
     insertion = [[times[phase] + chain["ck_offset_s"] + phase_delay[phase] - phase_delay[0] + trim_delay[code] - trim_delay[0]
                   for code in range(TRIMS)] for phase in range(PHASES)]
     return {"ckd225_duty_s": (ckd225_at_mid, ckd225_per_code), "ckd0_duty_s": (ckd0_at_mid, ckd0_per_code),
-            "duty_code": duty_code, "balance_code": balance_code, "insertion_s": insertion,
+            "ckd0_per_rck_code_s": ckd0_per_rck_code, "duty_code": duty_code, "balance_code": balance_code, "insertion_s": insertion,
             "trim_step_max_s": float(np.max(np.diff(trim_delay)))}
 
 
@@ -115,6 +140,7 @@ def build(characterisation, clock, read):
                 "detector_offset_ps": detector_ps,
                 "ckd225_duty_ps": {"at_mid": clock["ckd225_duty_s"][0] * 1e12, "per_code": clock["ckd225_duty_s"][1] * 1e12},
                 "ckd0_duty_ps": {"at_mid": clock["ckd0_duty_s"][0] * 1e12, "per_code": clock["ckd0_duty_s"][1] * 1e12},
+                "ckd0_per_rck_code": clock["ckd0_per_rck_code_s"] * 1e12,
                 "duty_offset_ps": duty_ps},
         "read": {"insertion_ps": [[delay * 1e12 for delay in row] for row in clock["insertion_s"]],
                  "eye_open_ps": [[start * 1e12, end * 1e12] for start, end in read["windows_s"]],
@@ -130,7 +156,7 @@ def check(plant):
     try:
         zq, dll, read = plant["zq"], plant["dll"], plant["read"]
         numbers = [float(plant["vdd"]), float(zq["reference_ohm"]), float(zq["offset_mv"]),
-                   float(dll["detector_offset_ps"]), float(dll["duty_offset_ps"])]
+                   float(dll["detector_offset_ps"]), float(dll["duty_offset_ps"]), float(dll.get("ckd0_per_rck_code", 0.0))]
         for law in ("ckd225_duty_ps", "ckd0_duty_ps"):
             numbers += [float(dll[law]["at_mid"]), float(dll[law]["per_code"])]
         tables = {"zq.pullup_ohm": (zq["pullup_ohm"], 64), "zq.pulldown_ohm": (zq["pulldown_ohm"], 64),

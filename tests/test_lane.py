@@ -239,3 +239,86 @@ def test_misspelt_corner_raises(monkeypatch):
 def test_codes_tie_every_bit():
     lines = lane.bus("sel_hi", 84, 7)
     assert [line.split()[-1] for line in lines] == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*0}", "{vdd*1}", "{vdd*0}", "{vdd*1}"]
+
+
+# clock taps
+
+def duty_clock(t, first_rise, high, period=1e-9, edge=40e-12):
+    """Clock of VDD swing with the given high time at mid-swing, its rising crossings from first_rise on."""
+    phase = np.mod(t - first_rise + period / 4, period) - period / 4
+    rising = np.clip(phase / edge + 0.5, 0, 1)
+    falling = np.clip((phase - high) / edge + 0.5, 0, 1)
+    return VDD * (rising - falling)
+
+
+def tap_waves(ck_in_high=500e-12, ckd225_high=500e-12, stage=125e-12, ckd225_tail=0.0):
+    """ck_in and four taps, each an inverting stage apart, with chosen high times; CKD225 may crawl from
+    mid-swing to VDD over a tail after each rising crossing."""
+    t = grid(lane.READ_STOP)
+    start = 0.3e-9
+    rise225 = start + 0.1e-9 + stage + 500e-12
+    waves = {"time": t, "v(ck_in)": duty_clock(t, start, ck_in_high)}
+    waves["v(ckd0)"] = duty_clock(t, start + 0.1e-9, 500e-12)
+    waves["v(ckd225)"] = duty_clock(t, rise225, ckd225_high, edge=4e-12 if ckd225_tail else 40e-12)
+    waves["v(ckd90)"] = duty_clock(t, start + 0.1e-9 + 2 * stage, 500e-12)
+    waves["v(ckd315)"] = duty_clock(t, start + 0.1e-9 + 3 * stage + 500e-12, 500e-12)
+    if ckd225_tail:
+        since = np.mod(t - rise225, 1e-9)
+        crawl = VDD / 2 * (1 + since / ckd225_tail)
+        waves["v(ckd225)"] = np.where(since < ckd225_tail, np.minimum(waves["v(ckd225)"], crawl), waves["v(ckd225)"])
+    return waves
+
+
+@pytest.mark.parametrize("high, expected", [(520e-12, 20.0), (470e-12, -30.0)])
+def test_tap_duty_at_the_crossings_in_both_signs(high, expected):
+    figures = lane.tap_figures(tap_waves(ckd225_high=high), VDD)
+    assert figures["ckd225_duty_ps"] == pytest.approx(expected, abs=0.5)
+    assert figures["ckd0_duty_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["ck_in_duty_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("stage", [110e-12, 140e-12])
+def test_stage_delay_of_three_stages(stage):
+    assert lane.tap_figures(tap_waves(stage=stage), VDD)["stage_delay_ps"] == pytest.approx(stage * 1e12, abs=0.3)
+
+
+def test_mean_duty_follows_a_crawling_rising_edge():
+    # Half the swing missing over 200 ps, a triangle, costs 50 ps of high level, while the crossing stays put.
+    figures = lane.tap_figures(tap_waves(ckd225_tail=200e-12), VDD)
+    assert figures["ckd225_duty_ps"] == pytest.approx(0.0, abs=0.5)
+    assert figures["ckd225_mean_duty_ps"] == pytest.approx(-50.0, abs=1.0)
+    assert figures["ckd0_mean_duty_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_taps_without_edges_fail():
+    waves = tap_waves()
+    waves["v(ckd225)"] = np.full_like(waves["time"], VDD / 3)
+    with pytest.raises(ValueError):
+        lane.tap_figures(waves, VDD)
+
+
+def test_clock_at_the_wrong_period_fails():
+    waves = tap_waves()
+    waves["v(ckd0)"] = duty_clock(waves["time"], 0.4e-9, 1e-9, period=2e-9)
+    with pytest.raises(ValueError):
+        lane.tap_figures(waves, VDD)
+
+
+def test_even_stage_count_fails():
+    t = grid(5e-9)
+    with pytest.raises(ValueError):
+        lane.measure.stage_delay(t, np.zeros_like(t), np.zeros_like(t), VDD / 2, 0, 5e-9, 2)
+
+
+def test_plant_prediction_at_the_codes():
+    plant_data = {"dll": {"ckd225_duty_ps": {"at_mid": 10.0, "per_code": 1.5}, "ckd0_duty_ps": {"at_mid": -4.0, "per_code": 2.0},
+                          "stage_delay_ps": [200.0 - 0.2 * code for code in range(512)]}}
+    predicted = lane.plant_prediction(plant_data, {"rck_duty": 28, "balance": 19, "dll_code": 300})
+    assert predicted["ckd225_duty_ps"] == pytest.approx(4.0)
+    assert predicted["ckd0_duty_ps"] == pytest.approx(2.0)
+    assert predicted["stage_delay_ps"] == pytest.approx(140.0)
+
+    # the receiver's pull on CKD0, where the plant gives it
+    plant_data["dll"]["ckd0_per_rck_code"] = -1.25
+    predicted = lane.plant_prediction(plant_data, {"rck_duty": 28, "balance": 19, "dll_code": 300})
+    assert predicted["ckd0_duty_ps"] == pytest.approx(7.0)

@@ -204,6 +204,12 @@ def test_clock_path_nulls_the_duty_and_orders_the_phases():
     assert law["at_mid"] == pytest.approx(10.0)
     assert clock["duty_code"] == 24
     insertion = np.array(data["read"]["insertion_ps"])
+
+    # CKD0 is ck_in inverted, so it runs against the receiver code, and its law is taken at code 32
+    assert data["dll"]["ckd0_per_rck_code"] == pytest.approx(-1.25)
+    assert data["dll"]["ckd0_duty_ps"]["at_mid"] == pytest.approx(-10.0)
+    assert data["dll"]["ckd0_duty_ps"]["per_code"] == pytest.approx(1.0)
+    assert clock["balance_code"] == 16
     assert np.diff(insertion[:, 0]) == pytest.approx([125.0] * 7)
     assert insertion[0, 15] - insertion[0, 0] == pytest.approx(225.0)
 
@@ -309,3 +315,98 @@ def test_delay_table_marks_codes_without_swing():
     rising = characterise.delay_table({0: 100e-12, 511: 130e-12})
     assert rising[0] == pytest.approx(100e-12) and rising[511] == pytest.approx(130e-12)
     assert abs(rising[characterise.lock_code(rising)] - 125e-12) < 0.1e-12
+
+
+def test_unbracketed_lock_is_searched_below_the_slowest_working_code():
+    # stage current linear in code: 1/122.7 ps at 128 and 1/96.3 ps at 256 reach 1/125 ps near code 119
+    points = {0: None, 128: 122.7e-12, 256: 96.3e-12, 511: 73.8e-12}
+    assert characterise.unbracketed_code(points) == 119
+
+    # bracketed, no dead code below, or a dead code just below
+    assert characterise.unbracketed_code({0: None, 128: 141.8e-12, 256: 116.2e-12}) is None
+    assert characterise.unbracketed_code({0: 150e-12, 128: 122.7e-12, 256: 96.3e-12}) is None
+    assert characterise.unbracketed_code({127: None, 128: 122.7e-12, 256: 96.3e-12}) is None
+
+    # a far crossing stays above the dead code
+    assert characterise.unbracketed_code({100: None, 128: 100e-12, 256: 99e-12}) == 101
+
+
+def open_loop_waves(path, ckd315_high, stage=125e-12, vdd=1.8):
+    """wrdata file of an open-loop run: ck_in and four taps an inverting stage apart, CKD315 with its own high time
+    and its falling edge three stages after CKD0 rises."""
+    t = np.arange(0, characterise.DLL_STOP, 1e-12)
+
+    def clock(first_rise, high):
+        phase = np.mod(t - first_rise + 250e-12, 1e-9) - 250e-12
+        return vdd * (np.clip(phase / 30e-12 + 0.5, 0, 1) - np.clip((phase - high) / 30e-12 + 0.5, 0, 1))
+
+    columns = [clock(100e-12, 500e-12), clock(300e-12, 500e-12), clock(300e-12 + stage + 500e-12, 500e-12),
+               clock(300e-12 + 2 * stage, 500e-12), clock(300e-12 + 3 * stage + 1e-9 - ckd315_high, ckd315_high)]
+    rows = np.column_stack([t, *columns])
+    header = "time v(ck_in) v(ckd0) v(ckd225) v(ckd90) v(ckd315)"
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "waves.txt", rows, header=header, comments="")
+    return path
+
+
+@pytest.mark.parametrize("high", [370e-12, 630e-12])
+def test_open_loop_run_with_a_misshapen_tap_counts_as_dead(tmp_path, high):
+    run = open_loop_waves(tmp_path / "run", high)
+    figures = characterise.dll_figures(run, 1.8)
+    assert figures["stage_s"] is None and figures["worst_tap"] == "ckd315"
+
+
+def test_open_loop_run_gives_stage_delay_and_duties(tmp_path):
+    run = open_loop_waves(tmp_path / "run", 480e-12, stage=118e-12)
+    figures = characterise.dll_figures(run, 1.8)
+    assert figures["stage_s"] == pytest.approx(118e-12, abs=0.3e-12)
+    assert figures["ckd0_duty_s"] == pytest.approx(0.0, abs=0.3e-12)
+
+
+def test_duty_laws_take_the_line_from_the_open_loop_run():
+    characterisation = synthetic_characterisation()
+    characterisation["line_duty"] = {"code": 200, "ckd225_duty_s": 5e-12, "ckd0_duty_s": -7e-12, "ck_in_duty_s": 1e-12}
+    clock = plant.clock_path(characterisation)
+
+    # ck_in is 10 ps long at code 32 and moves 1.25 ps a code; the run's own 1 ps of ck_in duty is taken off
+    assert clock["ckd225_duty_s"][0] == pytest.approx(14e-12)
+    assert clock["ckd225_duty_s"][1] == pytest.approx(1.25e-12)
+    assert clock["ckd0_duty_s"][0] == pytest.approx(-16e-12)
+    assert clock["ckd0_per_rck_code_s"] == pytest.approx(-1.25e-12)
+    assert clock["duty_code"] == 21
+
+
+@pytest.mark.parametrize("high", [470e-12, 530e-12])
+def test_chain_source_has_the_asked_high_time(high):
+    words = characterise.duty_clock_pwl(1.8, high, 4.2e-9).split()
+    t, v = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    grid = np.arange(0, t[-1], 0.5e-12)
+    wave = np.interp(grid, t, v)
+    rises = characterise.crossings(grid, wave, 0.9, True)
+    assert rises[0] == pytest.approx(characterise.SOURCE_START, abs=1e-12)
+    assert characterise.high_time_error(grid, wave, 0.9, 0.0) == pytest.approx(high - 500e-12, abs=0.5e-12)
+
+
+def test_chain_runs_where_training_will_null_both_taps():
+    # the line makes CKD225 20 ps long and CKD0 8 ps short; the balance moves CKD0 2 ps a code
+    line = {"ckd225_duty_s": 21e-12, "ckd0_duty_s": -9e-12, "ck_in_duty_s": 1e-12}
+    balance = {8: {"ckd0_duty_s": -26e-12}, 24: {"ckd0_duty_s": 6e-12}}
+    ck_in, code = characterise.trained_point(line, balance)
+    assert ck_in == pytest.approx(-20e-12)
+    # CKD0 is then 12 ps long, so the balance goes 6 codes down
+    assert code == 10
+
+    # clipped to the trim and to an eighth of a period
+    ck_in, code = characterise.trained_point({**line, "ckd225_duty_s": -300e-12, "ckd0_duty_s": 200e-12}, balance)
+    assert ck_in == pytest.approx(125e-12) and code == 0
+    assert characterise.trained_point(line, None) == (pytest.approx(-20e-12), 16)
+
+
+def test_delay_table_keeps_rising_below_the_slowest_working_code():
+    points = {0: None, 119: 125.1e-12, 128: 122.7e-12, 256: 96.3e-12, 511: 73.8e-12}
+    table = characterise.delay_table(points)
+    assert table[59] == characterise.DEAD_STAGE
+    # 1/125.1 ps less 59 codes of (1/122.7 - 1/125.1) / 9 gives 143.5 ps
+    assert table[60] == pytest.approx(143.5e-12, abs=0.3e-12)
+    assert np.all(np.diff(table[60:]) < 0)
+    assert characterise.lock_code(table) == 119
