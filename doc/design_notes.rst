@@ -459,3 +459,54 @@ Residual at slow
 
 Old residual deck
    Deck dll_phase_detector printed a residual of 0 when the detector was stuck, because both searches then ran to opposite ends of their span, and it set .ic on inner nets that the drawn cell does not label. Deck dll_detector_residual starts the taps so that both filters leave the same rail, needs no inner nets, and prints 180 degrees when no crossing is found. The old deck was removed.
+
+Bias DAC on the drawn array
+   On the extracted DAC bit 5 did not track the narrow low bits over the corners: the step from code 31 to 32 was 1.50 LSB at slow (worst DNL 0.502 LSB against 0.5, deck dll_dac_dnl) and the carry into 192 0.68 LSB at fast. Bits 0 to 4 are now 0.25 % wider, chosen from a linear fit of the steps, which takes about 0.09 LSB off every carry at a multiple of 32 and gives 0.17, 0.40 and 0.40 LSB at typical, slow and fast.
+
+dll bench on the drawn cells
+----------------------------
+
+Filter drive nets in a flat cell
+   The bench started each phase filter at the average of its drive nets, named through the schematic's branch subcircuits. In the flat extracted cell those names do not exist, so ngspice made new floating nodes and the filters were held near 0 V. The bench now walks the netlist to the four poly resistors on each filter node and averages their far ends.
+
+Operating point at fast
+   Gmin and source stepping failed in every run at fast, and ngspice's fallback left the bias DAC unstarted (vbn 0.635 V against 0.899 V), so the line started inside the decisions and ck_in drifted. A bench switch ties ck_in high for the operating point and opens at 0.25 ns, and the operating point converges by dynamic gmin stepping in 1.6 s.
+
+Start-up of the bias lines and the receiver
+   The first edges kick vbn and vbp by a few mV, which moved the stage delay 0.6 ps over 5 ns, so bench switches hold both lines at their operating-point level until 2.5 ns. The receiver's coupling capacitor starts off its switching charge, and the best length of the read clock's first high part is 0.375 of a period at typical, 0.575 at slow and 0.25 at fast. At slow ck_in still moves 1.2 ps within a run.
+
+Dummy load sections
+   The duty detector's dummy loads on CKD90 and CKD315 started at a rail and drifted 124 mV in a run, because only the real detector's sections were held. They are now held at their own tap's average too.
+
+Search steps
+   A loop whose crossing was estimated half a code away still doubled its step, and one whose estimate sat just behind its last decision jumped four codes, and neither locked in 10 runs. A loop now steps to its estimate while it lies ahead and doubles only after a decision that contradicts it.
+
+Swap on the drawn detector
+   The drawn detector's swap buffers turn the switches over about 1.5 ns after the swap input, so with a 0.8 ns lead the crossed strobe saw the straight inputs. The swap now rises 1.9 ns ahead of the crossed strobe. The logic leaves 128 ns between strobes.
+
+Cost of a run
+   The extracted detector made a decision run about 17 % dearer, and fast reached 248 CPU-s. Averaging over one period from 5 ns and a 1 ns settle before each pair, with this pin's phase select and trim placed as the byte's load replicas, bring every run under 240 CPU-s.
+
+Decisions under mismatch
+   On the mismatch samples the decisions follow the strongarm's kick-back, not the filters. When the strobe rises both sense nodes fall about 150 mV behind the swap switches, and a 56 mV difference collapses to 3.5 mV within 0.15 ns (sample 1, probe s1probe). The swapped pair cannot cancel an error that depends on the swap. Three attempts on the search, all at typical (one-sided offset bands, a wider home step), left every sample without lock.
+
+Lane and model on the drawn cells
+---------------------------------
+
+Lock at fast on a misshapen line
+   At fast the open-loop run at DAC code 0 kept its swing, but its duty error grew down the line to 363 ps at CKD315, so the stage delay read from the taps came out shorter than at code 128, the plant never reached 125 ps and training reported lock_fail. A run with a tap more than T/8 off in duty now counts as dead, and below the slowest working code the table follows the stage current's slope.
+
+Receiver trim at slow on the plant
+   The plant put CKD225 47 ps long at receiver code 32 and its null at code 2.4, so training reported duty_fail, while the lane's own taps put the null near code 7.5. The plant had taken the line's share of the duty from the chain run, whose receiver starts unsettled. It now takes it from the open-loop run nearest the lock, and gives CKD0's law at receiver code 32 with its slope against the receiver code. Training at slow sets the receiver to 7 to 9 without duty_fail.
+
+Clock path delay and the tap duty
+   At slow the phase select's delay follows the tap duty, so the chain run, which met the clock path with CKD0 71 ps short, put the model's instant 135 ps from the lane's and 5 bits were read wrong. The chain run is now driven from a source at the duty and balance that training reaches, and the instants agree within 31 ps.
+
+Sampling clock spacing at slow
+   On the first drawn cells the slow read lost 21 bits after open slicers at phase 3, where CKB followed CK by 413 ps. On the later cells training picks phase 0 and every bit is read, but CKB still follows CK by 556 ps against 513 ps at typical. This is the phase_select skew of the chain_spacing row on the extracted line's edges.
+
+Cost of the extracted DLL in the model runs
+   The extracted netlists tripled the open-loop runs and quadrupled the receiver runs, which carry the line as their load, and characterisation rose from 144 to 204 CPU-s at typical. Receiver runs of 25 ns give the same edges within 0.05 ps as 41 ns, trim slots of 2 ns the same trim delays within 0.03 ps, and the chain run is source-driven and 5.5 ns long, so characterisation is back to 113 to 157 CPU-s a corner. KLU printed an overflow on the way to one operating point at fast and is now used in the trim run only.
+
+Detector energy in a read burst
+   The redrawn detector's splitters and mixers run on the taps while its strobe is parked, and their larger output inverters raised the detector supply from 1.37 to 3.01 pJ/bit at typical in the lane bench.

@@ -764,13 +764,16 @@ def route(cell, pins, track):
 # own complement. The comparator and latch nets reuse the mixer slots, because their tracks lie right of every mixer.
 MIXER_SLOTS = ["pull_ab", "pull_anbn", "tap_a", "tap_b", "a_t", "b_t", "a_c", "b_c", "inverted_a", "inverted_b",
                "t_mid_a", "c_mid_a", "t_mid_b", "c_mid_b", "mix", "drive0", "drive1", "drive2", "drive3"]
-LOGIC_SLOTS = ["set_mid", "reset_mid", "tail", "node_n", "node_p", "strobe", "strobe_b", "clock", "decide_p",
-               "decide_n", "up", "up_b", "set_b", "reset_b"]
-LONG_SLOTS = ["sense_p", "shield_lo", "filter", "shield_hi", "sense_n", "swap", "swap_b", "swap_on", "push_anb",
-              "push_abn", "vdd"]
+# The comparator's pairs sit between empty slots, so both halves of each pair see the same neighbours, and the sense
+# tracks lie between grounded shields, away from the drive and swap tracks.
+LOGIC_SLOTS = ["set_mid", "reset_mid", "up", "up_b", "set_b", "reset_b", "strobe", "strobe_b", "clock", "tail", None,
+               "decide_n", None, "node_n", "node_p", None, "decide_p", None]
+LONG_SLOTS = ["shield_sense_lo", "sense_p", "shield_lo", "filter", "shield_hi", "sense_n", "shield_sense_hi", "swap",
+              "swap_b", "swap_on", "push_anb", "push_abn", "vdd"]
+SHIELDS = ("shield_sense_lo", "shield_lo", "shield_hi", "shield_sense_hi")
 DET_SLOT = {"vss": 0}
 DET_SLOT.update({net: 1 + k for k, net in enumerate(MIXER_SLOTS)})
-DET_SLOT.update({net: 1 + k for k, net in enumerate(LOGIC_SLOTS)})
+DET_SLOT.update({net: 1 + k for k, net in enumerate(LOGIC_SLOTS) if net})
 DET_SLOT.update({net: 1 + len(MIXER_SLOTS) + k for k, net in enumerate(LONG_SLOTS)})
 DET_TRACK = 7.0
 DET_PTOP = DET_TRACK + 0.8 * (max(DET_SLOT.values()) + 1) + 0.8 + 3.78
@@ -779,6 +782,8 @@ RES_LEG = 6.275
 RES_TOP = -0.8
 RES_WIDTH = 0.85 * (RES_FOLDS - 1)
 RES_PITCH = RES_WIDTH + 1.45
+SENSE_CAP = 3.0
+SWITCH_W = 3.0
 
 
 def det_track(net):
@@ -846,10 +851,10 @@ def det_side(cell, pins, side, x, step):
         branches = [(at, ac, bt, bc), (ac, at, bc, bt), (bt, bc, at, ac), (bc, bt, ac, at)]
 
     # Place the swap switch halves by the centre
-    xn = n(x, 1.0, [filter_net, sense[0]], "swap_b", filter_net, sense[0])
-    xn = n(xn, 1.0, [filter_net, sense[1]], "swap_on", filter_net, sense[1])
-    xp = p(x, 1.0, [filter_net, sense[0]], "swap_on", sense[0], filter_net)
-    xp = p(xp, 1.0, [filter_net, sense[1]], "swap_b", sense[1], filter_net)
+    xn = n(x, SWITCH_W, [filter_net, sense[0]], "swap_b", filter_net, sense[0])
+    xn = n(xn, SWITCH_W, [filter_net, sense[1]], "swap_on", filter_net, sense[1])
+    xp = p(x, SWITCH_W, [filter_net, sense[0]], "swap_on", sense[0], filter_net)
+    xp = p(xp, SWITCH_W, [filter_net, sense[1]], "swap_b", sense[1], filter_net)
 
     # Draw the mixer branches
     for k, (a, an, b, bn) in enumerate(branches):
@@ -968,8 +973,8 @@ def phase_detector(lib, routes=None):
     # The sense lines run right and the swap lines left, so the taps of both sides cross two long tracks.
     xn = xp = min(ref_n, ref_p) - 1.0
     for source, out in (("swap_b", "swap_on"), ("swap", "swap_b")):
-        xn = place_left(cell, pins, det_track, xn, 0.42, 0.15, 1, False, ["vss", out], source, out, "vss")
-        xp = place_left(cell, pins, det_track, xp, 1.1, 0.15, 1, True, ["vdd", out], source, None, out, ptop=DET_PTOP)
+        xn = place_left(cell, pins, det_track, xn, 1.26, 0.15, 1, False, ["vss", out], source, out, "vss")
+        xp = place_left(cell, pins, det_track, xp, 3.3, 0.15, 1, True, ["vdd", out], source, None, out, ptop=DET_PTOP)
     left = min(xn, xp) - 1.5
 
     # Hang the filter capacitors beside the bank
@@ -1001,14 +1006,31 @@ def phase_detector(lib, routes=None):
     if routes is not None:
         routes.update(nets)
 
-    # Shield the filter tracks
-    spans = [p[0] for side in ("ref", "late") for p in nets[("filter", side)]]
-    for name in ("shield_lo", "shield_hi"):
+    # Hang a capacitor under each sense track, below the comparator
+    # They damp the strongarm's kick-back and the tap edges coupled onto the sense nodes, which sit behind a few kohm
+    # of swap switch. A larger pair costs the crossed decision gain in the bench, because it shares its charge with
+    # the filters at the swap.
+    x_sense = max(p[0] for p in nets["sense_n"]) - 0.6
+    for net, x_stub in (("sense_n", x_sense), ("sense_p", x_sense - SENSE_CAP - 2.5)):
+        if not min(p[0] for p in nets[net]) < x_stub < max(p[0] for p in nets[net]) + 0.25:
+            raise ValueError(f"the {net} capacitor lies off its track")
+        x_cap, y_cap = x_stub - SENSE_CAP / 2, RES_TOP - 2.9 - SENSE_CAP
+        mim(cell, x_cap, y_cap, SENSE_CAP, SENSE_CAP)
+        via3(cell, x_stub, det_track(net))
+        box(cell, M4, x_stub - 0.25, y_cap + SENSE_CAP - 0.5, x_stub + 0.25, det_track(net))
+        box(cell, M3, x_cap - 0.14, y_cap - 0.14, x_cap + SENSE_CAP + 0.14, Y_VSS - 0.35)
+        for xs in (x_cap + 1.0, x_cap + SENSE_CAP - 1.0):
+            box(cell, M1, xs - 0.3, Y_VSS - 0.9, xs + 0.3, Y_VSS + 0.3)
+            stack(cell, xs, Y_VSS - 0.6, 3)
+
+    # Shield the filter and sense tracks
+    spans = [p[0] for net in (("filter", "ref"), ("filter", "late"), "sense_p", "sense_n") for p in nets[net]]
+    for name in SHIELDS:
         y = det_track(name)
         box(cell, M3, min(spans) - 0.8, y - 0.25, max(spans) + 0.8, y + 0.25)
         via2(cell, centre, y, pad3=False)
     via1(cell, centre, Y_VSS + 0.3)
-    vertical(cell, centre, Y_VSS + 0.3, det_track("shield_hi"))
+    vertical(cell, centre, Y_VSS + 0.3, det_track("shield_sense_hi"))
 
     # Label the ports
     for net, text in ((("tap_a", "ref"), "ckd0"), (("tap_b", "ref"), "ckd90"), (("tap_a", "late"), "ckd225"),

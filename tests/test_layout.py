@@ -110,6 +110,43 @@ def test_no_track_runs_beside_its_complement():
         assert abs(dll.DET_SLOT[f"{tap}_t"] - dll.DET_SLOT[f"{tap}_c"]) > 1
 
 
+def neighbours(slot, among):
+    return {name for name, other in dll.DET_SLOT.items() if abs(other - slot) == 1 and name in among}
+
+
+def test_sense_tracks_lie_between_shields():
+    for net in ("sense_p", "sense_n"):
+        assert neighbours(dll.DET_SLOT[net], dll.LONG_SLOTS) <= set(dll.SHIELDS)
+        assert len(neighbours(dll.DET_SLOT[net], dll.LONG_SLOTS)) == 2
+    print("sense_p and sense_n each run between two shields")
+
+
+def test_comparator_pairs_share_their_neighbours():
+    for first, second in (("node_n", "node_p"), ("decide_n", "decide_p")):
+        around_first = neighbours(dll.DET_SLOT[first], dll.LOGIC_SLOTS) - {second}
+        around_second = neighbours(dll.DET_SLOT[second], dll.LOGIC_SLOTS) - {first}
+        assert around_first == around_second == set()
+    print("node and decide pairs see only each other or empty slots")
+
+
+def test_neighbour_check_sees_a_track_beside_sense():
+    slot = dll.DET_SLOT["sense_p"]
+    assert "shield_sense_lo" in neighbours(slot, dll.LONG_SLOTS)
+    assert "swap" not in neighbours(slot, dll.LONG_SLOTS)
+    assert "swap" in neighbours(dll.DET_SLOT["swap_b"], dll.LONG_SLOTS)
+
+
+def test_sense_capacitors_match():
+    lib = gdstk.Library("test", unit=1e-6, precision=1e-9)
+    cell = dll.phase_detector(lib)
+    plates = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == dll.CAPM]
+    sizes = sorted(round(abs(polygon.area()), 2) for polygon in plates)
+    assert len(sizes) == 4
+    assert sizes[0] == sizes[1] == dll.SENSE_CAP ** 2
+    assert sizes[2] == sizes[3] == 17.0 ** 2
+    print(f"two sense plates of {sizes[0]} um2 and two filter plates of {sizes[2]} um2")
+
+
 def test_shared_slots_hold_no_touching_tracks():
     routes = detector_routes()
     assert dll.clashes(routes, dll.det_track) == []

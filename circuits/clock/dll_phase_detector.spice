@@ -69,18 +69,24 @@ xcap_ref filter_ref vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, tau 29 ns
 xcap_late filter_late vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, matched
 
 * Swap control
-xswap_inv swap swap_b vdd vss dll_phase_detector_inv
-xswap_buf swap_b swap_on vdd vss dll_phase_detector_inv
+xswap_inv swap swap_b vdd vss dll_phase_detector_inv wn=1.26 wp=3.3 $ turns the switches over in under 0.5 ns through 40 fF of drawn swap route (deck pair, run below)
+xswap_buf swap_b swap_on vdd vss dll_phase_detector_inv wn=1.26 wp=3.3
 
 * Swap switch
-xmstraight_pn filter_ref swap_b sense_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 0.9 V common mode, settles in well under a strobe
-xmstraight_pp filter_ref swap_on sense_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmstraight_nn filter_late swap_b sense_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmstraight_np filter_late swap_on sense_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcross_pn filter_late swap_on sense_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcross_pp filter_late swap_b sense_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcross_nn filter_ref swap_on sense_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcross_np filter_ref swap_b sense_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstraight_pn filter_ref swap_b sense_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles the sense capacitors to the swapped filters within the 1.9 ns swap lead
+xmstraight_pp filter_ref swap_on sense_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmstraight_nn filter_late swap_b sense_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmstraight_np filter_late swap_on sense_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcross_pn filter_late swap_on sense_p vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcross_pp filter_late swap_b sense_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcross_nn filter_ref swap_on sense_n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcross_np filter_ref swap_b sense_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Sense capacitors
+* The strongarm's kick-back and the coupled tap edges land on the sense nodes behind the swap switches, and the drawn
+* cell's few fF of unequal wiring turned them into 15 to 40 mV of phase-dependent offset (deck pair).
+xcap_sense_p sense_p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+xcap_sense_n sense_n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ matched
 
 * Strobe buffer
 xstrobe_inv strobe strobe_b vdd vss dll_phase_detector_inv
