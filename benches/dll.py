@@ -58,7 +58,9 @@ OPEN_LOOP_WINDOW = 2.2e-9
 SETTLE = 1e-9
 STROBE_WIDTH = 1e-9
 PAIR_SPACING = 3e-9
-READ_DELAY = 0.9e-9
+# Read each decision after its strobe has fallen, as the logic samples it at the end of its strobe. At slow the drawn
+# phase detector's decision reaches up 1.1 to 1.3 ns after the strobe rises (run probe_slow of the pair deck).
+READ_DELAY = 1.9e-9
 
 # Raise the swap 1.1 ns after the straight strobe, since the drawn phase detector's swap buffers take about 1.5 ns to
 # turn its switches over (up to 1.79 V on swap_on), and with 0.8 ns the crossed strobe saw the straight inputs (run
