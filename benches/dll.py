@@ -58,13 +58,14 @@ OPEN_LOOP_WINDOW = 2.2e-9
 SETTLE = 1e-9
 STROBE_WIDTH = 1e-9
 PAIR_SPACING = 3e-9
-# Read each decision after its strobe has fallen, as the logic samples it at the end of its strobe. At slow the drawn
-# phase detector's decision reaches up 1.1 to 1.3 ns after the strobe rises (run probe_slow of the pair deck).
+# Read each decision 1.9 ns after its strobe rises, once the latch has settled. At slow the drawn phase detector's
+# latch settles 1.1 to 1.3 ns after the strobe rises (run probe_slow of the pair deck). The logic samples at the
+# strobe's fall after a whole clk_core cycle, and the latch holds its decision while the swap turns before the read.
 READ_DELAY = 1.9e-9
 
-# Raise the swap 1.1 ns after the straight strobe, since the drawn phase detector's swap buffers take about 1.5 ns to
-# turn its switches over (up to 1.79 V on swap_on), and with 0.8 ns the crossed strobe saw the straight inputs (run
-# e1probe2, typical). The logic leaves a whole strobe interval of 128 ns.
+# Raise the swap 1.9 ns ahead of the crossed strobe, because the drawn phase detector's former swap buffers took about
+# 1.5 ns to turn its switches over, and with 0.8 ns the crossed strobe saw the straight inputs (run e1probe2, typical).
+# The logic leaves a whole strobe interval of 128 ns.
 SWAP_LEAD = 1.9e-9
 TAP_SWITCH_GAP = 0.3e-9
 DECISION_RUNS = 10

@@ -358,7 +358,7 @@ def plant_prediction(plant_data, codes):
     ckd225, ckd0 = dll["ckd225_duty_ps"], dll["ckd0_duty_ps"]
     return {"ckd225_duty_ps": ckd225["at_mid"] + ckd225["per_code"] * (codes["rck_duty"] - 32),
             "ckd0_duty_ps": ckd0["at_mid"] + ckd0["per_code"] * (codes["balance"] - 16)
-                            + dll.get("ckd0_per_rck_code", 0.0) * (codes["rck_duty"] - 32),
+                            + dll["ckd0_per_rck_code"] * (codes["rck_duty"] - 32),
             "stage_delay_ps": dll["stage_delay_ps"][codes["dll_code"]]}
 
 

@@ -457,6 +457,21 @@ Mixer resistors
 Residual at slow
    The extracted detector nulls 1.31 ps long at slow (0.47 degrees against 0.3; 0.16 and 0.20 at typical and fast, deck dll_detector_residual), where the schematic gives 0.02. The splitter delays explain 0.24 ps of it, and moving every filter coupling to ground changed nothing (run var/nofc_slow). Three attempts: the compact channel with balanced splitter order, 0.45 degrees; the output inverters doubled, 0.47; the filter couplings grounded, 0.47. The next candidate is the rise against fall of the mix nets, which carry about 18 fF of channel route each and widen one side's pulses against the other's.
 
+Coupling onto the sense nodes
+   In the dll bench the redrawn detector's swapped pair did not bracket, while its schematic locked at every corner. The sense_p track ran beside a late-side drive track and took 6.0 fF from a net that swings rail to rail at 2 GHz, which moved sense_p by tens of mV behind the swap switch for a few hundred ps after each drive edge. The offset then depended on where the strobe fell, and at two of four strobe phases no crossing lay within 2 ps (pair deck, bench strobe timing, typical). Both sense tracks now run between grounded shields, and the largest coupling to a drive net is 0.5 fF.
+
+Comparator clock beside one output
+   The comparator's clock track ran beside decide_p only (7.1 against 1.8 fF on decide_n), which left a band of plus and minus 1.75 ps with every sense coupling grounded. The comparator pairs now sit between empty slots and the clock track beside neither decide net. A strongarm mirrored about its tail made it worse and was not kept.
+
+Swap buffers and sense capacitors
+   The minimum swap buffers took 1.15 ns to turn the switches over through about 42 fF of swap route, and now take 0.44 ns at 1.26/3.3 um. A capacitor on each sense node damps kick-back and coupled edges but shares its charge with the other filter at the swap. With 76 fF the crossed crossing moved out to 1.75 ps and fast did not lock, so each sense node carries 20 fF with 3 um swap switches.
+
+Decision time at slow
+   At slow the phase filters sit at 0.81 to 0.90 V, where the strongarm's input pair is barely on, and up settles 1.1 to 1.3 ns after the strobe. The dll bench read it at 0.9 ns, half way through the latch, and did not lock. The logic samples at the end of a 16 ns strobe, so the bench now reads 1.9 ns after the strobe rises.
+
+Residual after the channel change
+   With the shielded channel the detector nulls within 0.02 degrees at typical but 0.38 at slow and 0.36 at fast (deck dll_detector_residual, 0.16, 0.47 and 0.20 before). The records of attempts on the slow residual are above. The fast figure moved with the channel and was not yet worked on.
+
 Old residual deck
    Deck dll_phase_detector printed a residual of 0 when the detector was stuck, because both searches then ran to opposite ends of their span, and it set .ic on inner nets that the drawn cell does not label. Deck dll_detector_residual starts the taps so that both filters leave the same rail, needs no inner nets, and prints 180 degrees when no crossing is found. The old deck was removed.
 

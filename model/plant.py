@@ -71,14 +71,12 @@ def tap_duties(characterisation, code):
     """CKD225's and CKD0's duty error at a receiver code, balance 16.
 
     The line's own share comes from the open-loop run nearest the lock, whose input has no duty error and whose bias
-    has settled, where the characterisation holds one; else from the chain run, whose receiver has not settled.
+    has settled.
     """
-    rck, chain = characterisation["rck"], characterisation["chain"]
-    edges = receiver_edges(rck, code)
-    line = characterisation.get("line_duty")
-    if not line:
-        times = tap_times(edges, chain)
-        return duty_error(times, 5), duty_error(times, 0)
+    if "line_duty" not in characterisation:
+        raise ValueError("the characterisation holds no line duty")
+    edges = receiver_edges(characterisation["rck"], code)
+    line = characterisation["line_duty"]
 
     # CKD225 follows ck_in and CKD0 is its inverse
     ck_in = (PERIOD / 2 + edges["fall_s"] - edges["rise_s"]) % PERIOD - PERIOD / 2
@@ -156,7 +154,7 @@ def check(plant):
     try:
         zq, dll, read = plant["zq"], plant["dll"], plant["read"]
         numbers = [float(plant["vdd"]), float(zq["reference_ohm"]), float(zq["offset_mv"]),
-                   float(dll["detector_offset_ps"]), float(dll["duty_offset_ps"]), float(dll.get("ckd0_per_rck_code", 0.0))]
+                   float(dll["detector_offset_ps"]), float(dll["duty_offset_ps"]), float(dll["ckd0_per_rck_code"])]
         for law in ("ckd225_duty_ps", "ckd0_duty_ps"):
             numbers += [float(dll[law]["at_mid"]), float(dll[law]["per_code"])]
         tables = {"zq.pullup_ohm": (zq["pullup_ohm"], 64), "zq.pulldown_ohm": (zq["pulldown_ohm"], 64),

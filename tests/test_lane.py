@@ -312,13 +312,18 @@ def test_even_stage_count_fails():
 
 def test_plant_prediction_at_the_codes():
     plant_data = {"dll": {"ckd225_duty_ps": {"at_mid": 10.0, "per_code": 1.5}, "ckd0_duty_ps": {"at_mid": -4.0, "per_code": 2.0},
-                          "stage_delay_ps": [200.0 - 0.2 * code for code in range(512)]}}
+                          "ckd0_per_rck_code": 0.0, "stage_delay_ps": [200.0 - 0.2 * code for code in range(512)]}}
     predicted = lane.plant_prediction(plant_data, {"rck_duty": 28, "balance": 19, "dll_code": 300})
     assert predicted["ckd225_duty_ps"] == pytest.approx(4.0)
     assert predicted["ckd0_duty_ps"] == pytest.approx(2.0)
     assert predicted["stage_delay_ps"] == pytest.approx(140.0)
 
-    # the receiver's pull on CKD0, where the plant gives it
+    # the receiver's pull on CKD0
     plant_data["dll"]["ckd0_per_rck_code"] = -1.25
     predicted = lane.plant_prediction(plant_data, {"rck_duty": 28, "balance": 19, "dll_code": 300})
     assert predicted["ckd0_duty_ps"] == pytest.approx(7.0)
+
+    # a plant without the receiver's pull is stale
+    del plant_data["dll"]["ckd0_per_rck_code"]
+    with pytest.raises(KeyError):
+        lane.plant_prediction(plant_data, {"rck_duty": 28, "balance": 19, "dll_code": 300})

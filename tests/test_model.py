@@ -183,6 +183,7 @@ def synthetic_characterisation():
         "stage_delay_s": list(np.linspace(170e-12, 80e-12, 512)), "lock_code": 200,
         "rck": {"16": {"rise_s": 400e-12, "fall_s": 390e-12}, "48": {"rise_s": 390e-12, "fall_s": 420e-12}},
         "chain": chain,
+        "line_duty": {"code": 200, "ckd225_duty_s": 0.0, "ckd0_duty_s": 0.0, "ck_in_duty_s": 0.0},
         "balance": {"8": {"ckd0_duty_s": -8e-12}, "24": {"ckd0_duty_s": 8e-12}},
         "trim": {"phase_s": [0.0] * 8, "trim_s": [k * 15e-12 for k in range(16)]},
         "period": period,
@@ -410,3 +411,10 @@ def test_delay_table_keeps_rising_below_the_slowest_working_code():
     assert table[60] == pytest.approx(143.5e-12, abs=0.3e-12)
     assert np.all(np.diff(table[60:]) < 0)
     assert characterise.lock_code(table) == 119
+
+
+def test_duty_laws_need_the_line_duty():
+    characterisation = synthetic_characterisation()
+    del characterisation["line_duty"]
+    with pytest.raises(ValueError):
+        plant.clock_path(characterisation)

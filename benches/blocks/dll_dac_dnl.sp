@@ -39,15 +39,11 @@ xbalance_p half vbp vdd_line vdd_line sky130_fd_pr__pfet_01v8 w=0.65 l=0.6 ad=0.
 .control
 let supply = @vdac[dc]
 
-* Lock window
-* The extracted DLL locks at codes 103, 139 and 77 (typical, slow, fast; deck dll_open_loop), and at 127, 167 and 90
-* on the previous drawing.
-* Extraction and redrawing moved them by up to 55 codes, so the window takes the lower half and the MSB carry, which
-* leaves at least 76 codes below and 89 above every one of them.
-* Every step from code 1 to 511 is still run, and the whole range is printed for reference.
+* Code window
+* Every step from code 1 to 511 is judged, because the lock codes moved by up to 55 codes between drawings.
 * The LSB is the end-point step from code 0 to code 511.
 let window_first = 1
-let window_last = 256
+let window_last = 511
 
 * Read both end codes for the LSB
 foreach code 0 511
@@ -116,8 +112,6 @@ set worst_n = 0
 set worst_p = 0
 set worst_n_code = 0
 set worst_p_code = 0
-set whole_n = 0
-set whole_p = 0
 echo "stepping 511 codes from code 0"
 repeat 511
   let next = $code + 1
@@ -156,16 +150,10 @@ repeat 511
       set worst_p_code = $code
     end
   end
-  if dnl_n gt $whole_n
-    set whole_n = "$&dnl_n"
-  end
-  if dnl_p gt $whole_p
-    set whole_p = "$&dnl_p"
-  end
   set previous_n_value = "$&current_n"
   set previous_p_value = "$&current_p"
   if floor($code / 64) * 64 = $code
-    echo "at code $code, worst so far $whole_n LSB on vbn, $whole_p LSB on vbp"
+    echo "at code $code, worst so far $worst_n LSB on vbn, $worst_p LSB on vbp"
   end
   destroy all
 end
@@ -175,11 +163,6 @@ let dnl_lsb = $worst_n
 if $worst_p gt $worst_n
   let dnl_lsb = $worst_p
 end
-let whole_lsb = $whole_n
-if $whole_p gt $whole_n
-  let whole_lsb = $whole_p
-end
-echo "dnl_whole_range_lsb = $&whole_lsb"
 echo "dnl_vbn_lsb = $worst_n"
 echo "dnl_vbn_code = $worst_n_code"
 echo "dnl_vbp_lsb = $worst_p"

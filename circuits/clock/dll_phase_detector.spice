@@ -69,7 +69,7 @@ xcap_ref filter_ref vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, tau 29 ns
 xcap_late filter_late vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 fF, matched
 
 * Swap control
-xswap_inv swap swap_b vdd vss dll_phase_detector_inv wn=1.26 wp=3.3 $ turns the switches over in under 0.5 ns through 40 fF of drawn swap route (deck pair, run below)
+xswap_inv swap swap_b vdd vss dll_phase_detector_inv wn=1.26 wp=3.3 $ turns the switches over in under 0.5 ns through 40 fF of drawn swap route (deck pair, run r_c4_typical_0)
 xswap_buf swap_b swap_on vdd vss dll_phase_detector_inv wn=1.26 wp=3.3
 
 * Swap switch
