@@ -146,14 +146,14 @@ The lane bench (``benches/lane.py``) trains the lane at each corner before it ru
 
 These figures come from the lane bench run by hand at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``) on the schematic. The model rows compare the model's deterministic eye, taken at the lane's own CK and CKB edges, with the transistor eye. The read eye is taken at the slicer input at each bit's own CK or CKB rising edge with h1 applied, and its width is the span of one offset common to every instant over which the eye stays open by 50 mV. The write eye is given open by 50 mV and as the window in which every bit is right at the DRAM's fixed 0.75 VDD threshold.
 
-In the by-hand runs the balance loop ended with duty_fail at typical and slow, and in the CI run at slow only, so the lane runs there with the balance trim at its safe code 16. On the model's plants a higher balance code shortens CKD0's high time at typical and slow, which is the opposite of the trim's intended sense, and the loop's crossing lands on a rail. This stands open at slow.
+In these by-hand runs on earlier cells the balance loop ended with duty_fail at typical and slow, so the lane ran there with the balance trim at its safe code 16. In the CI run of this change, on the drawn DLL, training passes at every corner (table below).
 
-The runs above were made by hand on earlier cells. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone, schematic.
+The runs above were made by hand on earlier cells, schematic. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone, with the DLL's delay line, bias DAC and phase detector extracted from their layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (lane bench in the CI run's signoff run)
+   * - Figure (lane bench in the CI run's signoff run, DLL extracted)
      - typical
      - slow
      - fast
@@ -162,39 +162,39 @@ The runs above were made by hand on earlier cells. The table below is the lane b
      - 0 / 0
      - 0 / 0
    * - read eye height / width
-     - 395.6 mV / 0.825 UI
-     - 385.1 mV / 0.769 UI
-     - 355.7 mV / 0.784 UI
+     - 377.8 mV / 0.812 UI
+     - 374.5 mV / 0.706 UI
+     - 351.5 mV / 0.695 UI
    * - write eye height / width / window at the threshold
      - 280.9 mV / 0.649 UI / 0.647 UI
      - 257.1 mV / 0.598 UI / 0.587 UI
      - 307.3 mV / 0.670 UI / 0.625 UI
    * - energy per bit
-     - 17.84 pJ
-     - 16.56 pJ
-     - 19.31 pJ
+     - 20.33 pJ
+     - 18.00 pJ
+     - 22.68 pJ
    * - lane.model_eye_error_pct
-     - 1.44 %
-     - 1.10 %
-     - 5.41 %
+     - 3.30 %
+     - 2.35 %
+     - 4.98 %
    * - model's sampling instant minus the lane's
-     - -7.4 ps
-     - -50.2 ps
-     - +37.0 ps
+     - +16.4 ps
+     - -31.7 ps
+     - +20.9 ps
    * - dll_code / balance / rck_duty / phase / trim
-     - 108 / 17 / 18 / 2 / 2
-     - 147 / 12 / 32 / 3 / 14
-     - 7 / 17 / 32 / 5 / 9
+     - 138 / 22 / 29 / 2 / 1
+     - 223 / 16 / 8 / 0 / 0
+     - 97 / 26 / 50 / 3 / 8
    * - training status
      - all passed
-     - duty_fail
+     - all passed
      - all passed
    * - CPU-s, write run / read run / whole bench
-     - 138 / 311 / not kept
-     - 140 / 281 / not kept
-     - 141 / 495 / not kept
+     - 138 / 344 / 658
+     - 137 / 303 / 625
+     - 143 / 437 / 782
 
-The other codes are those of the table below. At slow the model's plant puts CKD225 46 ps long at receiver code 32, so training reports duty_fail and runs the receiver trim at its safe code. At fast the model's 5 ns open-loop runs start the duty detector's tap sections at a rail, which speeds the line, so the plant places the lock at DAC code 7 where the dll bench locks near 91, and the model's instant lies 37 ps after the lane's. Both are listed in signoff/pending (duty_loops_on_plant, model_dll_plant), and the eye is wide enough for every row.
+Training now passes at every corner. The model takes the line's own duty from the open-loop run nearest the lock, counts an open-loop run whose taps are more than T/8 off in duty as dead, and drives its chain run at the duty that training will reach, so the receiver trim at slow lands at code 8 inside its range. The plant's stage delay at the trained code is within 0.3, 3.5 and 5.6 ps of the lane's at typical, slow and fast, but its duty laws still miss the lane's taps by up to 8 ps at typical and 17 ps at fast (model_dll_duty in signoff/pending).
 
 With the trained codes CKB's rising edge follows CK's by 505.0 ps at typical, 483.5 ps at slow and about 475 ps at fast, against 500 ps plus or minus 5 ps. Because every bit is sampled at its own edge, this spacing now reaches the read eye. The eye's centre lies 15 to 30 ps from the sampling instant.
 
@@ -221,15 +221,15 @@ Trained codes
      - 87 / 67 / 28
      - 87 / 67 / 28
    * - dll_code / balance / rck_duty
-     - 108 / 17 / 18
-     - 147 / 12 / 32
-     - 7 / 17 / 32
+     - 138 / 22 / 29
+     - 223 / 16 / 8
+     - 97 / 26 / 50
    * - phase / trim
-     - 2 / 2
-     - 3 / 14
-     - 5 / 9
+     - 2 / 1
+     - 0 / 0
+     - 3 / 8
 
-These are the codes of the CI run's lane bench. The by-hand runs of the first table trained on earlier cells to dll_code, balance and rck_duty of 122, 16 and 22 at typical, 142, 16 and 14 at slow and 69, 22 and 37 at fast, with phase and trim 6 and 8, 4 and 5, and 7 and 4.
+These are the codes of the CI run's lane bench, DLL extracted. The by-hand runs of the first table trained on earlier cells to dll_code, balance and rck_duty of 122, 16 and 22 at typical, 142, 16 and 14 at slow and 69, 22 and 37 at fast, with phase and trim 6 and 8, 4 and 5, and 7 and 4.
 
 The lane no longer runs the codes of ``benches/codes.toml``. That file is kept as the record of the first cut's codes and as the ladder's tap law. With those codes and the present wiring, the lane at typical reads 0 / 0 errors, a read eye of 429.2 mV and 0.812 UI with the instant 78 ps off the eye centre, and 17.38 pJ/bit (lane bench with ``--first-cut-codes``, schematic).
 
@@ -242,27 +242,29 @@ Energy
    * - Supply, at typical
      - pJ/bit
    * - DRAM model's termination over the write burst
-     - 4.06
+     - 4.10
    * - DQ legs as ODT over the read burst
      - 3.98
    * - DQ legs as the driver's pull-up over the write burst
      - -0.01
    * - serialiser and predriver, both bursts
-     - 0.90
+     - 0.88
    * - ladder, slicers, latches, DFE and deserialiser, both bursts
      - 0.52
    * - read-clock receiver, both bursts
      - 0.48
    * - bias DAC, delay line, phase select and trim, both bursts
-     - 3.94
+     - 4.51
    * - DLL phase and duty detectors, both bursts
-     - 1.00
+     - 3.05
    * - read-clock termination (one 240 ohm leg), both bursts
      - 2.81
    * - Total (limit 30, stretch 22)
-     - 17.67
+     - 20.33
 
-Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits (lane bench in the CI run's signoff run, typical, schematic). The pull-up line is slightly negative because the pad's overshoot returns charge through the ESD diode. Each direction is simulated on its own, so a block idle in one burst is charged at its idle power there. The read-clock receiver, DLL and termination are charged to this pin alone, although the byte's nine pins share them. The other pins' tap buffers run from their own supply (0.33 pJ/bit at typical) and are left out of the total. At fast the clock supply splits into 0.62 pJ/bit for the receiver, 3.81 pJ/bit for the DAC, line, phase select and trim, and 1.06 pJ/bit for the detectors. The clock path stands at about 2.5 times its budget of 2 pJ/bit, although the total meets both the limit and the stretch.
+Energy per bit is the energy of every IP supply and of the DRAM model's termination over the write burst and the read burst, divided by the 254 bits (lane bench in the CI run's signoff run, typical, DLL extracted, the rest schematic). The pull-up line is slightly negative because the pad's overshoot returns charge through the ESD diode. Each direction is simulated on its own, so a block idle in one burst is charged at its idle power there. The read-clock receiver, DLL and termination are charged to this pin alone, although the byte's nine pins share them. The other pins' tap buffers run from their own supply (0.33 pJ/bit at typical) and are left out of the total. At fast the clock supply splits into 0.62 pJ/bit for the receiver, 5.17 pJ/bit for the DAC, line, phase select and trim, and 3.52 pJ/bit for the detectors, and the total is 22.68 pJ/bit.
+
+Against this table in the previous change (17.67 pJ/bit at typical, schematic) the drawn DLL costs 2.7 pJ/bit more. Of it 2.0 pJ/bit is the phase detector, whose splitters were redrawn with 7.56/19.8 um output inverters to swing their drawn routes and which run on the taps while the strobe is parked, and 0.6 pJ/bit is the clock supply driving the extracted wiring. The clock path stands at about four times its budget of 2 pJ/bit, although the total meets both the limit and the stretch at typical. A clock enable on the detector's splitters outside lock and tracking would take most of the 3.05 pJ/bit away.
 
 Model
 -----
@@ -515,7 +517,7 @@ An off-line model of the same training algorithm, over 250 eye positions a UI, s
 Block figures
 -------------
 
-Each block figure comes from the block's own deck, run at the corner with ``benches/spicerun.py``, on the schematic. A figure outside its budget stands as a row of ``signoff/pending``. The cells changed while these decks ran, so a block deck and the lane or model may have seen different states of a neighbouring cell. For example, deck dll_open_loop finds lock codes of 89, 93 and 94 at balance 16, while the model and the lane trained on the characterisation of their own run.
+Each block figure comes from the block's own deck, run at the corner with ``benches/spicerun.py``, on the schematic. A figure outside its budget stands as a row of ``signoff/pending``. The cells changed while these decks ran, so a block deck and the lane or model may have seen different states of a neighbouring cell. For example, deck dll_open_loop finds lock codes of 89, 93 and 94 at balance 16, while the model and the lane trained on the characterisation of their own run. The DLL's block figures in this section are schematic runs of the cells as they stood before they were drawn, with estimated wire loads. The drawn cells' figures, extracted, are in the section Drawn DLL cells.
 
 Transmit path
 ~~~~~~~~~~~~~
@@ -908,7 +910,7 @@ The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``)
 .. list-table::
    :header-rows: 1
 
-   * - Figure (dll bench, schematic)
+   * - Figure (dll bench in the CI run, DLL extracted)
      - typical
      - slow
      - fast
@@ -916,37 +918,44 @@ The dll bench (``benches/dll.py`` through ``signoff sim signoff/lane.toml dll``)
    * - lock declared
      - yes
      - yes
-     - no
      - yes
-   * - dll.phase_error_deg as printed
-     - 2.44
-     - 2.16
-     - 180
+     - yes
+   * - dll.phase_error_deg, worst phase
+     - 2.44 deg (135)
+     - 1.54 deg (135)
+     - 2.97 deg (135)
      - at most 5
-   * - worst phase error at the final codes
-     - 2.44 deg (315)
-     - 2.16 deg (315)
-     - 2.69 deg (135)
+   * - stage delay at the final codes
+     - 123.4 ps
+     - 126.0 ps
+     - 123.5 ps
      -
    * - final dll_code, rck_duty, balance
-     - 150, 33, 21
-     - 202, 29, 18
-     - 129, 18, 22
+     - 142, 28, 19
+     - 186, 22, 17
+     - 109, 20, 20
      -
    * - CKD0 / CKD225 / ck_in high time minus T/2 at the final codes
-     - -3.22 / +0.75 / +1.12 ps
-     - +0.57 / +0.56 / -6.36 ps
-     - +2.24 / -5.76 / +0.66 ps
+     - -1.55 / -1.89 / -4.62 ps
+     - +1.50 / +1.38 / -15.51 ps
+     - -3.52 / -3.87 / +3.43 ps
      -
-   * - decision runs, CPU time of one run
-     - 7, 197 s
-     - 11, 196 s
-     - 12, 446 s
-     - 240 s booked
+   * - ck_in duty drift within the run (ck_in_drift_ps)
+     - -0.53 ps
+     - -1.30 ps
+     - +0.22 ps
+     -
+   * - decision runs, CPU time of the run
+     - 11, 217 s
+     - 9, 178 s
+     - 10, 228 s
+     - 240 s
 
-At fast one balance code moves CKD225's view more than one receiver trim code does, so the two duty loops undo each other's brackets, and the bench ends without lock after its 12 decision runs. The phase error at the codes it leaves is 2.69 degrees. On the mismatch samples the strongarm offsets widen each duty loop's band to about 40 mV of filter view, and the two samples run ended without lock at 1.57 and 1.21 degrees. At the locked corners the largest error sits at the complement phases, because the duty detector nulls a tap's mean voltage, which lies 4 to 6.5 ps from its half-supply crossing on the line's slow edges.
+Each decision run now averages over one period from 5 ns, settles 1 ns before each pair, raises the swap 1.9 ns ahead of the crossed strobe and reads each decision 1.9 ns after its strobe, because the drawn detector's swap buffers and, at slow, its latch need that long. The bench ties ck_in high for the operating point, which converged at fast where it used to fail, and holds vbn, vbp and the duty detector's dummy sections at their own levels while the line starts. In the previous change's CI run on the schematic the bench locked at typical and slow (2.32 and 2.43 degrees) and not at fast.
 
-Two recorded runs at typical sit outside CI. Started at code 0 (make dll-code0), the swapped pair asks for a higher code with the taps at 0.90 of full swing, so code 0 gives no false lock, and the bench then locks as in the nominal run. With 25 mV forced on each detector strongarm (make dll-offset), the bench does not lock in 20 decision runs, because the duty detector's band under that offset, about 42 mV of view or 23 ps of duty, passes the balance range.
+On the 10 mismatch samples at typical no run locks in its 10 decision runs (187 to 208 CPU-s a run); the phase errors at the codes left are 0.80 to 4.17 degrees. When the strobe rises, the strongarm's kick-back pulls both sense nodes down about 150 mV behind the swap switches and the difference between them collapses within 0.15 ns, so under mismatch the decisions follow the kick-back and not the filters.
+
+Two recorded runs at typical sit outside CI, made on the schematic cells of the previous change and not repeated on the drawn cells. Started at code 0 (make dll-code0), the swapped pair asks for a higher code with the taps at 0.90 of full swing, so code 0 gives no false lock, and the bench then locks as in the nominal run. With 25 mV forced on each detector strongarm (make dll-offset), the bench does not lock in 20 decision runs, because the duty detector's band under that offset, about 42 mV of view or 23 ps of duty, passes the balance range.
 
 Read-clock front end
 ~~~~~~~~~~~~~~~~~~~~
@@ -1055,6 +1064,111 @@ Deck r6_runt makes thirteen changes of selection with ck_en low and the deserial
 
 The first cut's 15 read errors at slow are not explained yet. The chain deck at slow puts CKB 36.8 ps early at phase 3, which leaves d_even 76 to 106 ps of setup before CKB captures it and makes the even-bit capture the suspect. The first cut's r7_rx_path deck at slow with CKB moved by -57, 0 and +57 ps gave 25, 25 and 26 errors of 96 at every shift, because its fixed codes place CK elsewhere than training would, so it neither confirms nor clears the cause. A lane read at slow with CKB moved by the measured spacing would decide it and was not run.
 
+
+Drawn DLL cells
+---------------
+
+The delay line, the bias DAC and the phase detector are drawn by one gdstk script, ``layout/dll.py`` (``make layout`` writes ``build/layout/CELL.gds``, ``make layout-png`` the picture below). signoff checks them with Magic's full rules and the kit's KLayout deck, matches them in netgen, and extracts their wiring capacitance. Every bench of ``signoff/lane.toml`` (model, lane and dll) simulates these extracted netlists, and ``signoff/dll.toml`` holds one row on each cell alone at the three corners.
+
+.. image:: dll_layout.png
+   :alt: The delay line, bias DAC and phase detector, drawn by layout/dll.py
+
+The delay line's eight stages are identical columns, so every tap's output bar, jumper and label lie on one geometry and the five taps carry 11.33 to 11.35 fF of wiring each. The starving devices are four fingers a stage, drawn ABBA in pairs about one centroid, with shorted dummies at the row ends. The 5 pF vbn capacitor lies under the line. The DAC's bits 5 to 8 form one array in the order 8 7 8 6 8 7 8 5 8 7 8 6 8 7 8, centred for every bit. The detector's reference (XNOR) and late (XOR) sides are mirror placements about the centre, its splitters sit beside the mixers in mirrored order, its XOR input tracks never run beside their own complement, and its sense tracks run between grounded shields.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Extracted wiring
+     - Devices, schematic (LVS) / extracted lines
+     - Magic DRC / KLayout DRC / LVS
+   * - dll_delay_line
+     - 11,294 um2 (107 x 106 um)
+     - 1,059 fF
+     - 84 / 254
+     - 0 / 0 / match
+   * - dll_bias_dac
+     - 9,738 um2 (194 x 50 um)
+     - 1,103 fF
+     - 85 / 164
+     - 0 / 0 / match
+   * - dll_phase_detector (with its strongarm and latch)
+     - 15,457 um2 (256 x 60 um)
+     - 1,278 fF
+     - 173 / 230
+     - 0 / 0 / match
+
+Areas, wiring and checks come from ``signoff run signoff/dll.toml`` in the CI run of this change (commit 23e4114). The extracted lines count one device for every drawn finger, which is what ngspice evaluates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row of signoff/dll.toml, extracted cell alone
+     - typical
+     - slow
+     - fast
+     - Limit
+     - Deck
+   * - delay_line_range (dll_delay_line.lock_margin_pct)
+     - 30.4 %
+     - **21.1 %**
+     - 25.0 %
+     - at least 25 %
+     - dll_line_range
+   * - bias_dac_dnl (dll_bias_dac.dnl_lsb, codes 1 to 511)
+     - 0.291 LSB
+     - 0.410 LSB
+     - 0.465 LSB
+     - at most 0.5 LSB
+     - dll_dac_dnl
+   * - phase_detector_residual (dll_phase_detector.residual_deg)
+     - 0.023 deg
+     - **0.383 deg**
+     - **0.360 deg**
+     - at most 0.3 degrees
+     - dll_detector_residual
+
+The range row misses at slow because each tap carries 11.3 fF of drawn wiring that the schematic did not have, and at slow and code 511 the stage is limited by its switches in series with the starving devices. The detector misses at slow on the extracted cell, where its schematic nulls within 0.02 degrees. Both stand in ``signoff/pending`` with three recorded attempts each in the design notes. The layout fault (``tests/faults/layout_tap_via.patch``, the via from CKD90's output to the next stage left out) is caught by LVS on the delay line.
+
+The DAC's figure is the worse of two replica starving devices, one on vbn and one on vbp, read through 0 V sources, over every step from code 1 to 511. These replicas and the range deck's byte loads are kit devices of the decks themselves, which signoff notes as devices in no layout (10 in the line's deck, 6 in the DAC's).
+
+At the crossed corners, outside CI, deck dll_line_range on the extracted line gives 2.2 % at fast_hot and 11.1 % at slow_lowrc, and at slow_cold and fast_highrc code 0 loses the taps' swing, as on the schematic, because the bias reference follows its resistor. Deck dll_dac_dnl on the extracted DAC with its present low bits gives 0.53, 0.65 and 0.91 LSB at slow_cold, fast_hot and slow_lowrc over codes 1 to 256. The residual deck was run at the crossed corners only on the detector's first redraw (0.29 degrees at fast_hot, 0.45 at slow_lowrc). These stand in signoff/pending as dll_lock_crossed and dll_phase_detector_crossed.
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Runs
+   * - stage delay at code 0 / 511, typical
+     - 160.2 / 78.3 ps
+     - 163.0 / 81.9 ps
+     - deck dll_open_loop, schematic of the cells before the wire loads were removed, against the extraction of the 09:08 drawing (the present line, the DAC before its low bits grew 0.25 %)
+   * - lock code for 125 ps a stage, typical / slow / fast
+     - 93 / 112 / 77
+     - 103 / 139 / 77
+     - the same runs
+   * - step near lock, typical / slow / fast
+     - 0.298 / 0.202 / 0.368 ps
+     - 0.276 / 0.184 / 0.365 ps
+     - the same runs
+   * - rise minus fall at lock, balance 16, typical / slow / fast
+     - +4.2 / -3.2 / +9.9 ps
+     - +5.6 / -3.6 / +13.6 ps
+     - the same runs
+   * - DLL phase error, typical / slow / fast
+     - 2.32 / 2.43 deg / no lock
+     - 2.44 / 1.54 / 2.97 deg
+     - dll bench in the CI runs of commits 9424db4 (schematic) and commit 23e4114 (extracted)
+   * - lane read eye at slow, height / width
+     - 385.1 mV / 0.769 UI
+     - 374.5 mV / 0.706 UI
+     - lane bench in the same CI runs
 
 Crossed corners
 ---------------
@@ -1165,7 +1279,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took about 20 minutes of wall time and 119.2 CPU-minutes in all, against the plan's 150. Its dll bench took 252, 174 and 550 CPU-s at typical, slow and fast and 203 to 249 CPU-s a mismatch sample (53.8 CPU-minutes for its 13 runs), and the zq bench 24 to 31 CPU-s a corner. The lane's write runs took 138, 140 and 141 CPU-s and its read runs 311, 281 and 495 CPU-s at typical, slow and fast. Two other CI runs of the same code took 105.4 and 109.6 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone of commit 23e4114 with an empty HOME, 8 cores) took 21 minutes of wall time and 127.7 CPU-minutes in all, against the plan's 150, with the DLL's three cells simulated from their extracted layouts. Its dll bench took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample (43.1 CPU-minutes for its 13 runs, every run under the 240 CPU-s booked), and the zq bench 15 to 25 CPU-s a run (9.8 CPU-minutes for its 33 runs). The lane bench took 658, 625 and 782 CPU-s, of which the write runs 138, 137 and 143 and the read runs 344, 303 and 437 CPU-s (450 booked at typical), and the model bench 186, 187 and 210 CPU-s. ``signoff run signoff/dll.toml`` took 341 s of wall time for its three decks at three corners, most of it the detector's residual deck, and its DRC, LVS, extraction and layout fault about 20 s. The previous change's CI runs on the schematic took 105.4 to 119.2 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1

@@ -437,7 +437,7 @@ Gate contact on the DAC array
    In the palindrome order of bits 5 to 8 the centre column is bit 5's drain, and the array's gate contact landed on it, which LVS showed as s5 shorted to nunit. The contact moved to the neighbouring ground column.
 
 Range at slow
-   The extracted line gives 21.1 % of range at slow against 25 % (deck dll_line_range, 98.7 ps at code 511), because the taps carry 11.3 fF of wiring that the schematic did not have (without it, 27.4 %). Over codes 128 to 511 the extracted stage follows 75.6 ps + 19,040 ps uA / I, and the stage is then limited by its switches in series with the starving devices, so more DAC current helps little. Three attempts, each on scaled copies of the extracted netlists (runs r2/*_slow, r2/*_fast): DAC units 1.15 times with code 0 kept, 21.0 % at slow and a 0.40 ps step at fast; bit 8 at 2.2 times, 23.3 %; switches 1.3 times, 22.8 % with CKD315 losing its edges at fast code 0; switches 1.15 times with the first, 23.2 % at slow and 15.5 % at fast. A stage with less intrinsic delay, or a shared tap buffer that takes the byte's load off the line, is the next step.
+   The extracted line gives 21.1 % of range at slow against 25 % (deck dll_line_range, 98.7 ps at code 511), because the taps carry 11.3 fF of wiring that the schematic did not have (without it, 27.4 %). Over codes 128 to 511 the extracted stage follows 75.6 ps + 19,040 ps uA / I, and the stage is then limited by its switches in series with the starving devices, so more DAC current helps little. Three attempts, each on scaled copies of the extracted netlists (runs named r2/..._slow and r2/..._fast): DAC units 1.15 times with code 0 kept, 21.0 % at slow and a 0.40 ps step at fast; bit 8 at 2.2 times, 23.3 %; switches 1.3 times, 22.8 % with CKD315 losing its edges at fast code 0; switches 1.15 times with the first, 23.2 % at slow and 15.5 % at fast. A stage with less intrinsic delay, or a shared tap buffer that takes the byte's load off the line, is the next step.
 
 Phase detector
 --------------

@@ -19,7 +19,7 @@ Findings of the plan review
      - The detector balances only the sum of the stage delays, so an error common to every stage appears three times at CKD315. A 1 degree detector offset and a 1 ps DAC step gave 11.3 ps at CKD315 before any mismatch.
      - high
      - Per-tap budget, detector inputs swapped on alternate strobes, DAC step of at most 0.4 ps, starving devices sized for 0.8 ps sigma, CKD180 taken as the complement of CKD0.
-     - Deck dll_phase_detector (schematic): the swapped pair leaves a residual of 0.186, 0.236 and 0.203 degrees at typical, slow and fast. Deck dll_open_loop (schematic): DAC step near lock 0.296, 0.202 and 0.367 ps. A 20-sample mismatch run at typical (schematic) gives a stage sigma of 0.59 ps on the mean delay and 0.98 and 0.99 ps on the falling and rising edges against 0.8 ps, open, listed in signoff/pending (dll_stage_mismatch). The dll bench (schematic) locks at typical and slow with every phase within 2.44 and 2.16 degrees, and at fast it locked in one of two runs (2.15 degrees) and ran out of decision runs in the other, because the receiver's ck_in differs by about 8 ps between operating points found by source stepping and the others, open, listed in signoff/pending. With 25 mV forced on each detector strongarm in either sign (make dll-offset, typical) the bench does not lock in 20 decision runs, because the duty detector's band under that offset passes the balance range, open, listed in signoff/pending (dll_offset_lock). Two mismatch samples at typical did not lock, open, listed in signoff/pending.
+     - Deck dll_detector_residual on the extracted detector (signoff/dll.toml, CI run): the swapped pair leaves 0.023, 0.383 and 0.360 degrees at typical, slow and fast against 0.3, open at slow and fast, listed in signoff/pending (dll:spec:phase_detector_residual). Deck dll_open_loop, extracted line and DAC: DAC step near lock 0.276, 0.184 and 0.365 ps. A 20-sample mismatch run at typical (schematic) gives a stage sigma of 0.59 ps on the mean delay and 0.98 and 0.99 ps on the falling and rising edges against 0.8 ps, open, listed in signoff/pending (dll_stage_mismatch). The dll bench on the extracted delay line, DAC and detector (CI run) locks at typical, slow and fast with every phase within 2.44, 1.54 and 2.97 degrees. With 25 mV forced on each detector strongarm in either sign (make dll-offset, typical) the bench does not lock in 20 decision runs, because the duty detector's band under that offset passes the balance range, open, listed in signoff/pending (dll_offset_lock). None of the 10 mismatch samples at typical locks in the CI run (0.80 to 4.17 degrees at the codes left), because the strongarm's kick-back sets the decisions, open, listed in signoff/pending.
    * - R2
      - Training that centres in (phase, trim) index order samples up to 90 ps early at slow, where the trim spans about two phase steps.
      - high
@@ -314,7 +314,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The dll bench's CPU time was booked at 5 minutes a run against at least 27.
      - high
      - The bench starts from short open-loop runs and closes the loops only long enough to bracket each crossing, and the CPU plan is rebooked.
-     - The dll bench holds each filter at its own gate average from the same run and decides within 21.7 ns a run: 194 and 125 to 196 CPU-s a run at typical and slow, 369 to 446 CPU-s at fast against 240 (dll_bench_cpu in signoff/pending).
+     - The dll bench holds each filter at its own gate average from the same run, averages over one period from 5 ns and settles 1 ns before each pair: on the extracted cells in the CI run it took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample, against 240, and the whole CI run 127.7 CPU-minutes.
    * - A5
      - Stage-to-stage spread and a 5-bit receiver trim were out of reach of the trims.
      - medium

@@ -19,27 +19,30 @@ ZQ     zq_replica (pull-up and pull-down replica legs, 240 ohm reference) -> ner
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/lane.toml` (the CI run of this change, on a clean clone), on schematics with estimated wire loads.
+Every figure below comes from the CI run of this change on a clean clone, through `signoff run signoff/lane.toml` and `signoff run signoff/dll.toml`. The DLL's delay line, bias DAC and phase detector are simulated from their extracted layouts (capacitance only), and every other block from its schematic.
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, write / read | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | bits compared, write / read | 127 / 127 | 127 / 127 | 127 / 127 | at least 127 each |
-| read eye height at the slicer input, h1 applied | 395.6 mV | 385.1 mV | 355.7 mV | at least 180 mV at slow |
-| read eye width, open by 50 mV | 0.825 UI | 0.769 UI | 0.784 UI | at least 0.45 UI at slow |
+| read eye height at the slicer input, h1 applied | 377.8 mV | 374.5 mV | 351.5 mV | at least 180 mV at slow |
+| read eye width, open by 50 mV | 0.812 UI | 0.706 UI | 0.695 UI | at least 0.45 UI at slow |
 | write eye at the DRAM die, height / width open by 50 mV | 280.9 mV / 0.649 UI | 257.1 mV / 0.598 UI | 307.3 mV / 0.670 UI | none |
 | write window at the DRAM's 0.75 VDD threshold | 0.647 UI | 0.587 UI | 0.625 UI | none |
-| energy per bit, write and read burst, DBI off | 17.84 pJ/bit | 16.56 pJ/bit | 19.31 pJ/bit | at most 30 at typical (stretch 22) |
-| model eye against the transistor eye (lane.model_eye_error_pct) | 1.44 % | 1.10 % | 5.41 % | at most 20 % |
-| model sampling instant minus the lane's | -7.4 ps | -50.2 ps | +37.0 ps | none |
-| model read eye height (model.read_eye_height_mv) | 399.0 mV | 380.9 mV | 420.9 mV | at least 180 mV |
-| model timing margin at 1e-12 (model.timing_margin_ui) | 0.606 UI | 0.610 UI | 0.596 UI | at least 0.25 UI (stretch) |
+| energy per bit, write and read burst, DBI off | 20.33 pJ/bit | 18.00 pJ/bit | 22.68 pJ/bit | at most 30 at typical (stretch 22) |
+| model eye against the transistor eye (lane.model_eye_error_pct) | 3.30 % | 2.35 % | 4.98 % | at most 20 % |
+| model sampling instant minus the lane's | +16.4 ps | -31.7 ps | +20.9 ps | none |
+| model read eye height (model.read_eye_height_mv) | 402.3 mV | 378.8 mV | 421.5 mV | at least 180 mV |
+| model timing margin at 1e-12 (model.timing_margin_ui) | 0.610 UI | 0.614 UI | 0.614 UI | at least 0.25 UI (stretch) |
 | ZQ: driver pull-down / ODT at the pad | 47.66 / 48.39 ohm | 48.10 / 48.70 ohm | 48.09 / 48.98 ohm | 44 to 52 ohm |
 | ZQ replica residual, worst of 30 mismatch samples at typical | 1.30 % | | | at most 1.5 % |
 | slicer offset, worst of 30 mismatch samples at typical | 22.97 mV | | | at most 25 mV |
-| DLL phase error of the eight phases (dll bench) | 2.32 deg | 2.43 deg | no lock (6.00 deg at the codes left) | at most 5 degrees |
-| DLL phase error, 10 mismatch samples at typical | no lock in any sample | | | at most 5 degrees |
+| DLL phase error of the eight phases (dll bench) | 2.44 deg | 1.54 deg | 2.97 deg | at most 5 degrees |
+| DLL phase error, 10 mismatch samples at typical | no lock in any sample (0.80 to 4.17 deg at the codes left) | | | at most 5 degrees |
 | logic bench failures / unknown outputs after reset | 0 / 0 | no corner | no corner | 0 / 0 |
+| delay line range, extracted line alone (signoff/dll.toml) | 30.4 % | 21.1 % | 25.0 % | at least 25 % |
+| bias DAC DNL, codes 1 to 511, extracted DAC alone | 0.291 LSB | 0.410 LSB | 0.465 LSB | at most 0.5 LSB |
+| phase detector residual, extracted detector alone | 0.023 deg | 0.383 deg | 0.360 deg | at most 0.3 degrees |
 
 The lane's codes at each corner were found in the same run by the RTL sequencer (`tb/train.py`) closed around the model's plant of that corner, and went straight into the transistor lane:
 
@@ -47,23 +50,23 @@ The lane's codes at each corner were found in the same run by the RTL sequencer 
 |---|---|---|---|
 | pd_code / pu_code | 28 / 27 | 53 / 44 | 10 / 15 |
 | sel_hi / sel_lo / sel_ref | 87 / 67 / 28 | 87 / 67 / 28 | 87 / 67 / 28 |
-| dll_code / balance / rck_duty | 108 / 17 / 18 | 147 / 12 / 32 | 7 / 17 / 32 |
-| phase / trim | 2 / 2 | 3 / 14 | 5 / 9 |
-| training status | all passed | duty_fail | all passed |
+| dll_code / balance / rck_duty | 138 / 22 / 29 | 223 / 16 / 8 | 97 / 26 / 50 |
+| phase / trim | 2 / 1 | 0 / 0 | 3 / 8 |
+| training status | all passed | all passed | all passed |
 
-The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from schematic block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, and the logic row from RTL simulation in Icarus Verilog. The DLL's three cells are drawn (`make layout`), but their extracted netlists are not yet simulated, so the rows that ask for an extracted DLL are met on the schematic only. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
+The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, the logic row from RTL simulation in Icarus Verilog, and the last three rows from one deck on each drawn cell alone. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-At slow the model's plant puts CKD225 far from the dll bench's view, so training reports duty_fail and runs the receiver trim at its safe code 32. At fast the model's short open-loop runs place the lock at DAC code 7, where the dll bench locks near 91. The dll bench locks at typical and slow but not at fast, where the two duty loops still undo each other's brackets within its count of decision runs, and on no mismatch sample. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI runs of this code took 105.4 to 119.2 CPU-minutes in all, about 20 minutes each on 8 cores.
+The DLL locks on its drawn detectors at every corner, but on no mismatch sample, because the strongarm's kick-back sets the decisions there. The extracted delay line misses its range at slow by the drawn wiring on its taps, and the extracted phase detector misses its residual at slow and fast. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI run of this code took 127.7 CPU-minutes in all (the plan holds it at about 150), 21 minutes on 8 cores.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It judges every row of the specification in `signoff/lane.toml`, which includes the locked limits of `signoff/lane.limits.toml`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row, every part not built yet and every fault not planted yet, each with its reason.
+The project needs the `signoff` command, which is installed on the project's machines and is not part of this repository. It judges every row of the specification in `signoff/lane.toml`, which includes the locked limits of `signoff/lane.limits.toml`, and the drawn DLL's rows in `signoff/dll.toml`, which includes `signoff/dll.limits.toml` and runs Magic's and KLayout's DRC, netgen LVS and the extraction on the three drawn cells. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every unmet row, every part not built yet and every fault not planted yet, each with its reason.
 
 ## Quick start
 
-You need ngspice 45 or newer, Icarus Verilog 12 or newer, the SKY130 PDK under `$PDK_ROOT` (sky130A), `signoff`, and Python 3.11 with the packages of `requirements.txt`. Debian's ngspice package is 44.2. `.ci/run` installs the Debian packages it uses when they are missing (make, patch, python3, pip, ngspice, iverilog), so on a machine without ngspice it would install 44.2 and then stop, because the project needs ngspice 45.
+You need ngspice 45 or newer, Icarus Verilog 12 or newer, Magic, netgen and KLayout (which signoff runs on the drawn cells), the SKY130 PDK under `$PDK_ROOT` (sky130A), `signoff`, and Python 3.11 with the packages of `requirements.txt`. Debian's ngspice package is 44.2. `.ci/run` installs the Debian packages it uses when they are missing (make, patch, python3, pip, ngspice, iverilog), so on a machine without ngspice it would install 44.2 and then stop, because the project needs ngspice 45.
 
-Build the gm/ID and delay tables (`build/tables/`) and the channel netlist:
+Build the gm/ID and delay tables (`build/tables/`), the channel netlist and the DLL's layout (`build/layout/`):
 
     make all
 
@@ -80,7 +83,7 @@ Targets that simulate circuits run at the corner you give as `CORNER`, typical b
 | `make zq` | ZQ search on the transistor replica through `signoff sim` |
 | `make logic` | the logic bench and the reset test (RTL, no corner) |
 | `make blocks` | every block deck in `benches/blocks/` |
-| `make layout` | the DLL's delay line, bias DAC and phase detector into `build/layout/`, and `doc/dll_layout.png` |
+| `make layout` | the DLL's delay line, bias DAC and phase detector into `build/layout/` (`make layout-png` redraws `doc/dll_layout.png`) |
 | `make crossed` | every block deck at slow_cold, fast_hot, slow_lowrc and fast_highrc, outside CI |
 | `make phase-scan` | the read eye at all eight phases |
 | `make test` | the pytest suite |
@@ -98,7 +101,7 @@ Targets that simulate circuits run at the corner you give as `CORNER`, typical b
 | tb/ | cocotb logic bench, reset test, plant loader and `train.py` |
 | sizing/ | gm/ID and delay table generator |
 | layout/ | the gdstk script that draws the DLL's cells |
-| signoff/ | lane.toml, the locked limits, pending |
+| signoff/ | lane.toml, dll.toml, the locked limits, pending |
 | tests/ | pytest for the measurement, channel, stimulus, table, model, ZQ, DLL and logic code, and the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
 | .ci/ | the CI script |
