@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import dll_measure
+
 ROOT = Path(__file__).resolve().parent.parent
 SCAN_LIMIT = 100000
 
@@ -131,11 +133,7 @@ def mean_level_error(t, v, vdd, start, stop, period):
     """Duty seen by an averaging detector: the mean level over whole periods as a share of vdd, less one half,
     times the period, in seconds."""
     rises = whole_periods(t, v, vdd / 2, start, stop, period)
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    inside = (t > rises[0]) & (t < rises[-1])
-    times = np.concatenate([[rises[0]], t[inside], [rises[-1]]])
-    levels = np.concatenate([[vdd / 2], v[inside], [vdd / 2]])
-    level = float(np.sum((levels[1:] + levels[:-1]) * np.diff(times)) / 2 / (rises[-1] - rises[0]))
+    level = dll_measure.window_mean(t, v, rises[0], rises[-1])
     return (level / vdd - 0.5) * period
 
 
