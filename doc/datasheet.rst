@@ -269,7 +269,9 @@ Against this table in the previous change (17.67 pJ/bit at typical, schematic) t
 Model
 -----
 
-The model bench (``benches/model_bench.py``) characterises the blocks at the corner in short schematic runs, composes the plant file, trains the RTL on it, and gives the read eye at the trained instant. Its deterministic eye uses the lane's definition (the 127-bit PRBS7 with h1 applied, no offset, noise or jitter). The stated impairments enter only the statistical eye, the bathtub and the timing margin.
+The model bench (``benches/model_bench.py``) characterises the blocks at the corner in short runs (the DLL's drawn cells from their extraction, the rest from schematics), composes the plant file, trains the RTL on it, and gives the read eye at the trained instant. Its deterministic eye uses the lane's definition (the 127-bit PRBS7 with h1 applied, no offset, noise or jitter). The stated impairments enter only the statistical eye, the bathtub and the timing margin.
+
+The table below comes from model bench runs on the schematic cells of an earlier change. In the CI run of this change, with the DLL extracted, the model bench gave a read eye of 402.3, 378.8 and 421.5 mV and a timing margin of 0.610, 0.614 and 0.614 UI at typical, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -1279,7 +1281,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone of commit 23e4114 with an empty HOME, 8 cores) took 21 minutes of wall time and 127.7 CPU-minutes in all, against the plan's 150, with the DLL's three cells simulated from their extracted layouts. Its dll bench took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample (43.1 CPU-minutes for its 13 runs, every run under the 240 CPU-s booked), and the zq bench 15 to 25 CPU-s a run (9.8 CPU-minutes for its 33 runs). The lane bench took 658, 625 and 782 CPU-s, of which the write runs 138, 137 and 143 and the read runs 344, 303 and 437 CPU-s (450 booked at typical), and the model bench 186, 187 and 210 CPU-s. ``signoff run signoff/dll.toml`` took 341 s of wall time for its three decks at three corners, most of it the detector's residual deck, and its DRC, LVS, extraction and layout fault about 20 s. The previous change's CI runs on the schematic took 105.4 to 119.2 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone of commit 23e4114 with an empty HOME, 8 cores) took 21 minutes of wall time and 127.7 CPU-minutes in all, against the plan's 150, and the last run, on commit b85f2a1 with identical figures, 25 minutes and 141.2 CPU-minutes, on a busier machine, with the DLL's three cells simulated from their extracted layouts. Its dll bench took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample (43.1 CPU-minutes for its 13 runs, every run under the 240 CPU-s booked), and the zq bench 15 to 25 CPU-s a run (9.8 CPU-minutes for its 33 runs). The lane bench took 658, 625 and 782 CPU-s, of which the write runs 138, 137 and 143 and the read runs 344, 303 and 437 CPU-s (450 booked at typical), and the model bench 186, 187 and 210 CPU-s. ``signoff run signoff/dll.toml`` took 341 s of wall time for its three decks at three corners, most of it the detector's residual deck, and its DRC, LVS, extraction and layout fault about 20 s. The previous change's CI runs on the schematic took 105.4 to 119.2 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
