@@ -146,7 +146,7 @@ The lane bench (``benches/lane.py``) trains the lane at each corner before it ru
 
 These figures come from the lane bench run by hand at each corner (``SIGNOFF_CORNER=CORNER python3 benches/lane.py``) on the schematic. The model rows compare the model's deterministic eye, taken at the lane's own CK and CKB edges, with the transistor eye. The read eye is taken at the slicer input at each bit's own CK or CKB rising edge with h1 applied, and its width is the span of one offset common to every instant over which the eye stays open by 50 mV. The write eye is given open by 50 mV and as the window in which every bit is right at the DRAM's fixed 0.75 VDD threshold.
 
-In these by-hand runs on earlier cells the balance loop ended with duty_fail at typical and slow, so the lane ran there with the balance trim at its safe code 16. In the CI run of this change, on the drawn DLL, training passes at every corner (table below).
+In these by-hand runs on earlier cells the balance loop ended with duty_fail at typical and slow, so the lane ran there with the balance trim at its safe code 16. In the CI run of this change, on the drawn DLL, training passes at typical, slow and fast (table below).
 
 The runs above were made by hand on earlier cells, schematic. The table below is the lane bench as ``signoff run signoff/lane.toml`` ran it in the CI run of this change, on a clean clone, with the DLL's delay line, bias DAC and phase detector extracted from their layout and every other block from its schematic.
 
@@ -194,7 +194,7 @@ The runs above were made by hand on earlier cells, schematic. The table below is
      - 137 / 303 / 625
      - 143 / 437 / 782
 
-Training now passes at every corner. The model takes the line's own duty from the open-loop run nearest the lock, counts an open-loop run whose taps are more than T/8 off in duty as dead, and drives its chain run at the duty that training will reach, so the receiver trim at slow lands at code 8 inside its range. The plant's stage delay at the trained code is within 0.3, 3.5 and 5.6 ps of the lane's at typical, slow and fast, but its duty laws still miss the lane's taps by up to 8 ps at typical and 17 ps at fast (model_dll_duty in signoff/pending).
+Training now passes at typical, slow and fast. The model takes the line's own duty from the open-loop run nearest the lock, counts an open-loop run whose taps are more than T/8 off in duty as dead, and drives its chain run at the duty that training will reach, so the receiver trim at slow lands at code 8 inside its range. The plant's stage delay at the trained code is within 0.3, 3.5 and 5.6 ps of the lane's at typical, slow and fast, but its duty laws still miss the lane's taps by up to 8 ps at typical and 17 ps at fast (model_dll_duty in signoff/pending).
 
 With the trained codes CKB's rising edge follows CK's by 505.0 ps at typical, 483.5 ps at slow and about 475 ps at fast, against 500 ps plus or minus 5 ps. Because every bit is sampled at its own edge, this spacing now reaches the read eye. The eye's centre lies 15 to 30 ps from the sampling instant.
 
@@ -668,13 +668,13 @@ Legs, pad and ZQ
      - 14 / 9
      -
      - zq
-   * - zq, driver pull-down at the pad
+   * - zq, driver pull-down at the pad, large-signal V/I with the pad held at VDD/2
      - 47.66 ohm
      - 48.10 ohm
      - 48.09 ohm
      - 44 to 52 ohm
      - zq
-   * - zq, ODT at the pad
+   * - zq, ODT at the pad at VDD/2
      - 48.39 ohm
      - 48.71 ohm
      - 48.98 ohm
@@ -1205,7 +1205,7 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 212.8 fF, fails
      - 235.2 fF, fails
      - 208.3 fF, fails
-   * - zq, pull-down / ODT (44 to 52 ohm)
+   * - zq, pull-down / ODT at VDD/2 (44 to 52 ohm)
      - 48.96 / 48.76 ohm
      - 48.77 / 48.49 ohm
      - 48.77 / 48.90 ohm
@@ -1276,7 +1276,7 @@ Each block's shortest deck was run once at each crossed corner, outside CI, on t
      - 380.9 mV, 0.590 UI, duty_fail
      - 421.7 mV, 0.604 UI, duty_fail
 
-The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The phase_select deck at fast_hot and slow_lowrc ended its lock search at code 1, so its taps there do not sit at 125 ps a stage. The chain and clock_trim decks were run at the crossed corners only with a trial phase_select splitter that is not in the cell (chain 14.5, 28.5, 5.2 and 12.1 ps of CK to CKB error at slow_cold, fast_hot, slow_lowrc and fast_highrc; clock_trim range 148.6 ps at slow_lowrc against 155 ps), and the dll bench and the lane bench were not run at the crossed corners.
+The DLL is the weak block at the crossed corners. Its bias reference follows the resistor corner, so at fast_hot and slow_lowrc code 0 already runs faster than 125 ps a stage, and at slow_cold and fast_highrc the lowest codes lose their swing. With four decoupling capacitors a threshold, the ladder's kick-back left 2.21 mV at fast_hot and 2.25 mV at slow_lowrc, over 2 mV, and the fifth capacitor of the present cell brings them to 1.82 and 1.87 mV. At slow_cold d_even becomes valid 427 ps after CK, over the 400 ps budget but 73 ps ahead of the CKB edge that captures it, and a 3 mV slicer input takes 3.3 ns to resolve there, below the 10 mV that the strongarm is specified for. phase_select at fast_hot shows the DLL's range problem again, because the line cannot slow to 125 ps a stage even at code 1. The phase_select deck at fast_hot and slow_lowrc ended its lock search at code 1, so its taps there do not sit at 125 ps a stage. The chain and clock_trim decks were run at the crossed corners only with a trial phase_select splitter that is not in the cell (chain 14.5, 28.5, 5.2 and 12.1 ps of CK to CKB error at slow_cold, fast_hot, slow_lowrc and fast_highrc; clock_trim range 148.6 ps at slow_lowrc against 155 ps). The DLL misses its 5 degree phase error after lock at slow_cold, because the balance trim cannot bring CKD0 to half a period there once the receiver trim has brought CKD225 to it (dll_balance_span in signoff/pending). The read burst was not run at the crossed corners.
 
 Simulation cost
 ---------------

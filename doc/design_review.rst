@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below was shown with a failing case, the plan was changed, and the table names the test or run that covers it. The first transistor cut and the change to the duty loops that followed it were reviewed afterwards, and their findings are in the last section. Figures name the run that made them and say whether they come from the schematic, the model or the RTL. No layout is extracted, so no figure here comes from an extracted netlist. A finding whose figure still misses its limit is marked "open, listed in signoff/pending", and a run that was not made is marked "not run" with its reason.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below was shown with a failing case, the plan was changed, and the table names the test or run that covers it. The first transistor cut and the change to the duty loops that followed it were reviewed afterwards, and their findings are in the last section. Figures name the run that made them and say whether they come from the schematic, an extracted layout, the model or the RTL. A finding whose figure still misses its limit is marked "open, listed in signoff/pending", and a run that was not made is marked "not run" with its reason.
 
 Findings of the plan review
 ---------------------------
@@ -169,7 +169,7 @@ A second reading of the plan and the specification, with no simulation, gave fiv
 Review of the first transistor cut and of the duty-loop change
 --------------------------------------------------------------
 
-The first cut was read block by block, with short decks at slow and typical, and the change to the duty loops that followed was read once against the requirement and the plan. The findings are named C for the clock path, D for the receive data path, B for the benches and their measurement code, T for the transmit path, P for simulation cost and A for the duty-loop change.
+The first cut was read block by block, with short decks at slow and typical, and the change to the duty loops that followed was read once against the requirement and the plan. The findings are named C for the clock path, D for the receive data path, B for the benches and their measurement code, T for the transmit path, P for simulation cost, A for the duty-loop change and W for the written documents.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,8 @@ The first cut was read block by block, with short decks at slow and typical, and
      - medium
      - Spread bounded at 1.5 ps with every tap equally loaded, and a 6-bit receiver trim.
      - Deck dll_characterise (schematic): spread 0.16, 0.60 and 1.07 ps at balance 16 at typical, slow and fast, 0.75 ps at fast near the loops' null, but up to 3.25 ps at fast for balance codes above 24, open, listed in signoff/pending (dll_stage_spread). The receiver trim reaches at least 28 ps each way (deck rck_receiver).
+   * - W1
+     - The README had the DLL locking at every corner, and the ZQ impedances no pad voltage.
+     - medium
+     - The slow_cold phase error is written as failing; ZQ rows name V/I at VDD/2.
+     - README, datasheet, signoff/pending (dll_balance_span); no run.

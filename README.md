@@ -34,7 +34,7 @@ Every figure below comes from the CI run of this change on a clean clone, throug
 | model sampling instant minus the lane's | +16.4 ps | -31.7 ps | +20.9 ps | none |
 | model read eye height (model.read_eye_height_mv) | 402.3 mV | 378.8 mV | 421.5 mV | at least 180 mV |
 | model timing margin at 1e-12 (model.timing_margin_ui) | 0.610 UI | 0.614 UI | 0.614 UI | at least 0.25 UI (stretch) |
-| ZQ: driver pull-down / ODT at the pad | 47.66 / 48.39 ohm | 48.10 / 48.70 ohm | 48.09 / 48.98 ohm | 44 to 52 ohm |
+| ZQ: driver pull-down / ODT at the pad, large-signal V/I with the pad held at VDD/2 | 47.66 / 48.39 ohm | 48.10 / 48.70 ohm | 48.09 / 48.98 ohm | 44 to 52 ohm |
 | ZQ replica residual, worst of 30 mismatch samples at typical | 1.30 % | | | at most 1.5 % |
 | slicer offset, worst of 30 mismatch samples at typical | 22.97 mV | | | at most 25 mV |
 | DLL phase error of the eight phases (dll bench) | 2.44 deg | 1.54 deg | 2.97 deg | at most 5 degrees |
@@ -56,7 +56,7 @@ The lane's codes at each corner were found in the same run by the RTL sequencer 
 
 The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, the logic row from RTL simulation in Icarus Verilog, and the last three rows from one deck on each drawn cell alone. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-The DLL locks on its drawn detectors at every corner, but on no mismatch sample, because the strongarm's kick-back sets the decisions there. The extracted delay line misses its range at slow by the drawn wiring on its taps, and the extracted phase detector misses its residual at slow and fast. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The last CI run, on commit b85f2a1, took 141.2 CPU-minutes in all (the plan holds it at about 150), 25 minutes on 8 cores, and a run of commit 23e4114 with the same figures took 127.7.
+The DLL locks on its drawn detectors at typical, slow and fast, but on no mismatch sample, because the strongarm's kick-back sets the decisions there. The extracted delay line misses its range at slow by the drawn wiring on its taps, and the extracted phase detector misses its residual at slow and fast. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The last CI run, on commit b85f2a1, took 141.2 CPU-minutes in all (the plan holds it at about 150), 25 minutes on 8 cores, and a run of commit 23e4114 with the same figures took 127.7.
 
 ## Sign-off
 
