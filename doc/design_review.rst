@@ -34,7 +34,7 @@ Findings of the plan review
      - One ohm is 1.78 mV at the ZQ comparator, so a 25 mV offset is 14 ohm, and a 5-bit code cannot span the corners.
      - high
      - Always-on finger plus six binary fingers, three spare codes at both ends, successive approximation with swapped pairs.
-     - Zq bench (schematic): pull-down 47.66, 48.10 and 48.09 ohm and ODT 48.39, 48.71 and 48.98 ohm at typical, slow and fast, with the pull-down now taking the stronger code on a tie. With 25 mV forced on the comparator in either sign (make zq-offset, typical) the codes stay at 27 and 28. Deck leg_codes.py: every leg reaches 240 ohm with codes to spare at all seven corners. The 30-sample zq_mismatch run at typical reads 1.30 % in its worst sample against 1.5 %, after the pull-up leg's top bits were drawn as copies of the bit-4 segment.
+     - Zq bench (schematic): pull-down 47.66, 48.10 and 48.09 ohm and ODT 48.39, 48.70 and 48.98 ohm at typical, slow and fast, with the pull-down now taking the stronger code on a tie. With 25 mV forced on the comparator in either sign (make zq-offset, typical) the codes stay at 27 and 28. Deck leg_codes.py: every leg reaches 240 ohm with codes to spare at all seven corners. The 30-sample zq_mismatch run at typical reads 1.30 % in its worst sample against 1.5 %, after the pull-up leg's top bits were drawn as copies of the bit-4 segment.
    * - R5
      - The clock's mid-level moves with its termination, and a slope of 1.4 mV/ps turns 18 mV into 27 ps of duty error.
      - medium
@@ -314,7 +314,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The dll bench's CPU time was booked at 5 minutes a run against at least 27.
      - high
      - The bench starts from short open-loop runs and closes the loops only long enough to bracket each crossing, and the CPU plan is rebooked.
-     - The dll bench holds each filter at its own gate average from the same run, averages over one period from 5 ns and settles 1 ns before each pair: on the extracted cells in the CI run it took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample, against 240, and the whole CI run 127.7 CPU-minutes (141.2 in the last run, same figures).
+     - The dll bench holds each filter at its own gate average from the same run, averages over one period from 5 ns and settles 1 ns before each pair: on the extracted cells in the CI run it took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample, against 240, and the whole CI run 127.7 CPU-minutes. Two later runs of the same code took 141.2 and 162.6 CPU-minutes, and in the last the dll bench took up to 263 CPU-s a run, open, listed in signoff/pending (ci_cpu).
    * - A5
      - Stage-to-stage spread and a 5-bit receiver trim were out of reach of the trims.
      - medium
