@@ -1281,7 +1281,7 @@ The DLL is the weak block at the crossed corners. Its bias reference follows the
 Simulation cost
 ---------------
 
-The CI run of this change (``.ci/run`` on a clean clone of commit 23e4114 with an empty HOME, 8 cores) took 21 minutes of wall time and 127.7 CPU-minutes in all, against the plan's 150, and the run on commit b85f2a1 with identical figures, 25 minutes and 141.2 CPU-minutes, on a busier machine, with the DLL's three cells simulated from their extracted layouts. Its dll bench took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample (43.1 CPU-minutes for its 13 runs, every run under the 240 CPU-s booked), and the zq bench 15 to 25 CPU-s a run (9.8 CPU-minutes for its 33 runs). The lane bench took 658, 625 and 782 CPU-s, of which the write runs 138, 137 and 143 and the read runs 344, 303 and 437 CPU-s (450 booked at typical), and the model bench 186, 187 and 210 CPU-s. ``signoff run signoff/dll.toml`` took 341 s of wall time for its three decks at three corners, most of it the detector's residual deck, and its DRC, LVS, extraction and layout fault about 20 s. The last run, on commit 391dc25, whose code is that of b85f2a1 and whose figures are identical, took 29 minutes and 162.6 CPU-minutes on an otherwise idle 8-core machine, over the plan's 150: its dll, lane and model benches took about 10 to 20 % more CPU-s than in the run on b85f2a1, the dll bench 185 to 263 CPU-s a run against 240 booked and the read runs 411, 375 and 542 CPU-s at typical, slow and fast. This stands open in signoff/pending (ci_cpu). The previous change's CI runs on the schematic took 105.4 to 119.2 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
+The CI run of this change (``.ci/run`` on a clean clone of commit 23e4114 with an empty HOME, 8 cores) took 21 minutes of wall time and 127.7 CPU-minutes in all, against the plan's 150, and the run on commit b85f2a1 with identical figures, 25 minutes and 141.2 CPU-minutes, on a busier machine, with the DLL's three cells simulated from their extracted layouts. Its dll bench took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample (43.1 CPU-minutes for its 13 runs, every run under the 240 CPU-s booked), and the zq bench 15 to 25 CPU-s a run (9.8 CPU-minutes for its 33 runs). The lane bench took 658, 625 and 782 CPU-s, of which the write runs 138, 137 and 143 and the read runs 344, 303 and 437 CPU-s (450 booked at typical), and the model bench 186, 187 and 210 CPU-s. ``signoff run signoff/dll.toml`` took 341 s of wall time for its three decks at three corners, most of it the detector's residual deck, and its DRC, LVS, extraction and layout fault about 20 s. The run on commit 391dc25, whose code is that of b85f2a1 and whose figures are identical, took 29 minutes and 162.6 CPU-minutes on an otherwise idle 8-core machine, over the plan's 150: its dll, lane and model benches took about 10 to 20 % more CPU-s than in the run on b85f2a1, the dll bench 185 to 263 CPU-s a run against 240 booked and the read runs 411, 375 and 542 CPU-s at typical, slow and fast. This stands open in signoff/pending (ci_cpu). The previous change's CI runs on the schematic took 105.4 to 119.2 CPU-minutes. The table below gives older figures of each bench from the runs that the notes name, made while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1

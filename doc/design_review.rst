@@ -314,7 +314,7 @@ The first cut was read block by block, with short decks at slow and typical, and
      - The dll bench's CPU time was booked at 5 minutes a run against at least 27.
      - high
      - The bench starts from short open-loop runs and closes the loops only long enough to bracket each crossing, and the CPU plan is rebooked.
-     - The dll bench holds each filter at its own gate average from the same run, averages over one period from 5 ns and settles 1 ns before each pair: on the extracted cells in the CI run it took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample, against 240, and the whole CI run 127.7 CPU-minutes. Two later runs of the same code took 141.2 and 162.6 CPU-minutes, and in the last the dll bench took up to 263 CPU-s a run, open, listed in signoff/pending (ci_cpu).
+     - The dll bench holds each filter at its own gate average from the same run, averages over one period from 5 ns and settles 1 ns before each pair: on the extracted cells in the CI run it took 217, 178 and 228 CPU-s at typical, slow and fast and 187 to 208 CPU-s a mismatch sample, against 240, and the whole CI run 127.7 CPU-minutes. A later run of the same code went over the booking, open, listed in signoff/pending (ci_cpu).
    * - A5
      - Stage-to-stage spread and a 5-bit receiver trim were out of reach of the trims.
      - medium

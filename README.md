@@ -56,7 +56,7 @@ The lane's codes at each corner were found in the same run by the RTL sequencer 
 
 The lane rows and the agreement row come from the lane bench (`benches/lane.py`), the model rows from the model bench (`benches/model_bench.py`, a model built from block runs at the corner), the ZQ rows from the zq bench, the DLL rows from the dll bench (`benches/dll.py`, the transistor detectors deciding on the real read-clock path), the slicer row from the slicer bench with the kit's mismatch models, the logic row from RTL simulation in Icarus Verilog, and the last three rows from one deck on each drawn cell alone. Nothing here is a bit error ratio. The lane compares 127 bits each way, and ngspice's devices are silent in transient. The channel is the project's own RLGC model (50 ohm, 8 dB at 1 GHz), and no compliance with a standard is claimed.
 
-The DLL locks on its drawn detectors at typical, slow and fast, but on no mismatch sample, because the strongarm's kick-back sets the decisions there. The extracted delay line misses its range at slow by the drawn wiring on its taps, and the extracted phase detector misses its residual at slow and fast. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The last CI run, on commit 391dc25 (the code of b85f2a1, the same figures), took 162.6 CPU-minutes in all, 29 minutes on an otherwise idle 8-core machine, over the plan's 150 (ci_cpu in `signoff/pending`); runs of the same code on b85f2a1 and 23e4114 took 141.2 and 127.7.
+The DLL locks on its drawn detectors at typical, slow and fast, but on no mismatch sample, because the strongarm's kick-back sets the decisions there. The extracted delay line misses its range at slow by the drawn wiring on its taps, and the extracted phase detector misses its residual at slow and fast. These and the other open items are listed with their figures in `signoff/pending`, which CI prints. The CI run on commit 391dc25 (the code of b85f2a1, the same figures) took 162.6 CPU-minutes in all, 29 minutes on an otherwise idle 8-core machine, over the plan's 150 (ci_cpu in `signoff/pending`); runs of the same code on b85f2a1 and 23e4114 took 141.2 and 127.7.
 
 ## Sign-off
 
